@@ -1,0 +1,18 @@
+.subckt sith_bias VDD VSS IREF VBP VBD VCN
+
+* reference diode
+xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nmos, long for matching across blocks
+
+* pmos reference
+xnp VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 10 ua
+xpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, vsg near 1.2 v leaves headroom at 1.62 v
+
+* dac unit reference
+xpdac VBD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
+xdac VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 64 units of w=0.5 l=16, one lsb each
+
+* cascode gate
+xpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
+xrcn VCN vcn_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
+xmcn vcn_base vcn_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+.ends

@@ -1,0 +1,18 @@
+.subckt sith_cell VDD VSS X Y VCN PG PGN PX PXN PY PYN GS GM
+
+* memory and cascode
+xmem drain GM VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=1 ad=29 as=29 pd=224 ps=224 $ vov under 0.1 v at 110 ua keeps the gate low for the switch, 1 pf holds the charge
+xcas node VCN drain VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=14.5 as=14.5 pd=112 ps=112 $ small vov so the memory keeps its vds at 110 ua
+
+* gate switch with antiphase half-size dummies
+xgn node PG GS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ under 2 kohm at ss, -20 c, 1.62 v over the gate range
+xgp node PGN GS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ equal to the nmos half so the overlap charges match
+xdn GS PGN GS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xgn takes back its channel charge
+xdp GS PG GS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xgp
+
+* bus switches
+xxn node PX X VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 1 kohm at ss with x near 0.7 v
+xxp node PXN X VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ conducts only at ff and high supply
+xyn node PY Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ passes 110 ua with the drop the cascode allows
+xyp node PYN Y VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ conducts only at ff and high supply
+.ends

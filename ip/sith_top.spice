@@ -1,0 +1,26 @@
+.subckt sith_top VDD VSS CLK IREF IIN IOUT PH CMP TRIM CRST D5 D4 D3 D2 D1 D0
+xbias VDD VSS IREF vbp vbd vcn sith_bias
+xggi VDD VSS IIN x vbp sith_ggi
+xcore VDD VSS x y vcn ga gan xa xan ya yan gb gbn xb xbn yb ybn sith_core
+xdac VDD VSS y D5 D4 D3 D2 D1 D0 vbp vbd sith_dac
+xcmp VDD VSS y IOUT TRIM win CRST CLK CMP IREF vbp vbd sith_cmp
+xclk VDD VSS CLK PH win ga gan xa xan ya yan gb gbn xb xbn yb ybn sith_clk
+
+* estimated wire loads
+cx x VSS 40f $ input bus, about 150 um across both cells
+cy y VSS 60f $ output bus to the dac and the steering
+cga ga VSS 15f
+cgan gan VSS 15f
+cxa xa VSS 15f
+cxan xan VSS 15f
+cya ya VSS 15f
+cyan yan VSS 15f
+cgb gb VSS 15f
+cgbn gbn VSS 15f
+cxb xb VSS 15f
+cxbn xbn VSS 15f
+cyb yb VSS 15f
+cybn ybn VSS 15f
+cwin win VSS 10f
+cvcn vcn VSS 20f
+.ends

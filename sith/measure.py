@@ -1,0 +1,258 @@
+"""Held-current figures of the sith track-and-hold from ngspice wrdata tables.
+
+Each bench writes one table (wrdata with wr_singlescale and wr_vecnames) holding
+the time, the gate-switch and Y-switch phases of both cells, the currents of the
+0 V sense sources on IOUT, IIN and IREF, and a few constant columns that say
+which part of the record is measured. All currents in the table are in A and
+positive into the pin; the figures are printed in uA.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+CELLS = ("a", "b")
+WINDOW = 2e-9
+SINE_PERIOD = 2e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, needed):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {name.lower(): data[:, column] for column, name in enumerate(header)}
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return table
+
+
+def constant(table, name):
+    values = table[name]
+    if np.ptp(values) > 1e-12 * max(1.0, abs(values[0])):
+        raise MeasureError(f"column {name} is not constant")
+    return float(values[0])
+
+
+def crossings(time, value, level, edge):
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mid_level(value):
+    low, high = float(np.min(value)), float(np.max(value))
+    if high - low < 0.5:
+        raise MeasureError("phase signal does not switch")
+    return 0.5 * (low + high)
+
+
+def window_mean(time, value, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def samples(table):
+    """One record per opening edge: the cell, the edge, and the held error in A."""
+    time = table["time"]
+    records = []
+    for cell in CELLS:
+        gate = table[f"g{cell}"]
+        bus = table[f"y{cell}"]
+        opens = crossings(time, gate, mid_level(gate), "fall")
+        joins = crossings(time, bus, mid_level(bus), "rise")
+        leaves = crossings(time, bus, mid_level(bus), "fall")
+        for t_open in opens:
+            later = leaves[leaves > t_open]
+            if later.size == 0:
+                continue
+            t_leave = later[0]
+            if not np.any((joins > t_open) & (joins < t_leave)):
+                raise MeasureError(f"cell {cell} did not join Y after its opening edge at {t_open:.4g} s")
+            if t_leave - WINDOW < time[0]:
+                continue
+            held = window_mean(time, table["iout"], t_leave - WINDOW, t_leave)
+            zero = window_mean(time, table["iref"], t_leave - WINDOW, t_leave)
+            current = float(np.interp(t_open, time, table["iin"]))
+            records.append((t_open, cell, t_leave, held - zero, current))
+    records.sort()
+    return records
+
+
+def select(records, start, stop):
+    chosen = [r for r in records if start <= r[0] < stop]
+    cells = {r[1] for r in chosen}
+    if len(cells) < 2:
+        raise MeasureError(f"no samples of both cells between {start:.4g} and {stop:.4g} s")
+    return chosen
+
+
+def errors(records):
+    return np.array([r[3] - r[4] for r in records])
+
+
+def clock_period(records):
+    opens = np.array([r[0] for r in records])
+    if opens.size < 3:
+        raise MeasureError("too few opening edges to find the clock period")
+    return float(np.median(np.diff(opens)))
+
+
+def channel(table):
+    start = constant(table, "tstart")
+    stop = constant(table, "tstop")
+    if "done" in table and np.interp(start, table["time"], table["done"]) < 0.5 * np.max(table["done"]):
+        raise MeasureError("the trim had not finished when the measured period began")
+    chosen = select(samples(table), start, stop)
+    error = errors(chosen)
+    by_cell = {cell: error[[r[1] == cell for r in chosen]] for cell in CELLS}
+    return {
+        "held_error_rms": float(np.sqrt(np.mean(error ** 2))) * 1e6,
+        "held_error_peak": float(np.max(np.abs(error))) * 1e6,
+        "offset_a": float(np.mean(by_cell["a"])) * 1e6,
+        "offset_b": float(np.mean(by_cell["b"])) * 1e6,
+        "samples": len(chosen),
+    }
+
+
+def dcsweep(table):
+    start = constant(table, "tstart")
+    step = constant(table, "tstep")
+    levels = int(round(constant(table, "levels")))
+    records = samples(table)
+    period = clock_period(records)
+    chosen = []
+    for level in range(levels):
+        end = start + (level + 1) * step
+        chosen += select(records, end - 2 * period - 0.25 * period, end - 0.25 * period)
+    held = np.array([r[3] for r in chosen])
+    current = np.array([r[4] for r in chosen])
+    if np.ptp(current) < 1e-6:
+        raise MeasureError("the sweep does not move the input")
+    gain, offset = np.polyfit(current, held, 1)
+    residual = held - (gain * current + offset)
+    return {
+        "residual_peak": float(np.max(np.abs(residual))) * 1e6,
+        "gain": float(gain),
+        "offset": float(offset - 0.0) * 1e6,
+    }
+
+
+def code_at(table, moment):
+    code = 0
+    for bit in range(6):
+        column = table[f"d{bit}"]
+        level = 0.5 * float(np.max(table["vdd"])) if "vdd" in table else 0.5 * float(np.max(column))
+        if np.interp(moment, table["time"], column) > level:
+            code |= 1 << bit
+    return code
+
+
+def trim(table):
+    pre_start = constant(table, "tpre0")
+    pre_stop = constant(table, "tpre1")
+    time = table["time"]
+    records = samples(table)
+    period = clock_period(records)
+    pretrim = float(np.mean(errors(select(records, pre_start, pre_stop))))
+
+    half = 0.5 * float(np.max(table["vdd"]))
+    releases = crossings(time, table["rstn"], half, "rise")
+    dones = crossings(time, table["done"], half, "rise")
+    if releases.size != 1 or dones.size != 1 or dones[0] < releases[0]:
+        raise MeasureError("expected one reset release followed by one rise of done")
+    settle = math.ceil((dones[0] - releases[0]) / period - 0.25)
+    final = code_at(table, dones[0] + 0.25 * period)
+
+    after = [r for r in records if r[0] > dones[0]]
+    groups = {}
+    for record in after:
+        groups.setdefault(code_at(table, record[0] - 0.1 * period), []).append(record)
+    offsets = {}
+    for code, group in groups.items():
+        group = group[2:]
+        if {r[1] for r in group} != set(CELLS):
+            continue
+        offsets[code] = float(np.mean(errors(group)))
+    expected = {code for code in range(final - 2, final + 3) if 0 <= code <= 63}
+    if set(offsets) != expected:
+        raise MeasureError(f"codes after the trim {sorted(offsets)} are not {sorted(expected)}")
+    best = min(offsets, key=lambda code: (abs(offsets[code]), code))
+    return {
+        "offset": offsets[final] * 1e6,
+        "offset_pretrim": pretrim * 1e6,
+        "settle_clocks": settle,
+        "code_error": abs(final - best),
+        "code": final,
+    }
+
+
+BENCHES = {
+    "channel": (channel, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "tstart", "tstop"]),
+    "dcsweep": (dcsweep, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "tstart", "tstep", "levels"]),
+    "trim": (trim, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "tpre0", "tpre1", "rstn", "done", "vdd"]
+             + [f"d{bit}" for bit in range(6)]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("table", nargs="?", help="waveform table (default: BENCH.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    path = args.table
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("give a table or set SIGNOFF_DIR")
+        path = os.path.join(folder, f"{args.bench}.txt")
+    function, needed = BENCHES[args.bench]
+    try:
+        figures = function(read_table(path, needed))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
