@@ -3,7 +3,7 @@ xbias VDD VSS IREF vbp vbd vcn sith_bias
 xggi VDD VSS IIN x vbp sith_ggi
 xcore VDD VSS x y vcn ga gan xa xan ya yan gb gbn xb xbn yb ybn sith_core
 xdac VDD VSS y D5 D4 D3 D2 D1 D0 vbp vbd sith_dac
-xcmp VDD VSS y IOUT TRIM win CRST CLK CMP IREF vbp vbd sith_cmp
+xcmp VDD VSS y IOUT TRIM win CRST CLK CMP IREF vbp vbd vcn sum sum sith_cmp
 xclk VDD VSS CLK PH win ga gan xa xan ya yan gb gbn xb xbn yb ybn sith_clk
 
 * estimated wire loads

@@ -73,11 +73,11 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def mid_level(value):
+def level(value, share=0.5):
     low, high = float(np.min(value)), float(np.max(value))
     if high - low < 0.5:
         raise MeasureError("phase signal does not switch")
-    return 0.5 * (low + high)
+    return low + share * (high - low)
 
 
 def window_mean(time, value, start, stop):
@@ -96,9 +96,11 @@ def samples(table):
     for cell in CELLS:
         gate = table[f"g{cell}"]
         bus = table[f"y{cell}"]
-        opens = crossings(time, gate, mid_level(gate), "fall")
-        joins = crossings(time, bus, mid_level(bus), "rise")
-        leaves = crossings(time, bus, mid_level(bus), "fall")
+        opens = crossings(time, gate, level(gate), "fall")
+        joins = crossings(time, bus, level(bus), "rise")
+
+        # the window ends as the y switch starts to open
+        leaves = crossings(time, bus, level(bus, 0.9), "fall")
         for t_open in opens:
             later = leaves[leaves > t_open]
             if later.size == 0:
@@ -171,7 +173,7 @@ def dcsweep(table):
     return {
         "residual_peak": float(np.max(np.abs(residual))) * 1e6,
         "gain": float(gain),
-        "offset": float(offset - 0.0) * 1e6,
+        "intercept": float(offset) * 1e6,
     }
 
 
@@ -201,13 +203,18 @@ def trim(table):
     settle = math.ceil((dones[0] - releases[0]) / period - 0.25)
     final = code_at(table, dones[0] + 0.25 * period)
 
-    after = [r for r in records if r[0] > dones[0]]
+    # runs of one code after the trim, less the first clock of each
+    runs = []
+    for record in (r for r in records if r[0] > dones[0]):
+        code = code_at(table, record[0] - 0.1 * period)
+        if not runs or runs[-1][0] != code:
+            runs.append((code, []))
+        runs[-1][1].append(record)
     groups = {}
-    for record in after:
-        groups.setdefault(code_at(table, record[0] - 0.1 * period), []).append(record)
+    for code, run in runs:
+        groups.setdefault(code, []).extend(run[2:])
     offsets = {}
     for code, group in groups.items():
-        group = group[2:]
         if {r[1] for r in group} != set(CELLS):
             continue
         offsets[code] = float(np.mean(errors(group)))

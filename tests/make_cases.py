@@ -1,0 +1,189 @@
+"""Writes the waveform tables in tests/cases/ that the tests of sith/measure.py read.
+
+Each table is made of straight segments between breakpoints, so the answers can
+be worked out by hand. Run it again after changing a case:
+    python3 tests/make_cases.py
+"""
+
+import math
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+PERIOD = 40e-9
+EDGE = 0.1e-9
+VDD = 1.8
+ZERO_SCALE = 10e-6
+
+# one 80 ns frame of phases, (rise, fall) in ns, as the clock generator makes them
+PHASES = {"ga": (2.8, 40.2), "ya": (41.8, 80.2), "gb": (42.8, 80.2), "yb": (1.8, 40.2)}
+
+
+def phase_level(name, t):
+    rise, fall = (value * 1e-9 for value in PHASES[name])
+    frame = 2 * PERIOD
+    local = t % frame
+    if rise > fall:
+        rise -= frame
+    level = 0.0
+    for shift in (-frame, 0.0, frame):
+        r, f = rise + shift, fall + shift
+        if r <= local < r + EDGE:
+            level = max(level, (local - r) / EDGE)
+        elif r + EDGE <= local < f:
+            level = 1.0
+        elif f <= local < f + EDGE:
+            level = max(level, 1.0 - (local - f) / EDGE)
+    return level * VDD
+
+
+def opening_edges(frames):
+    """(time, cell, leave) of every opening edge whose hold ends inside the record."""
+    edges = [(0.2e-9, "b", 40.2e-9)]
+    for frame in range(frames):
+        base = frame * 2 * PERIOD
+        edges.append((base + 40.2e-9, "a", base + 80.2e-9))
+        edges.append((base + 80.2e-9, "b", base + 120.2e-9))
+    stop = frames * 2 * PERIOD
+    return [edge for edge in edges if edge[2] + EDGE < stop]
+
+
+def breakpoints(frames, extra=()):
+    points = {0.0, frames * 2 * PERIOD}
+    for frame in range(frames):
+        base = frame * 2 * PERIOD
+        for rise, fall in PHASES.values():
+            for edge in (rise, fall):
+                t = base + edge * 1e-9
+                points.update({t, t + EDGE})
+    points.update(extra)
+    stop = frames * 2 * PERIOD
+    return np.array(sorted(p for p in points if 0.0 <= p <= stop))
+
+
+def table(frames, input_current, held_error, columns=None, extra=()):
+    """Columns of a channel record; held_error(t_open, cell) gives the error in A."""
+    edges = opening_edges(frames)
+    time = breakpoints(frames, extra)
+    holds = [(open_ + 1.6e-9, leave, input_current(open_ + EDGE / 2) + held_error(open_, cell)) for open_, cell, leave in edges]
+    time = np.unique(np.concatenate([time] + [[start + 2 * EDGE, stop + EDGE, stop + 2 * EDGE] for start, stop, _ in holds]))
+    time = time[time <= frames * 2 * PERIOD]
+
+    # the held current flows until the y switch has half closed
+    output = np.zeros_like(time)
+    for index, t in enumerate(time):
+        for start, stop, value in holds:
+            if start + 2 * EDGE - 1e-15 <= t <= stop + EDGE + 1e-15:
+                output[index] = ZERO_SCALE + value
+    data = {
+        "time": time,
+        "ga": np.array([phase_level("ga", t) for t in time]),
+        "gb": np.array([phase_level("gb", t) for t in time]),
+        "ya": np.array([phase_level("ya", t) for t in time]),
+        "yb": np.array([phase_level("yb", t) for t in time]),
+        "iout": output,
+        "iin": np.array([input_current(t) for t in time]),
+        "iref": np.full_like(time, ZERO_SCALE),
+    }
+    for name, function in (columns or {}).items():
+        data[name] = np.array([function(t) for t in time])
+    return data, edges
+
+
+def write(name, data):
+    names = list(data)
+    rows = np.column_stack([data[n] for n in names])
+    with open(os.path.join(CASES, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def channel_case():
+    ramp = lambda t: 2e-6 + 0.1e-6 * (t / 1e-9)
+    error = lambda t, cell: 0.3e-6 if cell == "a" else -0.1e-6
+    data, _ = table(12, ramp, error, {"tstart": lambda t: 100e-9, "tstop": lambda t: 900e-9})
+    write("channel_known.txt", data)
+
+
+def dcsweep_case(name, peak_level, sign):
+    levels, clocks = 21, 4
+    step = clocks * PERIOD
+    start = 0.0
+    frames = levels * clocks // 2 + 1
+    residual = {peak_level: 2 * sign * 0.2e-6, peak_level - 2: -sign * 0.2e-6, peak_level + 2: -sign * 0.2e-6}
+
+    def level_of(t):
+        return min(int((t - start) // step), levels - 1)
+
+    current = lambda t: 5e-6 * level_of(t)
+    error = lambda t, cell: 0.01 * current(t) - 0.3e-6 + residual.get(level_of(t), 0.0)
+    extra = [start + k * step for k in range(levels)] + [start + k * step - 0.01e-9 for k in range(1, levels)]
+    columns = {"tstart": lambda t: start, "tstep": lambda t: step, "levels": lambda t: levels}
+    data, _ = table(frames, current, error, columns, extra)
+    write(name, data)
+
+
+def trim_case(name, final, best):
+    release = 6 * PERIOD
+    done = release + 46 * PERIOD + 0.5e-9
+    sweep = [c for c in range(final - 2, final + 3) if 0 <= c <= 63]
+    hold = 4 * PERIOD
+    frames = math.ceil((done + (len(sweep) + 2) * hold) / (2 * PERIOD)) + 1
+
+    def code(t):
+        if t < release:
+            return 32
+        if t < done:
+            return final
+        index = int((t - done) // hold) - 1
+        return sweep[index] if 0 <= index < len(sweep) else final
+
+    offsets = {c: (c - best) * 0.15e-6 + (0.02e-6 if c == best else 0.0) for c in sweep}
+
+    def error(t, cell):
+        if t < 4 * PERIOD:
+            return 1.1e-6 if cell == "a" else 0.7e-6
+        return offsets.get(code(t), 0.0) + (0.05e-6 if cell == "a" else -0.05e-6)
+
+    bit = lambda b: (lambda t: VDD if (code(t) >> b) & 1 else 0.0)
+    columns = {f"d{b}": bit(b) for b in range(6)}
+    columns.update({
+        "rstn": lambda t: VDD if t >= release else 0.0,
+        "done": lambda t: VDD if t >= done else 0.0,
+        "vdd": lambda t: VDD,
+        "tpre0": lambda t: 0.0,
+        "tpre1": lambda t: 4 * PERIOD,
+    })
+    extra = [release - 1e-12, release, done - 1e-12, done]
+    extra += [done + k * hold + d for k in range(len(sweep) + 2) for d in (-1e-12, 0.0)]
+    data, _ = table(frames, lambda t: -0.2e-6, error, columns, extra)
+    write(name, data)
+
+
+def broken_cases():
+    with open(os.path.join(CASES, "channel_known.txt")) as handle:
+        lines = handle.readlines()
+    header = lines[0].split()
+    with open(os.path.join(CASES, "garbled_number.txt"), "w") as handle:
+        handle.writelines(lines[:40] + [lines[40].replace("e-0", "x-0", 1)] + lines[41:])
+    with open(os.path.join(CASES, "truncated_row.txt"), "w") as handle:
+        handle.writelines(lines[:60] + [" ".join(lines[60].split()[:-2]) + "\n"])
+    column = header.index("iout")
+    with open(os.path.join(CASES, "missing_column.txt"), "w") as handle:
+        for line in lines:
+            fields = line.split()
+            handle.write(" ".join(fields[:column] + fields[column + 1:]) + "\n")
+    open(os.path.join(CASES, "empty.txt"), "w").close()
+
+
+if __name__ == "__main__":
+    os.makedirs(CASES, exist_ok=True)
+    channel_case()
+    dcsweep_case("dcsweep_peak_high.txt", 5, +1)
+    dcsweep_case("dcsweep_peak_low.txt", 15, -1)
+    trim_case("trim_best_above.txt", 20, 21)
+    trim_case("trim_best_below.txt", 20, 18)
+    broken_cases()
