@@ -46,7 +46,12 @@ def read_table(path, needed):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    table = {name.lower(): data[:, column] for column, name in enumerate(header)}
+    table = {}
+    for column, name in enumerate(header):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        table[name] = data[:, column]
     missing = [name for name in needed if name not in table]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
@@ -90,17 +95,29 @@ def window_mean(time, value, start, stop):
 
 
 def samples(table):
-    """One record per opening edge: the cell, the edge, and the held error in A."""
+    """One record per opening edge: (opening edge, cell, leaving edge, held - zero scale, input) in A.
+
+    The pin currents carry the kickback of every switching edge, so the input
+    and the zero scale are averaged over one clock period, centred on the
+    opening edge for the input. On a sine this is off by period**2/24 times
+    its second derivative, 0.03 uA at most at 25 MHz.
+    """
     time = table["time"]
-    records = []
+    edges = {}
     for cell in CELLS:
         gate = table[f"g{cell}"]
         bus = table[f"y{cell}"]
-        opens = crossings(time, gate, level(gate), "fall")
-        joins = crossings(time, bus, level(bus), "rise")
+        edges[cell] = (crossings(time, gate, level(gate), "fall"),
+                       crossings(time, bus, level(bus), "rise"),
+                       crossings(time, bus, level(bus, 0.9), "fall"))
+    every = np.sort(np.concatenate([edges[cell][0] for cell in CELLS]))
+    if every.size < 3:
+        raise MeasureError("too few opening edges")
+    period = float(np.median(np.diff(every)))
 
-        # the window ends as the y switch starts to open
-        leaves = crossings(time, bus, level(bus, 0.9), "fall")
+    records = []
+    for cell in CELLS:
+        opens, joins, leaves = edges[cell]
         for t_open in opens:
             later = leaves[leaves > t_open]
             if later.size == 0:
@@ -108,11 +125,11 @@ def samples(table):
             t_leave = later[0]
             if not np.any((joins > t_open) & (joins < t_leave)):
                 raise MeasureError(f"cell {cell} did not join Y after its opening edge at {t_open:.4g} s")
-            if t_leave - WINDOW < time[0]:
+            if t_open - period / 2 < time[0] or t_leave - period < time[0] or t_open + period / 2 > time[-1]:
                 continue
             held = window_mean(time, table["iout"], t_leave - WINDOW, t_leave)
-            zero = window_mean(time, table["iref"], t_leave - WINDOW, t_leave)
-            current = float(np.interp(t_open, time, table["iin"]))
+            zero = window_mean(time, table["iref"], t_leave - period, t_leave)
+            current = window_mean(time, table["iin"], t_open - period / 2, t_open + period / 2)
             records.append((t_open, cell, t_leave, held - zero, current))
     records.sort()
     return records
@@ -130,6 +147,12 @@ def errors(records):
     return np.array([r[3] - r[4] for r in records])
 
 
+def both_cells(records):
+    """Mean of the two cells' mean errors, in A."""
+    error = errors(records)
+    return float(np.mean([np.mean(error[[r[1] == cell for r in records]]) for cell in CELLS]))
+
+
 def clock_period(records):
     opens = np.array([r[0] for r in records])
     if opens.size < 3:
@@ -138,8 +161,8 @@ def clock_period(records):
 
 
 def channel(table):
-    start = constant(table, "tstart")
-    stop = constant(table, "tstop")
+    start = constant(table, "start")
+    stop = constant(table, "stop")
     if "done" in table and np.interp(start, table["time"], table["done"]) < 0.5 * np.max(table["done"]):
         raise MeasureError("the trim had not finished when the measured period began")
     chosen = select(samples(table), start, stop)
@@ -155,8 +178,8 @@ def channel(table):
 
 
 def dcsweep(table):
-    start = constant(table, "tstart")
-    step = constant(table, "tstep")
+    start = constant(table, "start")
+    step = constant(table, "step")
     levels = int(round(constant(table, "levels")))
     records = samples(table)
     period = clock_period(records)
@@ -188,12 +211,12 @@ def code_at(table, moment):
 
 
 def trim(table):
-    pre_start = constant(table, "tpre0")
-    pre_stop = constant(table, "tpre1")
+    pre_start = constant(table, "pre_start")
+    pre_stop = constant(table, "pre_stop")
     time = table["time"]
     records = samples(table)
     period = clock_period(records)
-    pretrim = float(np.mean(errors(select(records, pre_start, pre_stop))))
+    pretrim = both_cells(select(records, pre_start, pre_stop))
 
     half = 0.5 * float(np.max(table["vdd"]))
     releases = crossings(time, table["rstn"], half, "rise")
@@ -203,21 +226,25 @@ def trim(table):
     settle = math.ceil((dones[0] - releases[0]) / period - 0.25)
     final = code_at(table, dones[0] + 0.25 * period)
 
-    # runs of one code after the trim, less the first clock of each
+    # runs of one code after the trim, less the first sample of each; a sample
+    # whose end-of-hold window sees the code change belongs to neither run
     runs = []
     for record in (r for r in records if r[0] > dones[0]):
-        code = code_at(table, record[0] - 0.1 * period)
+        code = code_at(table, record[2] - WINDOW)
+        if code != code_at(table, record[2]):
+            runs.append((None, []))
+            continue
         if not runs or runs[-1][0] != code:
             runs.append((code, []))
         runs[-1][1].append(record)
     groups = {}
     for code, run in runs:
-        groups.setdefault(code, []).extend(run[2:])
+        if code is not None:
+            groups.setdefault(code, []).extend(run[1:])
     offsets = {}
     for code, group in groups.items():
-        if {r[1] for r in group} != set(CELLS):
-            continue
-        offsets[code] = float(np.mean(errors(group)))
+        if {r[1] for r in group} == set(CELLS):
+            offsets[code] = both_cells(group)
     expected = {code for code in range(final - 2, final + 3) if 0 <= code <= 63}
     if set(offsets) != expected:
         raise MeasureError(f"codes after the trim {sorted(offsets)} are not {sorted(expected)}")
@@ -232,9 +259,9 @@ def trim(table):
 
 
 BENCHES = {
-    "channel": (channel, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "tstart", "tstop"]),
-    "dcsweep": (dcsweep, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "tstart", "tstep", "levels"]),
-    "trim": (trim, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "tpre0", "tpre1", "rstn", "done", "vdd"]
+    "channel": (channel, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "start", "stop"]),
+    "dcsweep": (dcsweep, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "start", "step", "levels"]),
+    "trim": (trim, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "pre_start", "pre_stop", "rstn", "done", "vdd"]
              + [f"d{bit}" for bit in range(6)]),
 }
 

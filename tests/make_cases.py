@@ -104,7 +104,7 @@ def write(name, data):
 def channel_case():
     ramp = lambda t: 2e-6 + 0.1e-6 * (t / 1e-9)
     error = lambda t, cell: 0.3e-6 if cell == "a" else -0.1e-6
-    data, _ = table(12, ramp, error, {"tstart": lambda t: 100e-9, "tstop": lambda t: 900e-9})
+    data, _ = table(12, ramp, error, {"start": lambda t: 100e-9, "stop": lambda t: 900e-9})
     write("channel_known.txt", data)
 
 
@@ -121,7 +121,7 @@ def dcsweep_case(name, peak_level, sign):
     current = lambda t: 5e-6 * level_of(t)
     error = lambda t, cell: 0.01 * current(t) - 0.3e-6 + residual.get(level_of(t), 0.0)
     extra = [start + k * step for k in range(levels)] + [start + k * step - 0.01e-9 for k in range(1, levels)]
-    columns = {"tstart": lambda t: start, "tstep": lambda t: step, "levels": lambda t: levels}
+    columns = {"start": lambda t: start, "step": lambda t: step, "levels": lambda t: levels}
     data, _ = table(frames, current, error, columns, extra)
     write(name, data)
 
@@ -144,9 +144,9 @@ def trim_case(name, final, best):
     offsets = {c: (c - best) * 0.15e-6 + (0.02e-6 if c == best else 0.0) for c in sweep}
 
     def error(t, cell):
-        if t < 4 * PERIOD:
+        if t < 5 * PERIOD:
             return 1.1e-6 if cell == "a" else 0.7e-6
-        return offsets.get(code(t), 0.0) + (0.05e-6 if cell == "a" else -0.05e-6)
+        return offsets.get(code(t + PERIOD - 1e-9), 0.0) + (0.05e-6 if cell == "a" else -0.05e-6)
 
     bit = lambda b: (lambda t: VDD if (code(t) >> b) & 1 else 0.0)
     columns = {f"d{b}": bit(b) for b in range(6)}
@@ -154,8 +154,8 @@ def trim_case(name, final, best):
         "rstn": lambda t: VDD if t >= release else 0.0,
         "done": lambda t: VDD if t >= done else 0.0,
         "vdd": lambda t: VDD,
-        "tpre0": lambda t: 0.0,
-        "tpre1": lambda t: 4 * PERIOD,
+        "pre_start": lambda t: 0.5 * PERIOD,
+        "pre_stop": lambda t: 4.5 * PERIOD,
     })
     extra = [release - 1e-12, release, done - 1e-12, done]
     extra += [done + k * hold + d for k in range(len(sweep) + 2) for d in (-1e-12, 0.0)]
