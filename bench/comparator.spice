@@ -40,11 +40,11 @@ let ti = i(vzi)/(1 - i(vzi))
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = db(t)
 let phase = 180/pi*cph(t)
-meas ac ugf_hz when gain=0 fall=1
-meas ac cross find phase at=ugf_hz
+meas ac crossover when gain=0 fall=1
+meas ac phase_at find phase at=crossover
 meas ac peak_gain max gain
-let pm = 180 + cross
-let ugf = ugf_hz/1e6
+let pm = 180 + phase_at
+let ugf = crossover/1e6
 echo "pm = $&pm"
 echo "ugf = $&ugf"
 echo "loop_gain_db = $&peak_gain"

@@ -25,6 +25,8 @@ rload half iout_load 1k
 cload iout_load 0 0.5p
 vsense_iout iout_load iout 0
 
+.include ../ip/sith_top.spice
+.include ../ip/sith_core.spice
 xdut vdd 0 clk iref iin iout ph cmp trim crst d5 d4 d3 d2 d1 d0 sith_top
 
 * trim logic, bridged like a small standard cell: 2 kohm, 150 ps edges

@@ -71,14 +71,14 @@ foreach level 0 50e-6 100e-6
   let phase_a = 180/pi*cph(ta)
   let gain_b = db(tb)
   let phase_b = 180/pi*cph(tb)
-  meas ac ugf_a when gain_a=0 fall=1
-  meas ac cross_a find phase_a at=ugf_a
-  meas ac ugf_b when gain_b=0 fall=1
-  meas ac cross_b find phase_b at=ugf_b
-  let pm_a = 180 + cross_a
-  let pm_b = 180 + cross_b
-  let mhz_a = ugf_a/1e6
-  let mhz_b = ugf_b/1e6
+  meas ac crossover_a when gain_a=0 fall=1
+  meas ac phase_at_a find phase_a at=crossover_a
+  meas ac crossover_b when gain_b=0 fall=1
+  meas ac phase_at_b find phase_b at=crossover_b
+  let pm_a = 180 + phase_at_a
+  let pm_b = 180 + phase_at_b
+  let mhz_a = crossover_a/1e6
+  let mhz_b = crossover_b/1e6
   let ua = $level*1e6
   echo "level_ua = $&ua"
   echo "pm_a = $&pm_a"

@@ -118,14 +118,15 @@ def samples(table):
     records = []
     for cell in CELLS:
         opens, joins, leaves = edges[cell]
-        for t_open in opens:
+        # the divider settles in the first periods after power-up
+        for t_open in opens[opens > time[0] + 2 * period]:
             later = leaves[leaves > t_open]
             if later.size == 0:
                 continue
             t_leave = later[0]
             if not np.any((joins > t_open) & (joins < t_leave)):
                 raise MeasureError(f"cell {cell} did not join Y after its opening edge at {t_open:.4g} s")
-            if t_open - period / 2 < time[0] or t_leave - period < time[0] or t_open + period / 2 > time[-1]:
+            if t_open + period / 2 > time[-1]:
                 continue
             held = window_mean(time, table["iout"], t_leave - WINDOW, t_leave)
             zero = window_mean(time, table["iref"], t_leave - period, t_leave)

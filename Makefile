@@ -1,0 +1,41 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp
+
+.PHONY: all rtl test pytest signoff channel sim switch-table clean
+
+all: rtl
+
+rtl: $(VVP)
+
+build/rtl/sith_trim.vvp: rtl/sith_trim_cosim.sv rtl/sith_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s sith_trim_cosim -o $@ $^
+
+build/rtl/sith_trim_sweep.vvp: bench/sith_trim_sweep.sv rtl/sith_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s sith_trim_sweep -o $@ $^
+
+# what CI runs
+test: pytest signoff
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+# the main job: the channel at one corner, with its figures
+channel: rtl
+	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER)
+
+# any bench at one corner: make sim BENCH=loop CORNER=ss
+sim: rtl
+	$(SIGNOFF) sim signoff/sith.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "bench", "trim_cosim_check.spice")
+VVP = os.path.join(ROOT, "build", "rtl", "sith_trim.vvp")
+
+# target, cmp held mid-rail, expected code and rail
+CASES = {1: (20, 0), 2: (63, 1), 3: (0, 1), 4: (63, 1), 5: (41, 0)}
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.path.isfile(VVP), f"{VVP} is missing; run make rtl"
+    folder = tmp_path_factory.mktemp("trim_cosim")
+    os.symlink(os.path.join(ROOT, "build"), folder / "build")
+    run = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    figures = re.findall(r"^(case|code|settle_clocks|rail) = (\S+)$", run.stdout, re.MULTILINE)
+    cases = {}
+    for name, value in figures:
+        if name == "case":
+            current = cases.setdefault(int(value), {})
+        else:
+            current[name] = float(value)
+    return cases
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_search_result(results, case):
+    code, rail = CASES[case]
+    assert results[case]["code"] == code
+    assert results[case]["rail"] == rail
+    assert 46 <= results[case]["settle_clocks"] <= 47
