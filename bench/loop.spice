@@ -18,7 +18,7 @@ xbias VDD 0 iref VBP vbd VCN sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
-xggi VDD 0 pin x VBP sith_ggi
+xggi VDD 0 pin x VBP vbd sith_ggi
 cx x 0 40f
 xa VDD 0 x Y VCN VDD 0 VDD 0 0 VDD GS GM sith_cell
 xb VDD 0 x Y VCN 0 VDD 0 VDD VDD 0 held held sith_cell
@@ -33,7 +33,7 @@ xbias VDD 0 iref VBP vbd VCN sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
-xggi VDD 0 pin x VBP sith_ggi
+xggi VDD 0 pin x VBP vbd sith_ggi
 cx x 0 40f
 xa VDD 0 x Y VCN 0 VDD 0 VDD VDD 0 held held sith_cell
 rheld held VCN 1g
