@@ -4,11 +4,11 @@
 * The diode is cascoded at vcn like the comparator's copy of it, so both sit at
 * the same drain voltage. vcn comes from the uncascoded copy below, which starts
 * as soon as iref lifts the pin.
-xref ref_drain IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit nmos, 128 um2 so its copies match within 0.5 %
-xrefc IREF VCN ref_drain VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ low vov leaves the unit 0.25 v at ss
+xref ref_drain IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ unit nmos, 512 um2 so the comparator's copy matches within 0.35 %
+xrefc IREF VCN ref_drain VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ low vov leaves the unit 0.25 v at ss
 
 * pmos reference
-xnp VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit copy, 10 ua
+xnp VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ unit copy, 10 ua
 xpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, vsg near 1.2 v leaves headroom at 1.62 v
 
 * dac unit reference

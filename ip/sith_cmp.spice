@@ -19,21 +19,30 @@ xcon clock clock_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xcop clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output steering
-* Both paths are single nfets with the gate at vdd when on. A pmos half would never
-* conduct with y below 0.9 v, and the nfet passes the sunk current as a cascode.
-xout IOUT trim_n Y VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ y stays under vdd - vgs at 120 ua
+* Both paths are single nfets, because a pmos half would never conduct with y
+* below 0.9 v. The output nfet is a cascode whose gate sits one vgs above the
+* integrator's trip point, so y stays at the trim-time level at zero input and
+* the held current does not move between trim and use.
+xout IOUT steer_gate Y VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vgs near threshold at 10 ua, y drops 0.15 v by 120 ua
 xin input trim_on Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries about 10 ua
+xsgn steer_gate trim_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsgp steer_gate trim_on steer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swings the gate between ground and steer
+
+* steering gate level, trip point plus the output nfet's vgs at 10 ua
+xsrc steer VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
+xsd steer steer steer_base VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ a quarter of xout at a quarter of 10 ua
+xsb steer_base steer_base VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ amplifier replica
 
 * keep-alive while trim is low
 xka input trim_n keep VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkeep keep VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ iref copy, the cell current it stands for
 
 * reference, iref plus half an lsb, into the input node
-xref ref_drain VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ equal to the iref diode, area for 0.5 % matching
-xrefc ref_gate VCN ref_drain VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ same cascode as the iref diode
+xref ref_drain VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ equal to the iref diode, 512 um2 for matching
+xrefc ref_gate VCN ref_drain VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ same cascode as the iref diode
 xhalf1 ref_gate VBD half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two dac units in series, half an lsb
 xhalf2 half VBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrefd ref_gate ref_gate VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=129 ps=129 $ low vov leaves the cascode 0.12 v at ss, area for matching
+xrefd ref_gate ref_gate VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=129 ps=129 $ low vov leaves the cascode 0.12 v at ss; l=8 ran 1 % off on drain voltage
 xrefs input ref_gate VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=129 ps=129 $ static, so its size costs no speed
 
 * window

@@ -16,6 +16,7 @@ import numpy as np
 
 CELLS = ("a", "b")
 WINDOW = 2e-9
+GUARD = 1e-9
 SINE_PERIOD = 2e-6
 
 
@@ -97,6 +98,10 @@ def window_mean(time, value, start, stop):
 def samples(table):
     """One record per opening edge: (opening edge, cell, leaving edge, held - zero scale, input) in A.
 
+    The held value is the mean of IOUT over 2 ns ending 1 ns before the holding
+    cell's Y switch opens. The other cell's opening edge comes with it and kicks
+    Y through the open switch's capacitance, by up to 7 uA at ff for 0.2 ns.
+
     The pin currents carry the kickback of every switching edge, so the input
     and the zero scale are averaged over one clock period, centred on the
     opening edge for the input. On a sine this is off by period**2/24 times
@@ -128,7 +133,7 @@ def samples(table):
                 raise MeasureError(f"cell {cell} did not join Y after its opening edge at {t_open:.4g} s")
             if t_open + period / 2 > time[-1]:
                 continue
-            held = window_mean(time, table["iout"], t_leave - WINDOW, t_leave)
+            held = window_mean(time, table["iout"], t_leave - GUARD - WINDOW, t_leave - GUARD)
             zero = window_mean(time, table["iref"], t_leave - period, t_leave)
             current = window_mean(time, table["iin"], t_open - period / 2, t_open + period / 2)
             records.append((t_open, cell, t_leave, held - zero, current))
@@ -231,8 +236,8 @@ def trim(table):
     # whose end-of-hold window sees the code change belongs to neither run
     runs = []
     for record in (r for r in records if r[0] > dones[0]):
-        code = code_at(table, record[2] - WINDOW)
-        if code != code_at(table, record[2]):
+        code = code_at(table, record[2] - GUARD - WINDOW)
+        if code != code_at(table, record[2] - GUARD):
             runs.append((None, []))
             continue
         if not runs or runs[-1][0] != code:
