@@ -30,7 +30,9 @@ vsense_iout iout_load iout 0
 xdut vdd 0 clk iref iin iout ph cmp trim crst d5 d4 d3 d2 d1 d0 sith_top
 
 * trim logic, bridged like a small standard cell: 2 kohm, 150 ps edges
-aadc [ph cmp rstn clk] [ph_d cmp_d rstn_d clk_d] bridge_in
+* The logic is clocked from the clock source ahead of the 1 kohm. At the pin the
+* input stages' kickback can cross the bridge's narrow threshold band twice.
+aadc [ph cmp rstn clk_source] [ph_d cmp_d rstn_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2-5m} in_high={vdd/2+5m} rise_delay=10p fall_delay=10p
 atrim [ph_d cmp_d rstn_d clk_d] [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d] trim_logic
 adac [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d]

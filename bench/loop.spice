@@ -14,7 +14,7 @@ vy y 0 0.6
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref VBP vbd VCN sith_bias
+xbias VDD 0 iref VBP vbd VCN vcn_a vcn_b sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
@@ -29,7 +29,7 @@ rheld held VCN 1g
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref VBP vbd VCN sith_bias
+xbias VDD 0 iref VBP vbd VCN vcn_a vcn_b sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p

@@ -1,4 +1,4 @@
-.subckt sith_bias VDD VSS IREF VBP VBD VCN
+.subckt sith_bias VDD VSS IREF VBP VBD VCN VCNA VCNB
 
 * reference diode
 * The diode is cascoded at vcn like the comparator's copy of it, so both sit at
@@ -15,8 +15,18 @@ xpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=
 xpdac VBD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
 xdac VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 64 units of w=0.5 l=16, one lsb each
 
-* cascode gate
-xpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
-xrcn VCN vcn_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
-xmcn vcn_base vcn_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+* cascode gates
+* Each memory cell has a cascode gate of its own. A cell that leaves Y sinks
+* its current from nothing until it reaches X, its cascode source collapses
+* and kicks the gate line, and on a shared line that kick would reach the
+* holding cell. VCN itself serves only the reference diode and the comparator.
+xpvcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
+xrvcn VCN vcn_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
+xmvcn vcn_base vcn_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+xpvcna VCNA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
+xrvcna VCNA vcna_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
+xmvcna vcna_base vcna_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+xpvcnb VCNB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
+xrvcnb VCNB vcnb_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
+xmvcnb vcnb_base vcnb_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
 .ends

@@ -1,7 +1,7 @@
 .subckt sith_cell VDD VSS X Y VCN PG PGN PX PXN PY PYN GS GM
 
 * memory and cascode
-xmem drain GM VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=1 ad=29 as=29 pd=224 ps=224 $ vov under 0.1 v at 110 ua keeps the gate low for the switch, 1 pf holds the charge
+xmem drain GM VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=1 ad=58 as=58 pd=448 ps=448 $ gate under 0.67 v at ss for the switch, 2 pf halves the injected step
 xcas node VCN drain VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=14.5 as=14.5 pd=112 ps=112 $ small vov so the memory keeps its vds at 110 ua
 
 * gate switch with antiphase half-size dummies

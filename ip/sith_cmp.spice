@@ -23,14 +23,14 @@ xcop clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * below 0.9 v. The output nfet is a cascode whose gate sits one vgs above the
 * integrator's trip point, so y stays at the trim-time level at zero input and
 * the held current does not move between trim and use.
-xout IOUT steer_gate Y VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vgs near threshold at 10 ua, y drops 0.15 v by 120 ua
+xout IOUT steer_gate Y VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
 xin input trim_on Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries about 10 ua
 xsgn steer_gate trim_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsgp steer_gate trim_on steer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swings the gate between ground and steer
 
 * steering gate level, trip point plus the output nfet's vgs at 10 ua
 xsrc steer VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
-xsd steer steer steer_base VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ a quarter of xout at a quarter of 10 ua
+xsd steer steer steer_base VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ xout at 30 ua, mid-scale, so y sits near the trip point
 xsb steer_base steer_base VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ amplifier replica
 
 * keep-alive while trim is low
