@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_iin) i(vsense_iref) v(done) i(vdd)
-tran 20p $&tend 0 100p
+tran 50p $&tend 0 200p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
 let ya = v(xdut.ya)

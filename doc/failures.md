@@ -29,3 +29,33 @@ The IIN sense source carries the kickback of every switching edge, about 3 uA at
 ## Trim sweep samples across a code change
 
 The trim bench changes the code at a clock edge, which falls inside the last 2 ns of the sample then being held. Those samples mixed two codes and moved the per-code offsets by up to 0.3 uA. Samples whose end-of-hold window sees a code change are now dropped, and each code is judged on the samples after the first.
+
+## Held window caught the opening edge's kick
+
+The end-of-hold window first ended at the holding cell's Y switch, which opens together with the other cell's gate switch. That edge kicks Y through the other cell's open Y switch, by up to 7 uA for 0.2 ns at ff, and moved the held value of each sample by up to 0.37 uA. The window now ends 1 ns before the Y switch opens, where the held current is flat.
+
+## DAC weights at the major carry
+
+Binary sinks drawn as single devices of w=0.5 to w=16 (l=16) gave a step of 0.39 uA from code 31 to 32 at ff against 0.13 uA elsewhere, because the narrow unit and the wide MSB differ in current density. Each bit is now built from repeated unit sinks, typed out by tools/gen_sith_dac.py.
+
+## Held current between trim and use
+
+With the output steering gate at VDD, Y sat near 0.8 to 1.0 V in use and near the integrator's trip point (0.55 to 0.66 V) during the trim. The DAC's fixed source and the cells' output conductance moved the held current by up to 0.2 uA between the two, so the trim ended up to two codes high. The steering gate is now one output-nfet vgs above a replica of the trip point, so Y sits at the same level in both modes.
+
+## Gain error at ff
+
+The channel read 1.5 % low at 100 uA at ff (0.92 uA rms held error) once Y had come down. With ideal phases the cell alone was 1.2 % low at ff, from the charge that the dummies do not take back, which scales with the memory's gm. Doubling the memory width (w=400, 2 pF of gate) halves the injected step at equal gm, and the held error at ff fell to 0.53 uA rms. Each cell also got a cascode gate line of its own, because the cell that leaves Y kicks its cascode gate by up to 0.25 V and a shared line carried that into the holding cell.
+
+## Trim code error, three attempts
+
+All runs are signoff run on the schematic, five corners with five mismatch samples each.
+
+1. First comparator in the channel: code error 2 in 24 of 25 runs, offsets 0.14 to 0.89 uA. Causes: the edge kick in the held window, the DAC carry step and the Y level difference above.
+2. Those three fixed, reference devices enlarged: offsets 0.05 to 0.38 uA, code error 2 in most runs.
+3. Cascode lines per cell and the wider memory: offsets 0.04 to 0.38 uA, code error 0 to 2, 17 of 25 runs at 2.
+
+The remaining error is set by the input source's 5 MOhm, which draws 0.17 to 0.22 uA from the IIN pin at zero input. The offset row counts it as input, while the comparator can only round the held current to its own reference, so the best code lies 1.1 to 1.4 LSB below the comparator's target. The pin sits a pfet vsg above ground (0.83 to 1.09 V over corners) because the grounded gate is at VSS, so the design cannot lower it further. A truncating comparator (IREF without the half LSB) would land nearer by accident of this source impedance, but it was rejected, because it leaves the offset of an ideal source between 0 and -1 LSB.
+
+## Logic clock double edges in the cosimulation
+
+Some bits of the trim took five clocks instead of six (trim_clocks 42 to 47 instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim search itself is correct in tests/test_trim_cosim.py, where no transistors force rejected time steps, so the extra edges are suspected to come from the d_cosim coupling when ngspice rejects an analog time step. That was not shown, and the cause is open.
