@@ -37,5 +37,9 @@ channel: rtl
 sim: rtl
 	$(SIGNOFF) sim signoff/sith.toml $(BENCH) --corner $(CORNER)
 
+# doc/switch_conductance.md from the switch bench at every corner
+switch-table:
+	$(PYTHON) tools/switch_table.py
+
 clean:
 	rm -rf build

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - ss, -20 C, 1.62 V: the gate switch near threshold over the memory gate range, the gate pole below the loop's unity-gain frequency.
+     - serious
+     - Memory nfet w=400 l=1, so its gate stays between 0.54 and 0.64 V at ss, -20 C, 1.62 V. The gate switch (nfet and pfet 8/0.15) then gives 1.7 to 3.2 mS there, with more than 0.1 V of nfet overdrive. The memory, the switch and the loop were sized from the table in doc/switch_conductance.md. No compensation beyond the gate capacitance was needed, and the lowest phase margin is 54.5 degrees (ss).
+     - switch bench at five corners (make switch-table); rows loop_pm_a and loop_pm_b at 0, 50 and 100 uA at every corner
+   * - R2
+     - ff, 1.98 V, 100 C, zero input: the swap charge drawn from Y is averaged by a comparator that integrates the whole period.
+     - serious
+     - The integrator takes the difference current only while WIN is high (CLK low, the late half of each hold). While WIN is low the difference goes to a replica of the integrator's input, so Y and the input node stay put.
+     - rows dc_offset and trim_code_error at every corner with five mismatch samples
+   * - R3
+     - A mismatch sample whose cells differ by 0.8 uA leaves A/B ripple in a comparator read at a fixed phase.
+     - serious
+     - Each bit integrates four windows, two holds of each cell, after a reset clock.
+     - row dc_offset with mismatch
+   * - R4
+     - ss, first bit decided from a 10 uA step on an unfed comparator.
+     - serious
+     - The comparator input is held by a keep-alive copy of IREF while TRIM is low, the search waits 8 clocks before bit 5, and the integrator is reset at every bit.
+     - rows trim_code_error and trim_clocks
+   * - R5
+     - tt, zero input: a sign-only search truncates, and the IREF shunt moves the zero scale.
+     - serious
+     - The comparator threshold is IREF plus half an LSB (see S1), and IREF and IIN are read from 0 V sense sources. The 5 MOhm across the input source draws about 0.2 uA from the IIN pin at zero input, which the trim cannot see and which the offset row counts, so it stays as a known part of the offset.
+     - row dc_offset; tests/test_measure.py
+   * - R6
+     - A last-bit residue inside the comparator's linear band leaves CMP mid-rail.
+     - moderate
+     - sith_cmp ends in a clocked regenerative latch and a set-reset latch. sith_trim registers cmp at the falling edge and reads an unknown as 0.
+     - tests/test_trim_cosim.py, case 4 (cmp held mid-rail, read as 0)
+   * - R7
+     - The memory's gm changes three to six times over the input range.
+     - moderate
+     - Poles placed from the 100 uA case. The loop bench prints the unity-gain frequency at each level: 123 to 154 MHz at 100 uA, and 16 to 20 MHz at zero input, below the plan's 30 MHz since the memory was doubled (see doc/failures.md, gain error at ff). The held error rows are met with it.
+     - loop bench (ugf_a, ugf_b); rows held_error
+   * - R8
+     - A sine that starts at 50 uA on its steepest slope, or a SIN source that outputs its offset during the trim.
+     - moderate
+     - The channel bench drives 50 - 50 cos from zero at a clock edge after DONE and measures one period from two clocks later. sith/measure.py refuses a record where DONE is low at the start of the measured period.
+     - channel bench; tests/test_measure.py (known-answer record)
+   * - R9
+     - The locked rows imply about 80 transient runs.
+     - moderate
+     - Trim sweep of final-2 to final+2 at four clocks each. CPU time per bench is recorded in the README.
+     - README, CI run
+   * - R10
+     - tt, input at -20 uA: the grounded gate cuts off and the pin has nothing to clamp it.
+     - moderate
+     - A twentieth-size copy of the grounded gate carries one DAC unit while the input is in range. When the input falls 5 to 7 uA below zero it can no longer supply it, and a pmos feeds the pin until the input returns.
+     - DC run of the input stage at tt, ss and ff (clamp off from -1 uA up, on by -7 uA). The recovery time is not yet simulated.
+   * - R11
+     - RSTN pulsed while current flows: the code rails with no flag.
+     - minor
+     - RAIL rises when the search ends on 0 or 63. A restart needs zero input.
+     - tests/test_trim_cosim.py, cases 2, 3 and 5
+   * - R12
+     - The held-error budget carried too little for the offset left after trim.
+     - minor
+     - The full post-trim offset is carried in the budget.
+     - rows held_error
+   * - S1
+     - The half-LSB shift in the DAC's fixed source shifts the codes but not the residual, so a sign-only search still leaves 0 to -1 LSB, and with -0.15 uA of comparator offset it can end two codes from the best.
+     - serious
+     - The fixed DAC source is 32 LSB and the comparator compares the held current with IREF plus half an LSB (two DAC units in series), so the search rounds and the shift never reaches IOUT.
+     - rows dc_offset and trim_code_error
+   * - S2
+     - Comparing the model and the transistors at code 32 lets an untrimmed offset of about 3.3 uA hide a disagreement of 0.8 uA in the trimmed error.
+     - serious
+     - The model bench is not built yet. Its description in signoff/pending requires the comparison after trim: the transistor channel's trimmed run against the model after its own trim, over the same sine period.
+     - not built yet (signoff/pending, model)
