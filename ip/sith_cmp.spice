@@ -20,9 +20,10 @@ xcop clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * output steering
 * Both paths are single nfets, because a pmos half would never conduct with y
-* below 0.9 v. The output nfet is a cascode whose gate sits one vgs above the
-* integrator's trip point, so y stays at the trim-time level at zero input and
-* the held current does not move between trim and use.
+* below 0.9 v. The output nfet is a cascode whose gate sits one vgs (at 30 ua)
+* above a replica of the integrator's trip point, so y stays within 0.05 v of
+* its trim-time level at the bottom of the range and the held current does not
+* move between trim and use.
 xout IOUT steer_gate Y VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
 xin input trim_on Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries about 10 ua
 xsgn steer_gate trim_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

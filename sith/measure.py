@@ -1,10 +1,6 @@
 """Held-current figures of the sith track-and-hold from ngspice wrdata tables.
 
-Each bench writes one table (wrdata with wr_singlescale and wr_vecnames) holding
-the time, the gate-switch and Y-switch phases of both cells, the currents of the
-0 V sense sources on IOUT, IIN and IREF, and a few constant columns that say
-which part of the record is measured. All currents in the table are in A and
-positive into the pin; the figures are printed in uA.
+Currents in the tables are in A and positive into the pin. Figures print in uA.
 """
 
 import argparse

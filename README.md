@@ -96,7 +96,7 @@ Single-thread ngspice CPU time per run at tt on this machine (user seconds, one 
 | loop | AC | 3 s | 5 |
 | comparator | AC | 1 s | 5 |
 
-That is about 74 CPU-minutes of simulation. A whole `signoff run signoff/sith.toml` took 16 minutes of wall time (its spec check 951 s) on the 8-core machine of this release, against the 30-minute aim. CI_LINE
+That is about 74 CPU-minutes of simulation. The CI run of this release (.ci/run from a fresh clone with an empty HOME, on 8 cores) took 10 min 24 s of wall time, of which signoff's spec check was 612 s, and 77.7 CPU-minutes (4603 s user, 61 s system), against the 30-minute aim. On a 2-core machine that is about 40 minutes.
 
 ## Python
 
