@@ -61,7 +61,7 @@ The plan was reviewed before design work began, and the cases below were worked 
      - tt, input at -20 uA: the grounded gate cuts off and the pin has nothing to clamp it.
      - moderate
      - A twentieth-size copy of the grounded gate carries one DAC unit while the input is in range. When the input falls 5 to 7 uA below zero it can no longer supply it, and a pmos feeds the pin until the input returns.
-     - DC run of the input stage at tt, ss and ff (clamp off from -1 uA up, on by -7 uA). The recovery time is not yet simulated.
+     - DC run of the input stage at tt, ss and ff (clamp off from -1 uA up, on by -7 uA). Recovery was run once at tt outside the project's benches (signoff/pending, clamp-recovery).
    * - R11
      - RSTN pulsed while current flows: the code rails with no flag.
      - minor
