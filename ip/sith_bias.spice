@@ -22,11 +22,11 @@ xdac VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.6 p
 * holding cell. VCN itself serves only the reference diode and the comparator.
 xpvcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
 xrvcn VCN vcn_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
-xmvcn vcn_base vcn_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+xmvcn vcn_base vcn_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at twice its 110 ua density, clear of the low edge of the ss window
 xpvcna VCNA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
 xrvcna VCNA vcna_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
-xmvcna vcna_base vcna_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+xmvcna vcna_base vcna_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at twice its 110 ua density, clear of the low edge of the ss window
 xpvcnb VCNB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
 xrvcnb VCNB vcnb_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
-xmvcnb vcnb_base vcnb_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at the 110 ua density
+xmvcnb vcnb_base vcnb_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at twice its 110 ua density, clear of the low edge of the ss window
 .ends

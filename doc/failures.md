@@ -4,7 +4,7 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 
 ## Cascode gate window with a plain diode
 
-A single nfet diode (w=1, l=2) for VCN gave 0.97 V at ff, 100 C, above the 0.95 V top of the window, so the tracking cell lost about 0.8 uA at zero input. The window runs from about 0.9 to 1.2 V at ss, -20 C and from 0.7 to 0.95 V at ff, 100 C, and a diode's overdrive grows with temperature where the window falls. VCN is now a replica of the memory at its 110 uA current density plus 0.3 V across a high-resistance poly resistor, which gives 0.87 V at tt and stays inside the window at ss and ff (core DC runs at each corner).
+A single nfet diode (w=1, l=2) for VCN gave 0.97 V at ff, 100 C, above the 0.95 V top of the window, so the tracking cell lost about 0.8 uA at zero input. The window runs from about 0.9 to 1.2 V at ss, -20 C and from 0.7 to 0.95 V at ff, 100 C, and a diode's overdrive grows with temperature where the window falls. VCN is now a replica of the memory at its 110 uA current density (twice that density since the memory was doubled to w=400) plus 0.3 V across a high-resistance poly resistor, which gives 0.87 to 0.89 V at tt and stays inside the window at ss and ff (core DC runs at each corner, with the w=200 memory).
 
 ## Output steering as a complementary switch
 
