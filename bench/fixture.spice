@@ -1,5 +1,5 @@
 * pin drive and loads of the channel, shared by the channel, dcsweep and trim benches
-* The deck sets fclk, drives rstn and the input source iinb, and defines the
+* The deck sets fclk, drives rstn and the input current into iin_source, and defines the
 * d_cosim model trim_logic.
 
 vdd vdd 0 {vdd}

@@ -13,7 +13,6 @@ import numpy as np
 CELLS = ("a", "b")
 WINDOW = 2e-9
 GUARD = 1e-9
-SINE_PERIOD = 2e-6
 
 
 class MeasureError(Exception):
@@ -49,7 +48,7 @@ def read_table(path, needed):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         table[name] = data[:, column]
-    missing = [name for name in needed if name not in table]
+    missing = [name for name in ["time", *needed] if name not in table]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
     if np.any(np.diff(table["time"]) < 0):

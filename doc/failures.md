@@ -44,7 +44,7 @@ With the output steering gate at VDD, Y sat near 0.8 to 1.0 V in use and near th
 
 ## Gain error at ff
 
-The channel read 1.5 % low at 100 uA at ff (0.92 uA rms held error) once Y had come down. With ideal phases the cell alone was 1.2 % low at ff, from the charge that the dummies do not take back, which scales with the memory's gm. Doubling the memory width (w=400, 2 pF of gate) halves the injected step at equal gm, and the held error at ff fell to 0.53 uA rms. Each cell also got a cascode gate line of its own, because the cell that leaves Y kicks its cascode gate by up to 0.25 V and a shared line carried that into the holding cell.
+The channel read 1.5 % low at 100 uA at ff (0.92 uA rms held error) once Y had come down. With ideal phases the cell alone was 1.2 % low at ff, from the charge that the dummies do not take back, which scales with the memory's gm. Doubling the memory width (w=400, 2 pF of gate) halves the injected step at equal gm, and the held error at ff fell to 0.53 uA rms. Each cell also got a cascode gate line of its own, because the cell that leaves Y kicks its cascode gate and a shared line carried that kick into the holding cell. That change alone did not move the gain at ff measurably (-1.6 % before and after, in a 400 ns run with the w=200 memory), and each line still swings by up to 0.25 V at its own cell's transitions (tt, 100 uA).
 
 ## Trim code error, three attempts
 
@@ -58,4 +58,4 @@ The remaining error is set by the input source's 5 MOhm, which draws 0.17 to 0.2
 
 ## Logic clock double edges in the cosimulation
 
-Some bits of the trim took five clocks instead of six (trim_clocks 42 to 47 instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim search itself is correct in tests/test_trim_cosim.py, where no transistors force rejected time steps, so the extra edges are suspected to come from the d_cosim coupling when ngspice rejects an analog time step. That was not shown, and the cause is open.
+Some bits of the trim took five clocks instead of six (trim_clocks 44 to 47 in the last signoff run and 42 in an earlier one, instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim search itself is correct in tests/test_trim_cosim.py, where no transistors force rejected time steps, so the extra edges are suspected to come from the d_cosim coupling when ngspice rejects an analog time step. That was not shown, and the cause is open.
