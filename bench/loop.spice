@@ -4,6 +4,10 @@ sith sampling loop gain of each cell, broken at the memory gate
 
 vdd vdd 0 {vdd}
 
+.include ../ip/sith_bias.spice
+.include ../ip/sith_ggi.spice
+.include ../ip/sith_core.spice
+
 * y is held where the steering leaves it
 vy y 0 0.6
 
@@ -14,30 +18,28 @@ vy y 0 0.6
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref VBP vbd VCN vcn_a vcn_b sith_bias
+xbias VDD 0 iref VBP vbd vcn vcn_a vcn_b sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x VBP vbd sith_ggi
 cx x 0 40f
-xa VDD 0 x Y VCN VDD 0 VDD 0 0 VDD GS GM sith_cell
-xb VDD 0 x Y VCN 0 VDD 0 VDD VDD 0 held held sith_cell
-rheld held VCN 1g
+xcore VDD 0 x Y vcn_a vcn_b VDD 0 VDD 0 0 VDD 0 VDD 0 VDD VDD 0 GS GM held held sith_core
+rheld held vcn_b 1g
 .ends
 
 .subckt loop_b VDD Y GS GM
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref VBP vbd VCN vcn_a vcn_b sith_bias
+xbias VDD 0 iref VBP vbd vcn vcn_a vcn_b sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x VBP vbd sith_ggi
 cx x 0 40f
-xa VDD 0 x Y VCN 0 VDD 0 VDD VDD 0 held held sith_cell
-rheld held VCN 1g
-xb VDD 0 x Y VCN VDD 0 VDD 0 0 VDD GS GM sith_cell
+xcore VDD 0 x Y vcn_a vcn_b 0 VDD 0 VDD VDD 0 VDD 0 VDD 0 0 VDD held held GS GM sith_core
+rheld held vcn_a 1g
 .ends
 
 xav vdd y gs_av gm_av loop_a
@@ -83,6 +85,8 @@ foreach level 0 50e-6 100e-6
   echo "level_ua = $&ua"
   echo "pm_a = $&pm_a"
   echo "pm_b = $&pm_b"
+  echo "pm = $&pm_a"
+  echo "pm = $&pm_b"
   echo "ugf_a = $&mhz_a"
   echo "ugf_b = $&mhz_b"
 end
