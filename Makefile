@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp
+VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp
 
 .PHONY: all rtl test pytest signoff channel sim switch-table clean
 
@@ -18,6 +18,10 @@ build/rtl/sith_trim.vvp: rtl/sith_trim_cosim.sv rtl/sith_trim.sv
 build/rtl/sith_trim_sweep.vvp: bench/sith_trim_sweep.sv rtl/sith_trim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s sith_trim_sweep -o $@ $^
+
+build/rtl/sith_trim_edges.vvp: bench/sith_trim_edges.sv rtl/sith_trim_cosim.sv rtl/sith_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s sith_trim_edges -o $@ $^
 
 # what CI runs
 test: pytest signoff

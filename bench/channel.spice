@@ -18,26 +18,29 @@ sith channel, trim then one period of a 500 khz sine of 50 ua on 50 ua
 vrstn rstn 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})
 
 * 50 - 50 cos from zero at a clock edge after done
-bin 0 iin_source i = time > tsine ? 50u*(1 - cos(2*pi*500k*(time - tsine))) : 0
+bin 0 iin_stimulus i = time > tsine ? 50u*(1 - cos(2*pi*500k*(time - tsine))) : 0
+
+.options method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_iin) i(vsense_iref) v(done) i(vdd)
+save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref) v(done) v(vdd) i(vdd)
 tran 50p $&tend 0 200p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
 let ya = v(xdut.ya)
 let yb = v(xdut.yb)
 let iout = i(vsense_iout)
+let stimulus = i(vsense_stimulus)
 let iin = i(vsense_iin)
 let iref = i(vsense_iref)
 let done = v(done)
 let start = ga*0 + tstart
 let stop = ga*0 + tstop
-wrdata channel.txt ga gb ya yb iout iin iref done start stop
+wrdata channel.txt ga gb ya yb iout stimulus iin iref done v(vdd) start stop
 meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop
 let power = -supply_current*supply*1e3
 echo "power = $&power"

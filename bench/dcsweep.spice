@@ -16,25 +16,28 @@ sith dc sweep, 21 levels from 0 to 100 ua, four clocks each, code 32
 vrstn rstn 0 0
 
 * steps between clock edges
-bin 0 iin_source i = time < tfirst ? 0 : 5u*min(20, floor((time - tfirst)/tstep))
+bin 0 iin_stimulus i = time < tfirst ? 0 : 5u*min(20, floor((time - tfirst)/tstep))
+
+.options method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_iin) i(vsense_iref)
+save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref)
 tran 50p $&tend 0 200p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
 let ya = v(xdut.ya)
 let yb = v(xdut.yb)
 let iout = i(vsense_iout)
+let stimulus = i(vsense_stimulus)
 let iin = i(vsense_iin)
 let iref = i(vsense_iref)
 let start = ga*0 + first
 let step = ga*0 + step_time
 let levels = ga*0 + 21
-wrdata dcsweep.txt ga gb ya yb iout iin iref start step levels
+wrdata dcsweep.txt ga gb ya yb iout stimulus iin iref start step levels
 .endc
 .end

@@ -1,5 +1,5 @@
 * pin drive and loads of the channel, shared by the channel, dcsweep and trim benches
-* The deck sets fclk, drives rstn and the input current into iin_source, and defines the
+* The deck sets fclk, drives rstn and the input current into iin_stimulus, and defines the
 * d_cosim model trim_logic.
 
 vdd vdd 0 {vdd}
@@ -15,6 +15,9 @@ cref iref_source 0 0.5p
 vsense_iref iref_source iref 0
 
 * input source impedance, 5 mohm and 1 pf
+* The deck drives its ideal source into iin_stimulus. The first sense source
+* reads the stimulus ahead of the impedance, the second the pin current.
+vsense_stimulus iin_stimulus iin_source 0
 rin iin_source 0 5meg
 cin iin_source 0 1p
 vsense_iin iin_source iin 0

@@ -18,6 +18,8 @@ module sith_trim (
   logic       sync_first;
   logic       run;
   logic       ph_q;
+  logic       ph_last;
+  logic       tick;
   logic       cmp_q;
   state_t     state;
   logic [3:0] count;
@@ -38,10 +40,20 @@ module sith_trim (
     end
   end
 
+  // The sequencer advances only on a tick, a change of the registered cell
+  // phase, which comes once per clock period however many edges the clock
+  // input shows in that period.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ph_q <= 1'b0;
-    else ph_q <= ph;
+    if (!rst_n) begin
+      ph_q <= 1'b0;
+      ph_last <= 1'b0;
+    end else begin
+      ph_q <= ph;
+      ph_last <= ph_q;
+    end
   end
+
+  assign tick = ph_q ^ ph_last;
 
   // The comparator latch decides at the rising edge, so it is read at the
   // falling edge. Comparing against 1 makes an x or z input read as 0.
@@ -53,7 +65,7 @@ module sith_trim (
 
   // trial bit decision
   assign trial = 6'b000001 << bit_index;
-  assign bit_end = (state == SEARCH) && (count == 4'(BitClocks - 1));
+  assign bit_end = tick && (state == SEARCH) && (count == 4'(BitClocks - 1));
   assign finish = bit_end && (bit_index == 3'd0);
 
   always_comb begin
@@ -72,7 +84,7 @@ module sith_trim (
       crst <= 1'b1;
       done <= 1'b0;
       rail <= 1'b0;
-    end else if (run) begin
+    end else if (run && tick) begin
       case (state)
         SETTLE: begin
           // hold the last settling clock until ph reads 0, so every bit

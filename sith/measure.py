@@ -13,6 +13,7 @@ import numpy as np
 CELLS = ("a", "b")
 WINDOW = 2e-9
 GUARD = 1e-9
+VALID_BAND = 0.25e-6
 
 
 class MeasureError(Exception):
@@ -91,16 +92,20 @@ def window_mean(time, value, start, stop):
 
 
 def samples(table):
-    """One record per opening edge: (opening edge, cell, leaving edge, held - zero scale, input) in A.
+    """One record per opening edge: (opening edge, cell, leaving edge, held - zero scale, input, pin, valid) in A and s.
 
     The held value is the mean of IOUT over 2 ns ending 1 ns before the holding
     cell's Y switch opens. The other cell's opening edge comes with it and kicks
     Y through the open switch's capacitance, by up to 7 uA at ff for 0.2 ns.
 
-    The pin currents carry the kickback of every switching edge, so the input
-    and the zero scale are averaged over one clock period, centred on the
-    opening edge for the input. On a sine this is off by period**2/24 times
-    its second derivative, 0.03 uA at most at 25 MHz.
+    The input is the stimulus at the opening edge, read ahead of the source's
+    own impedance. The pin current carries the source's draw at the pin voltage
+    and the kickback of every edge, so it is kept apart as the mean over one
+    clock period centred on the opening edge. The zero scale is the IREF pin
+    current averaged over the last period of the hold.
+
+    The valid window is the time from the opening edge until IOUT stays within
+    0.25 uA of the end-of-hold value.
     """
     time = table["time"]
     edges = {}
@@ -128,12 +133,30 @@ def samples(table):
                 raise MeasureError(f"cell {cell} did not join Y after its opening edge at {t_open:.4g} s")
             if t_open + period / 2 > time[-1]:
                 continue
-            held = window_mean(time, table["iout"], t_leave - GUARD - WINDOW, t_leave - GUARD)
+            end = t_leave - GUARD
+            held = window_mean(time, table["iout"], end - WINDOW, end)
             zero = window_mean(time, table["iref"], t_leave - period, t_leave)
-            current = window_mean(time, table["iin"], t_open - period / 2, t_open + period / 2)
-            records.append((t_open, cell, t_leave, held - zero, current))
+            stimulus = float(np.interp(t_open, time, table["stimulus"]))
+            pin = window_mean(time, table["iin"], t_open - period / 2, t_open + period / 2)
+            valid = settled_after(time, table["iout"], held, t_open, end - WINDOW) - t_open
+            records.append((t_open, cell, t_leave, held - zero, stimulus, pin, valid))
     records.sort()
     return records
+
+
+def settled_after(time, value, target, start, stop):
+    """First moment after which value stays within VALID_BAND of target up to stop."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    deviation = np.abs(np.interp(t, time, value) - target) - VALID_BAND
+    outside = np.nonzero(deviation > 0)[0]
+    if outside.size == 0:
+        return start
+    last = outside[-1]
+    if last == t.size - 1:
+        return stop
+    d0, d1 = deviation[last], deviation[last + 1]
+    return float(t[last] + d0 * (t[last + 1] - t[last]) / (d0 - d1))
 
 
 def select(records, start, stop):
@@ -161,11 +184,19 @@ def clock_period(records):
     return float(np.median(np.diff(opens)))
 
 
+def finished_before(table, moment):
+    """The trim's DONE rose once, ahead of moment, and stayed high."""
+    half = 0.5 * float(np.max(table["vdd"]))
+    rises = crossings(table["time"], table["done"], half, "rise")
+    falls = crossings(table["time"], table["done"], half, "fall")
+    if rises.size != 1 or falls.size != 0 or rises[0] > moment:
+        raise MeasureError("the trim had not finished when the measured period began")
+
+
 def channel(table):
     start = constant(table, "start")
     stop = constant(table, "stop")
-    if "done" in table and np.interp(start, table["time"], table["done"]) < 0.5 * np.max(table["done"]):
-        raise MeasureError("the trim had not finished when the measured period began")
+    finished_before(table, start)
     chosen = select(samples(table), start, stop)
     error = errors(chosen)
     by_cell = {cell: error[[r[1] == cell for r in chosen]] for cell in CELLS}
@@ -174,6 +205,8 @@ def channel(table):
         "held_error_peak": float(np.max(np.abs(error))) * 1e6,
         "offset_a": float(np.mean(by_cell["a"])) * 1e6,
         "offset_b": float(np.mean(by_cell["b"])) * 1e6,
+        "pin_draw": float(np.mean([r[4] - r[5] for r in chosen])) * 1e6,
+        "valid_window": float(max(r[6] for r in chosen)) * 1e9,
         "samples": len(chosen),
     }
 
@@ -211,6 +244,24 @@ def code_at(table, moment):
     return code
 
 
+def bit_clocks(table, release, done, period):
+    """Clocks of each trim bit, from CRST.
+
+    CRST stays high from reset through the first clock of the search, and
+    rises again at the end of every bit, for the first clock of the next.
+    """
+    half = 0.5 * float(np.max(table["vdd"]))
+    time = table["time"]
+    rises = crossings(time, table["crst"], half, "rise")
+    falls = crossings(time, table["crst"], half, "fall")
+    rises = rises[(rises > release) & (rises < done + 0.5 * period)]
+    falls = falls[(falls > release) & (falls < done)]
+    if falls.size == 0 or rises.size != 6 or rises[0] < falls[0]:
+        raise MeasureError(f"expected CRST to fall once and rise six times in the search, found {falls.size} and {rises.size}")
+    starts = np.concatenate(([falls[0] - period], rises[:-1]))
+    return [int(round(length)) for length in (rises - starts) / period]
+
+
 def trim(table):
     pre_start = constant(table, "pre_start")
     pre_stop = constant(table, "pre_stop")
@@ -225,6 +276,7 @@ def trim(table):
     if releases.size != 1 or dones.size != 1 or dones[0] < releases[0]:
         raise MeasureError("expected one reset release followed by one rise of done")
     settle = math.ceil((dones[0] - releases[0]) / period - 0.25)
+    bits = bit_clocks(table, releases[0], dones[0], period)
     final = code_at(table, dones[0] + 0.25 * period)
 
     # runs of one code after the trim, less the first sample of each; a sample
@@ -254,16 +306,40 @@ def trim(table):
         "offset": offsets[final] * 1e6,
         "offset_pretrim": pretrim * 1e6,
         "settle_clocks": settle,
+        "shortest_bit": min(bits),
         "code_error": abs(final - best),
         "code": final,
     }
 
 
+def edges(table):
+    """Rising clock edges as the cosimulated logic saw them, against a regular grid.
+
+    An edge that lands on a grid point already taken is an extra edge, and its
+    delay is its distance from that point.
+    """
+    time = table["time"]
+    if time.size < 8:
+        raise MeasureError("fewer than eight logic clock edges")
+    period = float(np.median(np.diff(time)))
+    index = np.round((time - time[0]) / period).astype(int)
+    offset = time - (time[0] + index * period)
+    first = np.concatenate(([True], np.diff(index) > 0))
+    extra = offset[~first] - offset[np.nonzero(~first)[0] - 1]
+    return {
+        "logic_edges": int(time.size),
+        "extra_edges": int(np.count_nonzero(~first)),
+        "extra_edge_delay_max": float(np.max(extra)) * 1e9 if extra.size else 0.0,
+        "missing_edges": int(index[-1] + 1 - np.count_nonzero(first)),
+    }
+
+
+RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
-    "channel": (channel, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "start", "stop"]),
-    "dcsweep": (dcsweep, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "start", "step", "levels"]),
-    "trim": (trim, ["time", "ga", "gb", "ya", "yb", "iout", "iin", "iref", "pre_start", "pre_stop", "rstn", "done", "vdd"]
-             + [f"d{bit}" for bit in range(6)]),
+    "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
+    "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
+    "edges": (edges, ["time"]),
+    "trim": (trim, RECORD + ["pre_start", "pre_stop", "rstn", "done", "crst", "vdd"] + [f"d{bit}" for bit in range(6)]),
 }
 
 

@@ -16,6 +16,7 @@ PERIOD = 40e-9
 EDGE = 0.1e-9
 VDD = 1.8
 ZERO_SCALE = 10e-6
+PIN_DRAW = 0.2e-6
 
 # one 80 ns frame of phases, (rise, fall) in ns, as the clock generator makes them
 PHASES = {"ga": (2.8, 40.2), "ya": (41.8, 80.2), "gb": (42.8, 80.2), "yb": (1.8, 40.2)}
@@ -63,20 +64,33 @@ def breakpoints(frames, extra=()):
     return np.array(sorted(p for p in points if 0.0 <= p <= stop))
 
 
-def table(frames, input_current, held_error, columns=None, extra=()):
-    """Columns of a channel record; held_error(t_open, cell) gives the error in A."""
+def table(frames, stimulus, held_error, columns=None, extra=(), pin=None, kick=None):
+    """Columns of a channel record; held_error(t_open, cell) gives the error in A.
+
+    The pin current is the stimulus less a draw unless pin(t) is given. kick(cell)
+    gives (height, length) of a step on IOUT at the start of that cell's holds,
+    which falls back to the held value over 1 ns.
+    """
+    pin = pin or (lambda t: stimulus(t) - PIN_DRAW)
     edges = opening_edges(frames)
     time = breakpoints(frames, extra)
-    holds = [(open_ + 1.6e-9, leave, input_current(open_ + EDGE / 2) + held_error(open_, cell)) for open_, cell, leave in edges]
-    time = np.unique(np.concatenate([time] + [[start + 2 * EDGE, stop + EDGE, stop + 2 * EDGE] for start, stop, _ in holds]))
+    holds = [(open_ + 1.6e-9, leave, cell, stimulus(open_ + EDGE / 2) + held_error(open_, cell)) for open_, cell, leave in edges]
+    marks = [[start + 2 * EDGE, stop + EDGE, stop + 2 * EDGE] for start, stop, _, _ in holds]
+    if kick:
+        marks += [[start + 2 * EDGE + kick(cell)[1], start + 2 * EDGE + kick(cell)[1] + 1e-9] for start, _, cell, _ in holds]
+    time = np.unique(np.concatenate([time] + marks))
     time = time[time <= frames * 2 * PERIOD]
 
     # the held current flows until the y switch has half closed
     output = np.zeros_like(time)
     for index, t in enumerate(time):
-        for start, stop, value in holds:
+        for start, stop, cell, value in holds:
             if start + 2 * EDGE - 1e-15 <= t <= stop + EDGE + 1e-15:
                 output[index] = ZERO_SCALE + value
+                if kick:
+                    height, length = kick(cell)
+                    since = t - (start + 2 * EDGE)
+                    output[index] += height * min(1.0, max(0.0, (length + 1e-9 - since) / 1e-9))
     data = {
         "time": time,
         "ga": np.array([phase_level("ga", t) for t in time]),
@@ -84,7 +98,8 @@ def table(frames, input_current, held_error, columns=None, extra=()):
         "ya": np.array([phase_level("ya", t) for t in time]),
         "yb": np.array([phase_level("yb", t) for t in time]),
         "iout": output,
-        "iin": np.array([input_current(t) for t in time]),
+        "stimulus": np.array([stimulus(t) for t in time]),
+        "iin": np.array([pin(t) for t in time]),
         "iref": np.full_like(time, ZERO_SCALE),
     }
     for name, function in (columns or {}).items():
@@ -101,22 +116,31 @@ def write(name, data):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def channel_case():
+def channel_case(name, kicked, done_rise=50e-9):
     ramp = lambda t: 2e-6 + 0.1e-6 * (t / 1e-9)
     error = lambda t, cell: 0.3e-6 if cell == "a" else -0.1e-6
-    data, _ = table(12, ramp, error, {"start": lambda t: 100e-9, "stop": lambda t: 900e-9})
-    write("channel_known.txt", data)
+    kick = lambda cell: (2e-6, 4e-9) if cell == kicked else (0.0, 4e-9)
+    columns = {
+        "start": lambda t: 100e-9,
+        "stop": lambda t: 900e-9,
+        "done": lambda t: VDD if t >= done_rise else 0.0,
+        "vdd": lambda t: VDD,
+    }
+    data, _ = table(12, ramp, error, columns, extra=[done_rise - 1e-12, done_rise], kick=kick)
+    write(name, data)
 
 
 def dcsweep_case(name, peak_level, sign):
     levels, clocks = 21, 4
     step = clocks * PERIOD
-    start = 0.0
-    frames = levels * clocks // 2 + 1
+    # each step falls 19.5 ns after an opening edge, so a one-period average
+    # of the input centred on that edge would run 0.7 ns into the next level
+    start = 19.5e-9
+    frames = levels * clocks // 2 + 2
     residual = {peak_level: 2 * sign * 0.2e-6, peak_level - 2: -sign * 0.2e-6, peak_level + 2: -sign * 0.2e-6}
 
     def level_of(t):
-        return min(int((t - start) // step), levels - 1)
+        return min(max(int((t - start) // step), 0), levels - 1)
 
     current = lambda t: 5e-6 * level_of(t)
     error = lambda t, cell: 0.01 * current(t) - 0.3e-6 + residual.get(level_of(t), 0.0)
@@ -126,7 +150,7 @@ def dcsweep_case(name, peak_level, sign):
     write(name, data)
 
 
-def trim_case(name, final, best):
+def trim_case(name, final, best, bits):
     release = 6 * PERIOD
     done = release + 46 * PERIOD + 0.5e-9
     sweep = [c for c in range(final - 2, final + 3) if 0 <= c <= 63]
@@ -148,18 +172,30 @@ def trim_case(name, final, best):
             return 1.1e-6 if cell == "a" else 0.7e-6
         return offsets.get(code(t + PERIOD - 1e-9), 0.0) + (0.05e-6 if cell == "a" else -0.05e-6)
 
+    # crst is high through the first clock of every bit, from reset on
+    search = done - 0.5e-9 - sum(bits) * PERIOD
+    ends = search + np.cumsum(bits) * PERIOD + 0.3e-9
+    crst_edges = [search + PERIOD + 0.3e-9] + [e for end in ends for e in (end, end + PERIOD)]
+
+    def crst(t):
+        if t < search + PERIOD + 0.3e-9:
+            return VDD
+        return VDD if any(end <= t < end + PERIOD for end in ends) else 0.0
+
     bit = lambda b: (lambda t: VDD if (code(t) >> b) & 1 else 0.0)
     columns = {f"d{b}": bit(b) for b in range(6)}
     columns.update({
         "rstn": lambda t: VDD if t >= release else 0.0,
         "done": lambda t: VDD if t >= done else 0.0,
+        "crst": crst,
         "vdd": lambda t: VDD,
         "pre_start": lambda t: 0.5 * PERIOD,
         "pre_stop": lambda t: 4.5 * PERIOD,
     })
     extra = [release - 1e-12, release, done - 1e-12, done]
     extra += [done + k * hold + d for k in range(len(sweep) + 2) for d in (-1e-12, 0.0)]
-    data, _ = table(frames, lambda t: -0.2e-6, error, columns, extra)
+    extra += [e + d for e in crst_edges for d in (-1e-12, 0.0)]
+    data, _ = table(frames, lambda t: 0.0, error, columns, extra)
     write(name, data)
 
 
@@ -181,9 +217,11 @@ def broken_cases():
 
 if __name__ == "__main__":
     os.makedirs(CASES, exist_ok=True)
-    channel_case()
+    channel_case("channel_known.txt", "b")
+    channel_case("channel_kick_a.txt", "a")
+    channel_case("channel_no_done.txt", "b", done_rise=1.0)
     dcsweep_case("dcsweep_peak_high.txt", 5, +1)
     dcsweep_case("dcsweep_peak_low.txt", 15, -1)
-    trim_case("trim_best_above.txt", 20, 21)
-    trim_case("trim_best_below.txt", 20, 18)
+    trim_case("trim_best_above.txt", 20, 21, [6, 6, 6, 6, 6, 6])
+    trim_case("trim_best_below.txt", 20, 18, [6, 6, 5, 6, 6, 6])
     broken_cases()

@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -15,8 +16,9 @@ def run(bench, case):
     return measure.BENCHES[bench][0](measure.read_table(os.path.join(CASES, case), measure.BENCHES[bench][1]))
 
 
-def test_channel_known_answer():
-    figures = run("channel", "channel_known.txt")
+@pytest.mark.parametrize("case", ["channel_known.txt", "channel_kick_a.txt"])
+def test_channel_known_answer(case):
+    figures = run("channel", case)
     assert figures["held_error_rms"] == pytest.approx((0.5 * (0.3 ** 2 + 0.1 ** 2)) ** 0.5, abs=1e-4)
     assert figures["offset_a"] == pytest.approx(0.3, abs=1e-4)
     assert figures["offset_b"] == pytest.approx(-0.1, abs=1e-4)
@@ -24,12 +26,34 @@ def test_channel_known_answer():
     assert figures["samples"] == 20
 
 
+def test_channel_reads_stimulus_not_pin():
+    figures = run("channel", "channel_known.txt")
+    assert figures["pin_draw"] == pytest.approx(0.2, abs=1e-4)
+    table = measure.read_table(os.path.join(CASES, "channel_known.txt"), [])
+    table["iin"] = table["iin"] + 0.5e-6
+    assert measure.channel(table)["held_error_rms"] == pytest.approx(figures["held_error_rms"], abs=1e-6)
+    table["stimulus"] = table["stimulus"] + 0.5e-6
+    assert measure.channel(table)["offset_a"] == pytest.approx(-0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["channel_known.txt", "channel_kick_a.txt"])
+def test_channel_valid_window_is_the_worst_cell(case):
+    # 1.6 ns to the y switch, its 0.2 ns edge, 4.875 ns of kick above 0.25 uA, less half the gate edge
+    assert run("channel", case)["valid_window"] == pytest.approx(6.625, abs=0.01)
+
+
+def test_channel_without_done_fails():
+    with pytest.raises(measure.MeasureError, match="trim had not finished"):
+        run("channel", "channel_no_done.txt")
+
+
 def test_channel_takes_input_at_opening_edge():
     table = measure.read_table(os.path.join(CASES, "channel_known.txt"), [])
     records = measure.samples(table)
-    t_open, cell, t_leave, held, current = records[3]
+    t_open, cell, t_leave, held, current, pin, valid = records[3]
     assert t_leave - t_open == pytest.approx(40e-9, abs=0.1e-9)
     assert current == pytest.approx(2e-6 + 0.1e-6 * (t_open / 1e-9), rel=1e-9)
+    assert pin == pytest.approx(current - 0.2e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("case", ["dcsweep_peak_high.txt", "dcsweep_peak_low.txt"])
@@ -40,14 +64,22 @@ def test_dcsweep_residual_peak_either_sign(case):
     assert figures["intercept"] == pytest.approx(-0.3, abs=1e-4)
 
 
-@pytest.mark.parametrize("case, error, offset", [("trim_best_above.txt", 1, -0.15), ("trim_best_below.txt", 2, 0.3)])
-def test_trim_best_code_either_side(case, error, offset):
+@pytest.mark.parametrize("case, error, offset, shortest", [("trim_best_above.txt", 1, -0.15, 6), ("trim_best_below.txt", 2, 0.3, 5)])
+def test_trim_best_code_either_side(case, error, offset, shortest):
     figures = run("trim", case)
     assert figures["code"] == 20
     assert figures["code_error"] == error
     assert figures["offset"] == pytest.approx(offset, abs=1e-4)
     assert figures["offset_pretrim"] == pytest.approx(0.9, abs=1e-4)
     assert figures["settle_clocks"] == 46
+    assert figures["shortest_bit"] == shortest
+
+
+def test_trim_without_bit_edges_fails():
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    table["crst"] = np.zeros_like(table["crst"])
+    with pytest.raises(measure.MeasureError, match="CRST"):
+        measure.trim(table)
 
 
 @pytest.mark.parametrize("case", ["garbled_number.txt", "truncated_row.txt", "missing_column.txt", "empty.txt", "no_such_file.txt"])
