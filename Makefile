@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp
 
-.PHONY: all rtl test pytest signoff channel sim switch-table clean
+.PHONY: all rtl test pytest signoff channel channel-mismatch channel-50mhz sim switch-table clean
 
 all: rtl
 
@@ -33,9 +33,16 @@ signoff: rtl
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
-# the main job: the channel at one corner, with its figures
+# the main job: one channel run at one corner, with its figures
 channel: rtl
-	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER)
+	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER) --samples 0 --at fclk=25e6
+
+# the channel's mismatch samples, and the channel at a 50 MHz clock
+channel-mismatch: rtl
+	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER) --samples 8 --at fclk=25e6 --out build/signoff/channel-mismatch
+
+channel-50mhz: rtl
+	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER) --samples 0 --at fclk=50e6 --out build/signoff/channel-50mhz
 
 # any bench at one corner: make sim BENCH=loop CORNER=ss
 sim: rtl
