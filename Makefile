@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp
 
-.PHONY: all rtl test pytest signoff channel sim switch-table clean
+.PHONY: all rtl gds layout-png test pytest signoff channel sim switch-table clean
 
 all: rtl
 
@@ -19,13 +19,20 @@ build/rtl/sith_trim_sweep.vvp: bench/sith_trim_sweep.sv rtl/sith_trim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s sith_trim_sweep -o $@ $^
 
+# the drawn core and its picture
+gds:
+	$(PYTHON_EXE) tools/draw_sith_core.py build/gds/sith_core.gds
+
+layout-png: gds
+	$(PYTHON_EXE) tools/plot_sith_core.py build/gds/sith_core.gds doc/sith_core_layout.png
+
 # what CI runs
 test: pytest signoff
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
