@@ -4,6 +4,8 @@ sith gate switch conductance over the memory gate range
 
 vdd vdd 0 {vdd}
 
+.include ../ip/sith_cell.spice
+
 * cell a with only its gate switch closed, cascode and bus switches off
 xcell vdd 0 x y 0 vdd 0 0 vdd 0 vdd gs 0 sith_cell
 vx x 0 0
