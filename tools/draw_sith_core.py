@@ -22,7 +22,9 @@ BUS_SWITCH_PFET_W = 10
 BUS_SWITCH_FINGERS = 2
 
 # drawing pitches, um
-SOURCE_DRAIN = 0.5
+MEMORY_SOURCE_DRAIN = 0.3
+CASCODE_SOURCE_DRAIN = 0.3
+SWITCH_SOURCE_DRAIN = 0.5
 DEVICE_GAP = 1.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
@@ -91,14 +93,14 @@ class Canvas:
 class Device:
     """one row of fingers on one diffusion, with nets naming every source or drain region from the left"""
 
-    def __init__(self, canvas, x0, y0, width, length, nets, implant, bottom_cap=0.2, top_cap=0.2):
+    def __init__(self, canvas, x0, y0, width, length, nets, implant, region, bottom_cap=0.2, top_cap=0.2):
         self.canvas, self.x0, self.y0, self.width, self.length = canvas, x0, y0, width, length
         self.nets, self.top = nets, y0 + width
         fingers = len(nets) - 1
-        self.right = x0 + fingers * length + len(nets) * SOURCE_DRAIN
-        self.regions = [x0 + SOURCE_DRAIN / 2 + index * (SOURCE_DRAIN + length) for index in range(len(nets))]
-        self.gates = [(x0 + SOURCE_DRAIN + index * (SOURCE_DRAIN + length),
-                       x0 + (index + 1) * (SOURCE_DRAIN + length)) for index in range(fingers)]
+        self.right = x0 + row_length(fingers, length, region)
+        self.regions = [x0 + region / 2 + index * (region + length) for index in range(len(nets))]
+        self.gates = [(x0 + region + index * (region + length), x0 + (index + 1) * (region + length))
+                      for index in range(fingers)]
         canvas.box("diff", x0, y0, self.right, self.top)
         canvas.box(implant, x0 - 0.125, y0 - 0.125, self.right + 0.125, self.top + 0.125)
         for left, right in self.gates:
@@ -136,6 +138,10 @@ class Device:
         return middle, centre
 
 
+def row_length(fingers, length, region):
+    return fingers * length + (fingers + 1) * region
+
+
 def memory_pattern():
     """gate owners and region nets of the common-centroid memory row, with a shorted dummy at each end"""
     if MEMORY_FINGERS % 4:
@@ -148,9 +154,9 @@ def memory_pattern():
 def draw_memory(canvas):
     owners, nets = memory_pattern()
     finger = MEMORY_W / MEMORY_FINGERS
-    width = len(owners) * MEMORY_L + len(nets) * SOURCE_DRAIN
+    width = row_length(len(owners), MEMORY_L, MEMORY_SOURCE_DRAIN)
     x0, half = -width / 2, finger / 2
-    row = Device(canvas, x0, -half, finger, MEMORY_L, nets, "nsdm", bottom_cap=0.65, top_cap=0.65)
+    row = Device(canvas, x0, -half, finger, MEMORY_L, nets, "nsdm", MEMORY_SOURCE_DRAIN, bottom_cap=0.65, top_cap=0.65)
 
     # gate contacts, A above and B below
     for side, owner in ((1, "A"), (-1, "B")):
@@ -216,8 +222,8 @@ class Side:
         canvas, cell = self.canvas, self.cell
         fingers = CASCODE_FINGERS
         nets = ["N" if index % 2 else "D" for index in range(fingers + 1)]
-        width = fingers * CASCODE_L + len(nets) * SOURCE_DRAIN
-        row = Device(canvas, -width / 2, bottom, CASCODE_W / fingers, CASCODE_L, nets, "nsdm", top_cap=0.2)
+        width = row_length(fingers, CASCODE_L, CASCODE_SOURCE_DRAIN)
+        row = Device(canvas, -width / 2, bottom, CASCODE_W / fingers, CASCODE_L, nets, "nsdm", CASCODE_SOURCE_DRAIN)
 
         # buses over the fingers: memory drain low, cell node high
         low, high = bottom + 0.6, row.top - 0.6
@@ -267,7 +273,7 @@ class Side:
                 raise ValueError(f"{name}: the region nets do not match {fingers} fingers")
 
         def extent(group):
-            return sum(fingers * SWITCH_L + (fingers + 1) * SOURCE_DRAIN for _, _, fingers, _, _ in group) \
+            return sum(row_length(fingers, SWITCH_L, SWITCH_SOURCE_DRAIN) for _, _, fingers, _, _ in group) \
                 + DEVICE_GAP * (len(group) - 1)
 
         # well ring around the pfets, then 1 um of well spacing to the nfets
@@ -279,7 +285,8 @@ class Side:
         for name, width, fingers, nets, phase in specs:
             if name == "dn":
                 x = nfet_left
-            device = Device(canvas, x, bottom, width / fingers, SWITCH_L, nets, "psdm" if name.endswith("p") else "nsdm")
+            implant = "psdm" if name.endswith("p") else "nsdm"
+            device = Device(canvas, x, bottom, width / fingers, SWITCH_L, nets, implant, SWITCH_SOURCE_DRAIN)
             devices[name] = (device, phase)
             x = device.right + DEVICE_GAP
         nfet_right = x - DEVICE_GAP
@@ -312,12 +319,14 @@ class Side:
             canvas.via(x - STRIP / 2, lines[phase] - 0.16, x + STRIP / 2, lines[phase] + 0.16)
         self.phase_top = lines["PYN"] + TRACK / 2
 
-        # n tap ring in the pfet well, tied to VDD on its left side
-        inner = (self.vdd_line + TAP, bottom - ring_gap, pfet_right + ring_gap, top + 0.6 + ring_gap)
+        # n tap ring in the pfet well, tied to the VDD line on its left side
+        inner = (pfet_left - ring_gap, bottom - ring_gap, pfet_right + ring_gap, top + 0.6 + ring_gap)
         tap_ring(canvas, inner, "nsdm", left_metal=True)
         left, low, right, high = inner
         canvas.box("nwell", left - TAP - well_edge, low - TAP - well_edge, right + TAP + well_edge, high + TAP + well_edge)
-        self.vdd_reach = low + 1.0
+        middle = (low + high) / 2
+        canvas.box("met1", self.vdd_line, middle - TAP / 2, left, middle + TAP / 2)
+        self.vdd_reach = middle + TAP / 2
 
 
 def tap_ring(canvas, inner, implant, left_metal=False, metal=False):
