@@ -97,4 +97,4 @@ core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level,
 
 Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA. The first draft, with 0.5 um source and drain regions in the memory and cascode rows, gave 46.2 deg there, and narrowing the regions to 0.3 um raised it to 48.5 deg.
 
-The whole run took 10 s of wall time and 22 s of CPU time (user) on this machine.
+The whole run took 11 s of wall time and 25.6 s of CPU time (22.4 s user, 3.2 s system) on this machine, with at most 3 cores.
