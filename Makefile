@@ -1,4 +1,5 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -25,10 +26,10 @@ build/rtl/sith_trim_edges.vvp: bench/sith_trim_edges.sv rtl/sith_trim_cosim.sv r
 
 # the drawn core and its picture
 gds:
-	$(PYTHON_EXE) tools/draw_sith_core.py build/gds/sith_core.gds
+	$(LAYOUT_PYTHON) tools/draw_sith_core.py build/gds/sith_core.gds
 
 layout-png: gds
-	$(PYTHON_EXE) tools/plot_sith_core.py build/gds/sith_core.gds doc/sith_core_layout.png
+	$(LAYOUT_PYTHON) tools/plot_sith_core.py build/gds/sith_core.gds doc/sith_core_layout.png
 
 # what CI runs
 test: pytest signoff

@@ -18,7 +18,6 @@ module sith_trim (
   logic       sync_first;
   logic       run;
   logic       ph_q;
-  logic       ph_last;
   logic       tick;
   logic       cmp_q;
   state_t     state;
@@ -40,20 +39,15 @@ module sith_trim (
     end
   end
 
-  // The sequencer advances only on a tick, a change of the registered cell
-  // phase, which comes once per clock period however many edges the clock
-  // input shows in that period.
+  // ph toggles once per clock period, shortly after the edge. The sequencer
+  // advances only on a tick, where ph differs from its value at the last
+  // edge, so a clock edge that arrives twice in one period moves it once.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      ph_q <= 1'b0;
-      ph_last <= 1'b0;
-    end else begin
-      ph_q <= ph;
-      ph_last <= ph_q;
-    end
+    if (!rst_n) ph_q <= 1'b0;
+    else ph_q <= ph;
   end
 
-  assign tick = ph_q ^ ph_last;
+  assign tick = ph ^ ph_q;
 
   // The comparator latch decides at the rising edge, so it is read at the
   // falling edge. Comparing against 1 makes an x or z input read as 0.

@@ -12,11 +12,13 @@ CASCODE_L = 0.5
 CASCODE_FINGERS = 20
 SWITCH_L = 0.15
 GATE_SWITCH_NFET_W = 8
-GATE_SWITCH_PFET_W = 8
+GATE_SWITCH_PFET_W = 64
 GATE_SWITCH_FINGERS = 2
+GATE_SWITCH_PFET_FINGERS = 8
 DUMMY_NFET_W = 4
-DUMMY_PFET_W = 4
+DUMMY_PFET_W = 32
 DUMMY_FINGERS = 1
+DUMMY_PFET_FINGERS = 4
 BUS_SWITCH_NFET_W = 10
 BUS_SWITCH_PFET_W = 10
 BUS_SWITCH_FINGERS = 2
@@ -261,8 +263,8 @@ class Side:
         specs = [
             ("yp", BUS_SWITCH_PFET_W, BUS_SWITCH_FINGERS, ["Y", "N", "Y"], "PYN"),
             ("xp", BUS_SWITCH_PFET_W, BUS_SWITCH_FINGERS, ["X", "N", "X"], "PXN"),
-            ("gp", GATE_SWITCH_PFET_W, GATE_SWITCH_FINGERS, ["GS", "N", "GS"], "PGN"),
-            ("dp", DUMMY_PFET_W, DUMMY_FINGERS, ["GS", "GS"], "PG"),
+            ("gp", GATE_SWITCH_PFET_W, GATE_SWITCH_PFET_FINGERS, ["GS", "N"] * (GATE_SWITCH_PFET_FINGERS // 2) + ["GS"], "PGN"),
+            ("dp", DUMMY_PFET_W, DUMMY_PFET_FINGERS, ["GS"] * (DUMMY_PFET_FINGERS + 1), "PG"),
             ("dn", DUMMY_NFET_W, DUMMY_FINGERS, ["GS", "GS"], "PGN"),
             ("gn", GATE_SWITCH_NFET_W, GATE_SWITCH_FINGERS, ["GS", "N", "GS"], "PG"),
             ("xn", BUS_SWITCH_NFET_W, BUS_SWITCH_FINGERS, ["X", "N", "X"], "PX"),
@@ -281,12 +283,15 @@ class Side:
         nfet_left = 1.0
         pfet_right = nfet_left - 1.0 - well_edge - TAP - ring_gap
         x = pfet_right - extent(specs[:4])
+        # tops aligned, so the shorter nfets stay within reach of the substrate ring
+        height = max(width / fingers for _, width, fingers, _, _ in specs)
         devices = {}
         for name, width, fingers, nets, phase in specs:
             if name == "dn":
                 x = nfet_left
             implant = "psdm" if name.endswith("p") else "nsdm"
-            device = Device(canvas, x, bottom, width / fingers, SWITCH_L, nets, implant, SWITCH_SOURCE_DRAIN)
+            device = Device(canvas, x, bottom + height - width / fingers, width / fingers, SWITCH_L, nets, implant,
+                            SWITCH_SOURCE_DRAIN)
             devices[name] = (device, phase)
             x = device.right + DEVICE_GAP
         nfet_right = x - DEVICE_GAP
