@@ -23,7 +23,7 @@ iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x VBP vbd sith_ggi
-cx x 0 40f
+cx x 0 10f
 xcore VDD 0 x Y vcn_a vcn_b VDD 0 VDD 0 0 VDD 0 VDD 0 VDD VDD 0 GS GM held held sith_core
 rheld held vcn_b 1g
 .ends
@@ -37,7 +37,7 @@ iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x VBP vbd sith_ggi
-cx x 0 40f
+cx x 0 10f
 xcore VDD 0 x Y vcn_a vcn_b 0 VDD 0 VDD VDD 0 VDD 0 VDD 0 0 VDD held held GS GM sith_core
 rheld held vcn_a 1g
 .ends

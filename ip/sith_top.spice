@@ -6,9 +6,10 @@ xdac VDD VSS y D5 D4 D3 D2 D1 D0 vbp vbd sith_dac
 xcmp VDD VSS y IOUT TRIM win CRST CLK CMP IREF vbp vbd vcn sum sum sith_cmp
 xclk VDD VSS CLK PH win ga gan xa xan ya yan gb gbn xb xbn yb ybn sith_clk
 
-* estimated wire loads
-cx x VSS 40f $ input bus, about 150 um across both cells
+* estimated wire loads between the blocks; the drawn core carries its own
+cx x VSS 10f $ input bus from the input stage to the core's edge
 cy y VSS 60f $ output bus to the dac and the steering
+* phase lines from the clock generator to the core's edge
 cga ga VSS 15f
 cgan gan VSS 15f
 cxa xa VSS 15f
