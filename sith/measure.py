@@ -334,9 +334,34 @@ def edges(table):
     }
 
 
+def clamp(table):
+    """Error of the first three samples opened after each out-of-range event, from settled.
+
+    Each sample is taken against the mean error of its own cell over the settled
+    samples at 50 uA before the event, so the untrimmed offset of both cells
+    cancels.
+    """
+    records = samples(table)
+    length = constant(table, "out_length")
+    figures = {}
+    for event in ("low", "high"):
+        start = constant(table, f"{event}_start")
+        settled = select(records, constant(table, f"before_{event}"), start)
+        error = errors(settled)
+        reference = {cell: float(np.mean(error[[r[1] == cell for r in settled]])) for cell in CELLS}
+        after = [r for r in records if r[0] > start + length][:3]
+        if len(after) < 3:
+            raise MeasureError(f"fewer than three samples after the {event} event")
+        for number, record in enumerate(after, start=1):
+            error = record[3] - record[4] - reference[record[1]]
+            figures[f"after_{event}_{number}"] = error * 1e6
+    return figures
+
+
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
+    "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
     "edges": (edges, ["time"]),
     "trim": (trim, RECORD + ["pre_start", "pre_stop", "rstn", "done", "crst", "vdd"] + [f"d{bit}" for bit in range(6)]),

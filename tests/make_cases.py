@@ -199,6 +199,43 @@ def trim_case(name, final, best, bits):
     write(name, data)
 
 
+def clamp_case(name, frames):
+    low, high, length = 490e-9, 1130e-9, 160e-9
+    after_low = {680.2e-9: 2.0e-6, 720.2e-9: 0.5e-6, 760.2e-9: -0.15e-6}
+    after_high = {1320.2e-9: -1.2e-6, 1360.2e-9: 0.35e-6, 1400.2e-9: 0.05e-6}
+
+    def stimulus(t):
+        if low <= t < low + length:
+            return -20e-6
+        if high <= t < high + length:
+            return 150e-6
+        return 50e-6
+
+    # the cells' own offsets, which the measurement must cancel cell by cell
+    def error(t, cell):
+        offset = 0.3e-6 if cell == "a" else -0.1e-6
+        if low < t < low + length:
+            return offset + 25e-6
+        if high < t < high + length:
+            return offset - 40e-6
+        for extra in (after_low, after_high):
+            for moment, value in extra.items():
+                if abs(t - moment) < 1e-12:
+                    return offset + value
+        return offset
+
+    columns = {
+        "before_low": lambda t: 250e-9,
+        "low_start": lambda t: low,
+        "before_high": lambda t: 890e-9,
+        "high_start": lambda t: high,
+        "out_length": lambda t: length,
+    }
+    extra = [edge + shift for edge in (low, low + length, high, high + length) for shift in (-1e-12, 0.0)]
+    data, _ = table(frames, stimulus, error, columns, extra)
+    write(name, data)
+
+
 def broken_cases():
     with open(os.path.join(CASES, "channel_known.txt")) as handle:
         lines = handle.readlines()
@@ -224,4 +261,6 @@ if __name__ == "__main__":
     dcsweep_case("dcsweep_peak_low.txt", 15, -1)
     trim_case("trim_best_above.txt", 20, 21, [6, 6, 6, 6, 6, 6])
     trim_case("trim_best_below.txt", 20, 18, [6, 6, 5, 6, 6, 6])
+    clamp_case("clamp_known.txt", 19)
+    clamp_case("clamp_short.txt", 17)
     broken_cases()

@@ -97,3 +97,25 @@ def test_missing_signoff_dir_fails():
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_clamp_known_answer():
+    figures = run("clamp", "clamp_known.txt")
+    expected = {"after_low_1": 2.0, "after_low_2": 0.5, "after_low_3": -0.15,
+                "after_high_1": -1.2, "after_high_2": 0.35, "after_high_3": 0.05}
+    assert figures.keys() == expected.keys()
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-4), name
+
+
+def test_clamp_record_too_short_fails():
+    with pytest.raises(measure.MeasureError, match="fewer than three samples after the high event"):
+        run("clamp", "clamp_short.txt")
+
+
+def test_clamp_without_event_times_fails():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "clamp", os.path.join(CASES, "channel_known.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing columns" in result.stderr
