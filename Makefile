@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp
 
-.PHONY: all rtl test pytest signoff channel channel-mismatch channel-50mhz sim switch-table clean
+.PHONY: all rtl test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp clean
 
 all: rtl
 
@@ -51,6 +51,14 @@ sim: rtl
 # doc/switch_conductance.md from the switch bench at every corner
 switch-table:
 	$(PYTHON) tools/switch_table.py
+
+# the channel with parts of the gate switch removed, into doc/ablation.md
+ablation: rtl
+	$(PYTHON) tools/ablation.py
+
+# recovery from the input clamp and from clipping at one corner
+clamp: rtl
+	$(SIGNOFF) sim signoff/sith.toml clamp --corner $(CORNER)
 
 clean:
 	rm -rf build
