@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp
 
-.PHONY: all rtl test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp clean
+.PHONY: all rtl test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp crossings clean
 
 all: rtl
 
@@ -59,6 +59,10 @@ ablation: rtl
 # recovery from the input clamp and from clipping at one corner
 clamp: rtl
 	$(SIGNOFF) sim signoff/sith.toml clamp --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
