@@ -43,7 +43,7 @@ def edit_cell(path, edits):
         lines = handle.readlines()
     found = set()
     result = []
-    for line in lines:
+    for number, line in enumerate(lines):
         fields = line.split()
         name = fields[0].lower() if fields else ""
         if name not in edits:
@@ -52,6 +52,9 @@ def edit_cell(path, edits):
         if name in found:
             raise AblationError(f"{path}: {name} appears twice")
         found.add(name)
+        following = lines[number + 1].lstrip() if number + 1 < len(lines) else ""
+        if following.startswith("+"):
+            raise AblationError(f"{path}: {name} runs on to a continuation line")
         edit = edits[name]
         if edit[0] == "remove":
             continue
