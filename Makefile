@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp
 
-.PHONY: all rtl gds layout-png test pytest signoff channel channel-mismatch channel-50mhz sim switch-table clean
+.PHONY: all rtl gds layout-png test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp crossings clean
 
 all: rtl
 
@@ -59,6 +59,18 @@ sim: rtl
 # doc/switch_conductance.md from the switch bench at every corner
 switch-table:
 	$(PYTHON) tools/switch_table.py
+
+# the channel with parts of the gate switch removed, into doc/ablation.md
+ablation: rtl
+	$(PYTHON) tools/ablation.py
+
+# recovery from the input clamp and from clipping at one corner
+clamp: rtl
+	$(SIGNOFF) sim signoff/sith.toml clamp --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
