@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref)
-tran 50p $&tend 0 200p
+tran 50p $&tend 0 500p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
 let ya = v(xdut.ya)

@@ -54,6 +54,8 @@ xc2 c2_b c2 load
 xc1 c1_b c1 load
 xc0 c0_b c0 load
 
+.options method=gear
+
 .control
 set num_threads=1
 tran 0.1n 13.2u

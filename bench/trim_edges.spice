@@ -17,6 +17,6 @@ iin 0 iin_stimulus 0
 .control
 set num_threads=1
 save v(done) v(crst)
-tran 50p $&tend 0 200p
+tran 50p $&tend 0 500p
 .endc
 .end
