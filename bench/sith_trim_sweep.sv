@@ -15,6 +15,7 @@ module sith_trim_sweep (
   logic [5:0] step_clocks;
   logic [2:0] step;
   logic [6:0] forced;
+  logic       ph_q;
 
   sith_trim search (
     .clk  (din[0]),
@@ -28,11 +29,18 @@ module sith_trim_sweep (
     .rail (rail)
   );
 
+  // steps advance on a change of ph, as the search does, so a clock edge
+  // handed over twice does not shorten a code
+  always_ff @(posedge din[0] or negedge din[1]) begin
+    if (!din[1]) ph_q <= 1'b0;
+    else ph_q <= din[3];
+  end
+
   always_ff @(posedge din[0] or negedge din[1]) begin
     if (!din[1]) begin
       step_clocks <= '0;
       step <= '0;
-    end else if (done && step < 3'd6) begin
+    end else if (done && step < 3'd6 && (din[3] ^ ph_q)) begin
       if (step_clocks == 6'd3) begin
         step_clocks <= '0;
         step <= step + 3'd1;

@@ -24,7 +24,7 @@ The loop bench builds each loop twice, for voltage and current injection. With o
 
 ## Input current at the opening edge
 
-The IIN sense source carries the kickback of every switching edge, about 3 uA at the opening edge, so the input read at that instant was wrong by that much. sith/measure.py now takes the input as the mean over one clock period centred on the opening edge, and the zero scale as the mean over the last period of the hold. On the 500 kHz sine this is off by at most 0.03 uA.
+The IIN sense source carries the kickback of every switching edge, about 3 uA at the opening edge, so the input read at that instant was wrong by that much. sith/measure.py then took the input as the mean of the pin current over one clock period centred on the opening edge. That mean still carried the 0.17 to 0.22 uA that the source's 5 MOhm draws at the pin voltage, which the zero-input trim takes out, and a term that follows the input's slope, which no stimulus contains. At tt it read 0.31 uA rms where the held value against the stimulus gives 0.58 uA rms (gain -0.75 %, a tracking lag of 2.9 ns and 0.17 uA of residual). The input is now the stimulus itself, read from a 0 V source in series with the ideal source, ahead of its 5 MOhm and 1 pF, at the opening edge. The pin current is printed apart (pin_draw, the mean of stimulus less pin over the samples).
 
 ## Trim sweep samples across a code change
 
@@ -54,8 +54,18 @@ All runs are signoff run on the schematic, five corners with five mismatch sampl
 2. Those three fixed, reference devices enlarged: offsets 0.05 to 0.38 uA, code error 2 in most runs.
 3. Cascode lines per cell and the wider memory: offsets 0.04 to 0.38 uA, code error 0 to 2, 17 of 25 runs at 2.
 
-The remaining error is set by the input source's 5 MOhm, which draws 0.17 to 0.22 uA from the IIN pin at zero input. The offset row counts it as input, while the comparator can only round the held current to its own reference, so the best code lies 1.1 to 1.4 LSB below the comparator's target. The pin sits a pfet vsg above ground (0.83 to 1.09 V over corners) because the grounded gate is at VSS, so the design cannot lower it further. A truncating comparator (IREF without the half LSB) would land nearer by accident of this source impedance, but it was rejected, because it leaves the offset of an ideal source between 0 and -1 LSB.
+The remaining error was then put down to the input source's 5 MOhm, which draws 0.17 to 0.22 uA from the IIN pin at zero input. The offset row counts it as input, while the comparator can only round the held current to its own reference, so the best code lies 1.1 to 1.4 LSB below the comparator's target. The pin sits a pfet vsg above ground (0.83 to 1.09 V over corners) because the grounded gate is at VSS, so the design cannot lower it further. A truncating comparator (IREF without the half LSB) would land nearer by accident of this source impedance, but it was rejected, because it leaves the offset of an ideal source between 0 and -1 LSB.
 
-## Logic clock double edges in the cosimulation
+## Logic clock edges delivered twice
 
-Some bits of the trim took five clocks instead of six (trim_clocks 44 to 47 in the last signoff run and 42 in an earlier one, instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim search itself is correct in tests/test_trim_cosim.py, where no transistors force rejected time steps, so the extra edges are suspected to come from the d_cosim coupling when ngspice rejects an analog time step. That was not shown, and the cause is open.
+Some bits of the trim took five clocks instead of six (trim_clocks 44 to 47, and 42 in one run, instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim_edges bench writes every rising clock edge as the cosimulated Verilog sees it (bench/sith_trim_edges.sv). In one run at tt on the schematic it saw 60 edges where the pulse source has 59, with the extra one 21 ps after the edge at 1.2001 us. The analog ramp crosses the bridge's threshold once, so the logic was handed the same edge twice, which fits a rejected analog time step that ngspice repeats after the Verilog has already taken the edge. Icarus cannot be rolled back.
+
+A first fix counted a tick whenever the registered cell phase PH differed from its previous registered value. A repeated edge then advanced the sequencer twice and left the next period without a tick, so bits of 5 and 7 clocks appeared (bits of 6, 7, 6, 6, 5 and 7 clocks in sample 1 at tt). The tick is now the live PH against its value registered at the last edge. PH changes once per period, shortly after the edge, so a repeated edge sees no change and the sequencer moves once. The trim bench prints the shortest bit in clocks (shortest_bit).
+
+## Comparator reference pair
+
+Once the input was read from the stimulus, the trim ended 2 codes from the best code in one of two mismatch samples at tt, with the comparator's threshold about 0.2 uA below IREF plus half an LSB. The pmos pair that copies IREF plus half an LSB into the integrator's input (w=64 l=4, 256 um2 each) ran in moderate inversion and set most of the threshold's spread. It is now w=128 l=8, with the same w/l so the cascode below it keeps its headroom at ss, and four times the area. With it the code error was 0 or 1 in five of five samples at tt.
+
+## Wide pfet half of the gate switch
+
+On a short DC sweep of the schematic (0, 50 and 100 uA), widening the gate switch pfet to w=64 with a w=32 dummy moved the gain from -0.76 % to -0.52 % at tt and from -1.19 % to -0.26 % at ff, and ss stayed at -0.34 %. With the same wide pfet held off the gain went back to -0.70 % and -1.17 %, so the gain came from the charge that the pfet returns as it turns off, not from its capacitance. Drawn, the wide pfet's source and drain strips coupled the cell node to the switch side of the memory gate by 12.3 fF instead of 2.9 fF, and the node moves by -0.06 to +0.16 V at every hand-over. On the extracted core the trimmed channel's gain error grew from -0.97 % to -1.49 % at tt and to -1.62 % at ss (held error 0.84 and 1.02 uA rms), and only ff improved. The pfet is back at w=8 with a w=4 dummy.
