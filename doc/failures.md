@@ -56,6 +56,14 @@ All runs are signoff run on the schematic, five corners with five mismatch sampl
 
 The remaining error was then put down to the input source's 5 MOhm, which draws 0.17 to 0.22 uA from the IIN pin at zero input. The offset row counts it as input, while the comparator can only round the held current to its own reference, so the best code lies 1.1 to 1.4 LSB below the comparator's target. The pin sits a pfet vsg above ground (0.83 to 1.09 V over corners) because the grounded gate is at VSS, so the design cannot lower it further. A truncating comparator (IREF without the half LSB) would land nearer by accident of this source impedance, but it was rejected, because it leaves the offset of an ideal source between 0 and -1 LSB.
 
+The input is now read from the stimulus (Input current at the opening edge, above), so the source's draw no longer enters the offset, and three more attempts followed, each with signoff sim on the extracted core.
+
+4. Input read from the stimulus: code error 0 and 2 in two samples at tt. The failing sample's offset was -0.12 uA.
+5. The comparator's pmos reference pair four times larger (Comparator reference pair, below): 0 or 1 in five of five samples at tt. At the five corners with five samples each, 2 in 3 of 24 runs (ss samples 2 and 4 and fs sample 2, offsets -0.23, -0.15 and -0.11 uA), 1 in 12 and 0 in 9, with offsets from -0.23 to +0.16 uA. The 25th run (ff sample 1) lost its last swept code to a repeated logic edge in the bench wrapper, which now steps on a change of PH as the search does.
+6. The same pair at w=256 l=16, to test whether the drain voltages of the pair (0.28 V apart at ss, the other way at ff) set the spread: ss samples 2 and 4 still ended 2 codes off (-0.20 and -0.12 uA), and ff moved to +0.10 to +0.20 uA. The pair was left at w=128 l=8.
+
+The measured LSB at the output is 0.10 to 0.12 uA, not the nominal 0.156 uA, so 1.5 LSB of threshold error is enough for a code error of 2. The comparator's threshold sits about 0.1 uA low at ss and about 0.1 uA high at ff over the samples, with a spread of about 0.07 uA. Where that corner shift comes from was not found. The row stays in signoff/pending.
+
 ## Logic clock edges delivered twice
 
 Some bits of the trim took five clocks instead of six (trim_clocks 44 to 47, and 42 in one run, instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim_edges bench writes every rising clock edge as the cosimulated Verilog sees it (bench/sith_trim_edges.sv). In one run at tt on the schematic it saw 60 edges where the pulse source has 59, with the extra one 21 ps after the edge at 1.2001 us. The analog ramp crosses the bridge's threshold once, so the logic was handed the same edge twice, which fits a rejected analog time step that ngspice repeats after the Verilog has already taken the edge. Icarus cannot be rolled back.
