@@ -54,6 +54,8 @@ let skew_y = 0
 let space_x = 1
 let space_y = 1
 let lag_y = -1
+let space_yx = 1
+let gap_y = 0
 let win_lead = 1
 let win_clear = 1
 let k = 2
@@ -153,6 +155,14 @@ while k lt 10
   if d gt lag_y
     let lag_y = d
   end
+  let d = t_x_start - t_y_start
+  if d lt space_yx
+    let space_yx = d
+  end
+  let d = t_y_stop - t_y_start
+  if d gt gap_y
+    let gap_y = d
+  end
   let d = t_g_stop - t_win
   if d lt win_lead
     let win_lead = d
@@ -207,6 +217,8 @@ let skew_y_max = skew_y*1e9
 let xb_to_xa_min = space_x*1e9
 let xa_to_ya_min = space_y*1e9
 let y_lag_max = lag_y*1e9
+let yb_to_xb_min = space_yx*1e9
+let y_gap_max = gap_y*1e9
 let win_lead_min = win_lead*1e9
 let win_clear_min = win_clear*1e9
 let edge_10_90_max = edge_max*1e9
@@ -217,7 +229,7 @@ let supply_current = -isup*1e6
 echo
 print t_nov_open_min t_nov_open_max t_nov_close_min t_nov_close_max
 print skew_g_max skew_x_max skew_y_max
-print xb_to_xa_min xa_to_ya_min y_lag_max win_lead_min win_clear_min
+print yb_to_xb_min xb_to_xa_min xa_to_ya_min y_lag_max y_gap_max win_lead_min win_clear_min
 print edge_10_90_max ph_edge win_edge win_rise_delay supply_current
 print start_a margin_xy_a margin_xy_b margin_gate_a margin_gate_b margin_x
 .endc
