@@ -36,7 +36,7 @@ def blank(c=None):
     if c:
         lines.append("* " + c)
 
-P = dict(drv_n=1.2, drv_p=3.2, tg_p=1.68, si_n=0.5, l1=0.87, l4=1.05, l3=0.4, cross=0)
+P = dict(drv_n=1.2, drv_p=3.2, tg_p=1.68, si_n=0.5, l0=0.7, l1=0.25, l2=0.45, l3=0.15, l4=1.05, cross=0)
 for arg in sys.argv[1:]:
     k, v = arg.split("=")
     P[k] = float(v)
@@ -68,25 +68,32 @@ inv("tka", "data", "track_a", 0.84, 1.68, why="drives chain a and two nands")
 tg("qpass", "q", "q_pass", "VDD", "VSS", 0.84, 0.84, why="delay matches the data inverter")
 inv("tkb", "q_pass", "track_b", 0.84, 1.68, why="drives chain b and two nands")
 
+taps = [
+    ("l0", "holder leaves y, with tap 1 a t_nov of 0.56 ns at ff and 1.1 ns at ss"),
+    ("l1", "holder off y 0.12 ns at ff before the tracker joins x"),
+    ("l2", "x overlap of 0.14 ns at ff"),
+    ("l3", "shortest pair, x released 0.08 ns at ff before y joins"),
+    ("l4", "closing gap of 0.62 ns at ff"),
+]
 for c in ("a", "b"):
     blank("delay chain " + c)
     src = "track_" + c
-    taps = [("long", P.get("l1", 1.0)), ("short", P.get("l2", 0.5)), ("short", P.get("l3", 0.5)), ("long", P.get("l4", 1.0))]
-    for i, (kind, L) in enumerate(taps, 1):
+    for i, (key, why) in enumerate(taps):
         mid = "%s%d_b" % (c, i)
         tap = "%s%d" % (c, i)
-        why = {1: "opening gap", 2: "x make-before-break", 3: "x to y spacing", 4: "closing gap"}[i]
-        inv("d%s%da" % (c, i), src, mid, 0.42, 0.42, l=L, why=why)
-        inv("d%s%db" % (c, i), mid, tap, 0.42, 0.42, l=L, why=why)
+        inv("d%s%da" % (c, i), src, mid, 0.42, 0.42, l=P[key], why=why)
+        inv("d%s%db" % (c, i), mid, tap, 0.42, 0.42, l=P[key], why=why)
         src = tap
 
-# logic
 blank("phase logic")
+lines.append("* The holder keeps Y until tap 0 of the tracker's chain, shortly before the tracker")
+lines.append("* joins X, so Y goes undriven only for the spacings of taps 1 to 3. While nothing")
+lines.append("* sinks from Y, IOUT collapses and Y kicks the output steering gate.")
 nw, pw = 0.84, 0.84
 nand("nga", "track_a", "a4", "ga_b", nw, pw, "drives a splitter")
 nand("ngb", "track_b", "b4", "gb_b", nw, pw, "drives a splitter")
-nand("nya", "track_b", "b3", "ya_b", nw, pw, "drives a splitter")
-nand("nyb", "track_a", "a3", "yb_b", nw, pw, "drives a splitter")
+nand("nya", "b0", "b3", "ya_b", nw, pw, "drives a splitter")
+nand("nyb", "a0", "a3", "yb_b", nw, pw, "drives a splitter")
 nand("nxa", "b1", "b2", "xa_s", nw, pw, "drives a splitter")
 nand("nxb", "a1", "a2", "xb_s", nw, pw, "drives a splitter")
 
