@@ -29,4 +29,12 @@ xmvcna vcna_base vcna_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5
 xpvcnb VCNB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit pmos, 10 ua
 xrvcnb VCNB vcnb_base VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ about 0.3 v, the memory vds margin that every corner allows
 xmvcnb vcnb_base vcnb_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ memory replica at twice its 110 ua density, clear of the low edge of the ss window
+
+* The holding cell's node steps from the X level to the Y level as it joins Y
+* and kicks its own line through the cascode's gate capacitance. On the bare
+* line (about 0.2 pf) that kick kept IOUT moving for over 10 ns at 10 ua. Keep
+* the capacitor small: 1.8 pf, or a quarter of the line resistance, shortened
+* the settling as well but added to the held error.
+xcvcna VCNA VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %, line time constant near 10 ns
+xcvcnb VCNB VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %, line time constant near 10 ns
 .ends
