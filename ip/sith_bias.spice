@@ -33,8 +33,8 @@ xmvcnb vcnb_base vcnb_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5
 * The holding cell's node steps from the X level to the Y level as it joins Y
 * and kicks its own line through the cascode's gate capacitance. On the bare
 * line (about 0.2 pf) that kick kept IOUT moving for over 10 ns at 10 ua. Keep
-* the capacitor small: 1.8 pf, or a quarter of the line resistance, shortened
-* the settling as well but added to the held error.
+* the capacitor near this size: 0.05 pf still left 12 ns at ff and fs, while
+* 1.8 pf, or a quarter of the line resistance, added to the held error.
 xcvcna VCNA VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %, line time constant near 10 ns
 xcvcnb VCNB VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %, line time constant near 10 ns
 .ends

@@ -59,3 +59,19 @@ The remaining error is set by the input source's 5 MOhm, which draws 0.17 to 0.2
 ## Logic clock double edges in the cosimulation
 
 Some bits of the trim took five clocks instead of six (trim_clocks 44 to 47 in the last signoff run and 42 in an earlier one, instead of 46 to 47) although the logic clock comes from an ideal pulse. The trim search itself is correct in tests/test_trim_cosim.py, where no transistors force rejected time steps, so the extra edges are suspected to come from the d_cosim coupling when ngspice rejects an analog time step. That was not shown, and the cause is open.
+
+## Output collapse at the hand-over
+
+The holding cell released Y at the opening edge, and the sampled cell joined Y only after the non-overlap, the X overlap and the X-to-Y spacing, 1.2 ns later at ff and 2.4 ns later at ss (clk bench, schematic). While nothing sank from Y, IOUT lost most of its value and Y rose by up to 0.16 V. The sampled cell's node, which had sunk its current from nothing between X and Y, then pulled Y below its final level. Both steps reached the gate of the output steering nfet in sith_cmp through its gate capacitance. That gate is fed from a 2.5 uA diode stack through a small pmos and took several ns to return, and Y and IOUT followed it, so IOUT settled within 0.25 uA only 12.9 ns after the opening edge at tt (channel bench, valid_window). In a reduced channel deck (code 32, no trim, 1 MHz sine) with 20 pF added on that bias node, the settling at mid-scale fell from 11 to 5 ns.
+
+The holder now keeps Y until shortly before the other cell joins X, and the three bus spacings were shortened towards the edge rates. Y goes undriven for 0.38 ns at ff to 0.86 ns at ss, and the clk rows hold the order and the spacings at every corner.
+
+## Cascode line kick at low current
+
+With the shorter hand-over alone, samples near zero input still took 13.4 ns to settle at tt (a copy of the channel deck, schematic). A cell that joins Y steps its node from the X level to the Y level, 0.16 V up at zero input, and kicks its own cascode gate line by about 20 mV through the cascode's gate capacitance. The line (30 kOhm and about 0.2 pF of its own) recovers with a time constant near 5 ns, the memory drain follows it, and IOUT carries the charging current of the drain node, 3 to 4 uA at first. A 0.13 pF MIM capacitor on each line cuts the kick to about 12 mV.
+
+The size was chosen in a reduced channel deck (code 32, no trim, 1 MHz sine). With 0.05 pF the samples near zero input still took 12 ns at ff and fs, against 7.6 to 7.9 ns with 0.07 pF. The settling falls off that edge abruptly, so 0.13 pF was taken for margin. Larger fixes were tried in the copy of the channel deck and moved the held error. With 1.8 pF the line recovered with a time constant near 60 ns, the gain error at tt went from -0.76 % to -0.82 %, and the rms of the held error about its mean went from 0.450 to 0.472 uA. A quarter of the line resistance (four times the current) with 0.5 pF raised that rms by 0.005 to 0.020 uA at all five corners.
+
+## Held error after the faster hand-over
+
+With both fixes the rms of the held error about its mean is within 0.005 uA of its earlier value at every corner at 25 MHz (channel bench, schematic, nominal). The mean moved at ff and sf, because the trim now ends one code lower there (34 and 38 instead of 35 and 39). At the same code the comparator reads 0.02 to 0.03 uA more in the last bit than before (copy of the channel deck), and the trim bench puts the new codes nearest zero offset (0.009 and -0.009 uA, code error 0, against 0.14 and 0.12 uA, code error 1). On the sine the mean error is dominated by the gain error (-1.2 % at ff), so the lower code raised the held error there from 0.79 to 0.88 uA (ff) and from 0.68 to 0.76 uA (sf). At 50 MHz the trim ends two codes lower at tt and the gain error grew from -0.64 % to -0.87 %, so the stretch figure rose from 0.55 to 0.78 uA (tt) and from 0.99 to 1.13 uA (ff). Every line variant tried in the copy of the channel deck, and the new clock on its own, raised the 50 MHz figure at tt.
