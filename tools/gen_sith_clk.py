@@ -70,7 +70,7 @@ inv("tkb", "q_pass", "track_b", 0.84, 1.68, why="drives chain b and two nands")
 
 taps = [
     ("l0", "holder leaves y, with tap 1 a t_nov of 0.56 ns at ff and 1.1 ns at ss"),
-    ("l1", "holder off y 0.12 ns at ff before the tracker joins x"),
+    ("l1", "holder off y 0.12 ns at ff before it joins x"),
     ("l2", "x overlap of 0.14 ns at ff"),
     ("l3", "shortest pair, x released 0.08 ns at ff before y joins"),
     ("l4", "closing gap of 0.62 ns at ff"),
@@ -86,8 +86,8 @@ for c in ("a", "b"):
         src = tap
 
 blank("phase logic")
-lines.append("* The holder keeps Y until tap 0 of the tracker's chain, shortly before the tracker")
-lines.append("* joins X, so Y goes undriven only for the spacings of taps 1 to 3. While nothing")
+lines.append("* At a swap the holder keeps Y until tap 0 of the sampled cell's chain and joins X")
+lines.append("* at tap 1, so Y goes undriven only for the spacings of taps 1 to 3. While nothing")
 lines.append("* sinks from Y, IOUT collapses and Y kicks the output steering gate.")
 nw, pw = 0.84, 0.84
 nand("nga", "track_a", "a4", "ga_b", nw, pw, "drives a splitter")
