@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification.
+The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,43 @@ The plan was reviewed before design work began, and the cases below were worked 
      - serious
      - The model bench is not built yet. Its description in signoff/pending requires the comparison after trim: the transistor channel's trimmed run against the model after its own trim, over the same sine period.
      - not built yet (signoff/pending, model)
+   * - C1
+     - tt, 500 kHz sine: the held error was taken against the IIN pin current averaged over a clock period, which carries the source's 0.17 to 0.22 uA draw at the pin voltage and a term that follows the input's slope. It read 0.31 uA rms where the stimulus gives 0.58 uA rms, and the same draw put the trim 1 to 2 codes off.
+     - serious
+     - The input is read from a 0 V source in series with the ideal stimulus source, ahead of its 5 MOhm and 1 pF, at the opening edge, in the channel, dcsweep, trim and clamp benches. The pin current is printed apart (pin_draw).
+     - tests/test_measure.py (test_channel_reads_stimulus_not_pin, a record whose pin and stimulus differ); channel, dcsweep and trim rows
+   * - C2
+     - Every corner: the memory gate sits at 0.40 to 0.64 V, so the pfet half of the gate switch never conducts. At ss, -20 C, 1.62 V no gate level lets both halves conduct.
+     - serious
+     - The technique stays as specified. make ablation runs the trimmed channel at tt and ff with the pfets held off, without the dummies and as a plain nfet (doc/ablation.md), and the README states what each part does. A pfet of w=64 with a w=32 dummy lowered the gain error on the schematic, but drawn it coupled the cell node into the memory gate and raised the held error on the extracted core, so the pfet stays at w=8 (doc/failures.md, wide pfet half).
+     - make ablation; rows held_error
+   * - C3
+     - Every hand-over: no cell drove Y for 1.2 to 1.6 ns, IOUT fell to 3 to 22 uA and settled within 0.25 uA only 12.9 ns after the opening edge at tt.
+     - moderate
+     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner. The 10 ns aim is not reached (see signoff/pending and the README).
+     - channel bench (valid_window); clk rows
+   * - C4
+     - ss and ff: the held error rows ran nominal models, so the cell-to-cell offset was exercised only at tt.
+     - moderate
+     - Locked row held_error_mismatch_corners, three mismatch samples at ss and at ff.
+     - row held_error_mismatch_corners
+   * - C5
+     - ff: the non-overlap and phase order margins of 0.2 to 0.7 ns were printed by the clock bench but held to no row.
+     - moderate
+     - Project rows on the clock bench at every corner: non-overlap of at least 0.5 ns and at most 1.5 ns at both ends of the swap, switch skews within 50 ps, positive X overlap, X-to-Y and Y-to-X spacing and WIN lead. A planted fault (cell A's gate switch closed from the wrong delay tap) is caught by the closing non-overlap row.
+     - clk rows; fault clk_gate_close_tap
+   * - C6
+     - A record whose DONE never rose passed the channel guard, and the dcsweep input average ran 0.7 ns into the next level.
+     - moderate
+     - The channel needs DONE to rise once, ahead of the measured period, against half the supply. The dcsweep input is the stimulus at the opening edge, so nothing is averaged across a step.
+     - tests/test_measure.py (test_channel_without_done_fails, dcsweep cases with each step 19.5 ns after an opening edge)
+   * - C7
+     - Some trim bits lasted 5 clocks instead of 6 in the transistor runs.
+     - moderate
+     - The trim_edges bench showed the logic receiving one clock edge twice, 21 ps apart. sith_trim now advances only where PH differs from its value at the last edge, which happens once per period, and the trim bench's sweep wrapper steps the same way. The trim bench prints shortest_bit.
+     - trim bench (shortest_bit at every corner and sample); trim_edges bench
+   * - C8
+     - make channel ran ten simulations, and trapezoidal integration rang IOUT by up to 1 uA per step after each hand-over.
+     - moderate
+     - make channel is one run at the chosen corner, with channel-mismatch and channel-50mhz beside it. The transient benches use gear integration, with a 500 ps maximum step in the channel-length benches. At tt on the schematic the held error read 0.580 uA rms with gear, against 0.58 with the trapezoidal rule.
+     - make channel; bench decks
