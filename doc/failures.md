@@ -46,7 +46,7 @@ With the output steering gate at VDD, Y sat near 0.8 to 1.0 V in use and near th
 
 The channel read 1.5 % low at 100 uA at ff (0.92 uA rms held error) once Y had come down. With ideal phases the cell alone was 1.2 % low at ff, from the charge that the dummies do not take back, which scales with the memory's gm. Doubling the memory width (w=400, 2 pF of gate) halves the injected step at equal gm, and the held error at ff fell to 0.53 uA rms. Each cell also got a cascode gate line of its own, because the cell that leaves Y kicks its cascode gate and a shared line carried that kick into the holding cell. That change alone did not move the gain at ff measurably (-1.6 % before and after, in a 400 ns run with the w=200 memory), and each line still swings by up to 0.25 V at its own cell's transitions (tt, 100 uA).
 
-## Trim code error, three attempts
+## Trim code error, six attempts
 
 All runs are signoff run on the schematic, five corners with five mismatch samples each.
 
