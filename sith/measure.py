@@ -290,10 +290,12 @@ def trim(table):
         if not runs or runs[-1][0] != code:
             runs.append((code, []))
         runs[-1][1].append(record)
+    # each code is judged on its last run only, because the output path is
+    # still settling from the trim in the first run after DONE
     groups = {}
     for code, run in runs:
         if code is not None:
-            groups.setdefault(code, []).extend(run[1:])
+            groups[code] = run[1:]
     offsets = {}
     for code, group in groups.items():
         if {r[1] for r in group} == set(CELLS):

@@ -119,3 +119,15 @@ def test_clamp_without_event_times_fails():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "missing columns" in result.stderr
+
+
+def test_trim_judges_each_code_on_its_last_run():
+    # the output path settles from the trim in the first clocks after DONE
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    half = 0.5 * float(np.max(table["vdd"]))
+    done = measure.crossings(table["time"], table["done"], half, "rise")[0]
+    settling = (table["time"] > done) & (table["time"] < done + 4 * 40e-9)
+    table["iout"] = table["iout"] + np.where(settling, 0.5e-6, 0.0)
+    figures = measure.trim(table)
+    assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
+    assert figures["code_error"] == 1
