@@ -166,7 +166,9 @@ def write(results):
         "copy of ip/sith_cell.spice, and the trimmed channel is run on the schematic with "
         f"`{' '.join(COMMAND)}` by tools/ablation.py (`make ablation`). The nfet variant keeps both pfets "
         "with their gates at VDD, so their capacitance stays on the gate node. The variants without dummies "
-        "delete xdn and xdp, and the plain nfet also xgp. " + summary(results),
+        "delete xdn and xdp, and the plain nfet also xgp. The schematic has none of the drawn core's "
+        "wiring capacitance, so its figures are lower than those of the extracted core in the README. "
+        + summary(results),
         "",
         *table(results),
         "",

@@ -129,10 +129,12 @@ def write_doc(results):
         "",
         "The specification's ranges allow corners that the five sign-off corners do not reach, such as fast "
         "transistors at the low supply or skewed process at both ends of the temperature range. Each block's "
-        "shortest bench is run once at these crossings on the schematic by tools/crossings.py (`make crossings`), "
+        "shortest bench is run once at these crossings by tools/crossings.py (`make crossings`), "
         "outside CI, and every figure is recorded below. The runs use the library, benches and rows of "
         "signoff/sith.toml through a configuration of kind models that tools/crossings.py writes under "
-        "build/crossings/, with one `signoff sim` per bench and crossing.",
+        "build/crossings/, with one `signoff sim` per bench and crossing. As in signoff/sith.toml, the loop "
+        "and clamp benches simulate sith_core from its drawn layout with the extracted capacitance, and every "
+        "other block, and the switch bench's cell, from its schematic.",
         "",
         "| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",

@@ -20,41 +20,81 @@ The memory carries I_ZS + i_in, where I_ZS is the current delivered into IREF (1
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from `signoff run signoff/sith.toml` on this release, at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C) unless a row names fewer. Mismatch rows use signoff's fixed seeds.
+Every figure below comes from one run, `signoff run signoff/sith.toml` on this release (the release run), unless the row names another. In it sith_core is simulated from its drawn layout with the capacitance that Magic extracts (signoff's pex, `parasitics = "c"`), and the other blocks from their schematics. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.17 (ss) to 0.53 (ff) uA | five corners | met |
-| held_error_tt | at most 1.5 uA rms | 0.31 uA | tt | met |
-| held_error_mismatch | at most 1.5 uA rms | 0.28 to 0.43 uA | tt, 8 samples | met |
-| held_error_tt_stretch | at most 0.5 uA rms | 0.31 uA | tt | met (stretch) |
-| held_error_50mhz | at most 2 uA rms | 0.18 (ss) to 0.73 (ff) uA | five corners | met (stretch) |
-| dc_residual | at most 0.5 uA peak | 0.032 to 0.053 uA | five corners | met |
-| dc_offset, after trim | -0.5 to 0.5 uA | 0.03 to 0.38 uA | five corners, 5 samples each | met |
-| dc_offset_pretrim | reported | -2.01 to 0.11 uA | five corners, 5 samples each | reported |
-| trim_clocks | at most 64 | 44 to 47 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 to 2 LSB, 17 of 25 runs at 2 | five corners, 5 samples each | not met, pending |
-| power | at most 2 mW | 0.218 mW | tt | met |
-| loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 54.5 (ss) to 65.4 deg | five corners | met |
-| comparator_pm | at least 45 deg | 95.6 to 97.9 deg | five corners | met |
+| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.623 (fs), 0.641 (ss), 0.702 (tt), 0.802 (sf), 0.924 (ff) uA | five corners | met |
+| held_error_tt | at most 1.5 uA rms | 0.702 uA | tt | met |
+| held_error_mismatch | at most 1.5 uA rms | 0.588 to 0.860 uA | tt, 8 samples | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.586 to 0.828 uA (ss), 0.860 to 1.060 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_tt_stretch | at most 0.5 uA rms | 0.702 uA | tt | missed (stretch) |
+| held_error_50mhz | at most 2 uA rms | 0.917 (ss) to 1.298 (ff) uA | five corners | met (stretch) |
+| dc_residual | at most 0.5 uA peak | 0.030 (ff) to 0.072 (ss) uA | five corners | met |
+| dc_offset, after trim | -0.5 to 0.5 uA | -0.406 to +0.100 uA | five corners, 5 samples each | met |
+| dc_offset_pretrim | reported | -1.99 to +0.045 uA | five corners, 5 samples each | reported |
+| trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
+| trim_code_error | at most 1 LSB | 0 to 2 LSB, 6 of 25 runs at 2 | five corners, 5 samples each | not met, pending |
+| power | at most 2 mW | 0.221 mW | tt | met |
+| loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
+| comparator_pm | at least 45 deg | 96.3 to 99.3 deg | five corners | met |
+| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.0016 to +0.0010 uA | five corners | met |
+| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.138 to -0.096 uA | five corners | met |
+| clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.564 (ff) to 1.138 (ss) ns | five corners | met |
+| clock switch skews (gate, X, Y) | at most 50 ps | 14 ps at most (fs) | five corners | met |
+| X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.082, 0.119, 2.8 ns at least (ff) | five corners | met |
+| core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
 | model and logic rows, flow slacks | | not built | | pending |
 
-The 0.2 uA that the input source's 5 MOhm draws from the IIN pin at zero input is part of every offset above, and it is why the trim code error is not met (see signoff/pending).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms that issue 6 set is met at ss, tt and fs and missed at sf and ff; this is listed in signoff/pending.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+Other figures of the release run that no row of the specification reads:
+
+| Figure | Result | Where |
+|---|---|---|
+| valid_window (from the opening edge until IOUT stays within 0.25 uA of its end-of-hold value) | 8.5 (sf) to 10.9 (ss) ns, up to 11.9 ns with mismatch (ss) | channel, five corners and samples |
+| shortest_bit of the trim, in clocks | 6 in every run | trim, 25 runs |
+| pin_draw (stimulus less IIN pin current, mean) | 0.19 (ff) to 0.24 (ss) uA | channel |
+| clamp, first and second sample after -20 uA | 0.21 to 0.69 uA, 0.13 to 0.22 uA | clamp, five corners |
+| dcsweep gain | 0.986 (ff) to 0.993 (ss) | dcsweep, five corners |
+
+The valid window is aimed at 10 ns or less at every corner, and misses that at ss and fs and in some mismatch samples (signoff/pending, valid-window). The first samples after the trim's DONE carry extra error while the output path settles from the trim mode: 0.93, 0.36, 0.18 and 0.08 uA in the first four at tt (trim bench, sample 1, release run).
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI).
+
+## What the complementary gate switch does here
+
+Each memory gate is sampled through an nfet and a pfet (w=8 l=0.15), and each carries a half-size dummy (w=4) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on this release, the held error was 0.598 uA rms at tt and 0.832 at ff with the full technique, 0.603 and 0.902 with both pfets held off, 3.03 and 3.50 without the dummies, and 3.64 and 4.22 as a plain nfet. The schematic carries none of the drawn core's wiring, so these are lower than the release run's figures on the extracted core.
+
+- The nfet does the sampling. The memory gate sits at 0.40 to 0.64 V over the corners, where the nfet has over 0.1 V of overdrive (doc/switch_conductance.md).
+- The pfet hardly conducts at the memory gate's level: its source-gate voltage stays below its threshold at every corner, and at ss, -20 C, 1.62 V no gate level lets both halves conduct. Holding both pfets off changes little (see the table). It stays because the technique is specified with it. A wider pfet, which returns more charge as it turns off, was tried and rejected on the extracted core (doc/failures.md, wide pfet half).
+- The nfet's dummy takes back most of the channel charge and clock feedthrough that the nfet leaves on the memory gate when it opens, and the pfet's dummy does the same for the pfet. Without the dummies the held error is several times larger, mostly as an offset that grows with the input, which the zero-input trim cannot remove.
 
 ## Sign-off
 
-`signoff` is a required tool: it runs the benches at every corner and sample and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, CI ends in SIGNOFF OPEN. Nothing in this project re-implements or wraps its checks.
+`signoff` is a required tool: it runs the benches at every corner and sample, checks the drawn core (Magic and KLayout DRC, netgen LVS, capacitance extraction) and the planted faults, and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run of signoff/sith.toml ends in SIGNOFF OPEN. Nothing in this project re-implements or wraps its checks.
+
+Two planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug, show that the checks see a slip:
+
+- tests/faults/clk_gate_close_tap.patch closes cell A's gate switch from the wrong delay tap of sith_clk. The clock bench's clk_nov_close_min row catches it at every corner.
+- tests/faults/layout_dummy_off_gate.patch connects the nfet dummies' source and drain to the cell node instead of the memory gate in tools/draw_sith_core.py. LVS catches it.
 
 ## Use
 
-Two commands do all the set-up and the work, on a machine with ngspice 45, Icarus Verilog and signoff on PATH:
+On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and signoff on PATH:
 
-    make channel     # the main job: trim, then the 500 kHz sine at 25 MHz, at tt, with its figures
-    .ci/run          # installs what is used (make, pytest, numpy) and runs `make test`, as CI does
+    make channel            # the main job: trim, then the 500 kHz sine at 25 MHz, at tt (CORNER=ss for another), with its figures
+    make channel-mismatch   # the same with 8 mismatch samples
+    make channel-50mhz      # the same at a 50 MHz clock
+    make sim BENCH=loop CORNER=ss   # any bench at one corner
+    make gds                # draws build/gds/sith_core.gds
+    make layout-png         # redraws doc/sith_core_layout.png from the GDS
+    make ablation           # doc/ablation.md, outside CI
+    make crossings          # doc/crossings.md, outside CI
+    make switch-table       # doc/switch_conductance.md, outside CI
+    .ci/run                 # installs what is used and runs `make test`, as CI does
 
-`make test` runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make sim BENCH=loop CORNER=ss` runs one bench at one corner, and `make switch-table` rewrites doc/switch_conductance.md.
+`make test` runs the pytest tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
 ## Blocks
 
@@ -63,40 +103,46 @@ Two commands do all the set-up and the work, on a machine with ngspice 45, Icaru
 | sith_bias | ip/sith_bias.spice | VDD VSS IREF VBP VBD VCN VCNA VCNB |
 | sith_ggi | ip/sith_ggi.spice | VDD VSS IIN X VBP VBD |
 | sith_cell | ip/sith_cell.spice | VDD VSS X Y VCN PG PGN PX PXN PY PYN GS GM |
-| sith_core | ip/sith_core.spice | VDD VSS X Y VCNA VCNB GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN |
+| sith_core | ip/sith_core.spice; drawn by tools/draw_sith_core.py | VDD VSS X Y VCNA VCNB GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN GSA GMA GSB GMB |
 | sith_dac | ip/sith_dac.spice (generated by tools/gen_sith_dac.py) | VDD VSS Y D5 D4 D3 D2 D1 D0 VBP VBD |
 | sith_cmp | ip/sith_cmp.spice | VDD VSS Y IOUT TRIM WIN CRST CLK CMP VBN VBP VBD VCN SUM AMP |
 | sith_clk | ip/sith_clk.spice (generated by tools/gen_sith_clk.py) | VDD VSS CLK PH WIN GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN |
 | sith_top | ip/sith_top.spice | VDD VSS CLK IREF IIN IOUT PH CMP TRIM CRST D5 D4 D3 D2 D1 D0 |
 | sith_trim | rtl/sith_trim.sv | clk rst_n cmp ph, code[5:0] trim crst done rail |
 
-The cell's memory gate is split into GS (switch and dummies) and GM (memory device), and the comparator's integrator input into SUM and AMP. The level above ties each pair, and the loop and comparator benches break the loop there for a Middlebrook measurement. Estimated wire loads of the long nets are in sith_top.
+Each cell's memory gate is split into GS (switch and dummies) and GM (memory device), and the comparator's integrator input into SUM and AMP. The level above ties each pair, and the loop and comparator benches break the loop there for a Middlebrook measurement, on the extracted core for the loop. The wire loads of sith_core's nets come from its layout; sith_top carries estimated loads only for the nets outside the core.
 
 The design differs from the plan in a few places, each for a reason recorded in doc/failures.md or doc/design_review.rst:
 
 - The fixed DAC source is 32 LSB, and the comparator compares the held current with IREF plus half an LSB, so the search rounds.
-- Each cell has a cascode gate line of its own, and the reference diode and the comparator's copy of it are cascoded at a third line, VCN.
+- Each cell has a cascode gate line of its own, with a 0.13 pF capacitor, and the reference diode and the comparator's copy of it are cascoded at a third line, VCN.
 - The grounded gate's gate is at VSS. With a pfet threshold near 1 V, the input stage keeps 0.3 V or more across it at every corner without a replica bias.
 - Both output steering paths are single nfets. The IOUT path's gate sits one vgs above a replica of the integrator's trip point, so Y is at the same level in use and during the trim.
 - The memory is w=400 l=1, so the gate stays at 0.64 V or below at ss, -20 C, 1.62 V and the gate switch keeps over 0.1 V of nfet overdrive (doc/switch_conductance.md).
+- The holding cell keeps Y until shortly before the sampled cell joins X, so the output is undriven for 0.38 ns (ff) to 0.86 ns (ss) at each hand-over.
+- sith_trim advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice).
+
+## Layout
+
+doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, guard rings and ties, and every port labelled on metal. The core is 52.45 by 82.64 um. In the run of `signoff run signoff/sith_core.toml` on this release, Magic and KLayout DRC report no errors and netgen LVS matches.
+
+![sith_core](doc/sith_core_layout.png)
 
 ## Measurement
 
-sith/measure.py reads the waveform table that each transient bench writes and prints the figures. The opening edge of a cell is the mid-level fall of its gate-switch phase. The held value of that sample is the mean of IOUT over 2 ns ending 1 ns before the cell's Y switch opens at the end of its hold. The held error is that value, less I_ZS, less the input current. I_ZS and the input are read from the 0 V sense sources on IREF and IIN and averaged over one clock period (centred on the opening edge for the input), because the pins carry the kickback of every edge. The trim bench holds code 32 for six clocks with RSTN low, runs the search, and then steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv); the best code is the one with the smallest offset.
+sith/measure.py reads the waveform table that each transient bench writes and prints the figures.
+
+- The input is the bench's stimulus, read from a 0 V source in series with the ideal current source, ahead of its 5 MOhm and 1 pF, at the opening edge. The IIN pin current carries the source's draw at the pin voltage and the kickback of every edge, so it is only printed apart (pin_draw).
+- The opening edge of a cell is the mid-level fall of its gate-switch phase. The held value of that sample is the mean of IOUT over 2 ns ending 1 ns before the cell's Y switch opens at the end of its hold, less I_ZS, the IREF pin current averaged over the last period of the hold. The held error is the held value less the input.
+- held_error_rms is over the 50 samples of one 500 kHz period (100 at 50 MHz), taken after the trim's DONE has risen once and stayed high; a record without it is an error.
+- valid_window is the time from the opening edge until IOUT stays within 0.25 uA of the end-of-hold value, the largest over the samples.
+- The dcsweep bench steps the input from 0 to 100 uA in 21 levels of four clocks each, at code 32, and takes the samples opened in the last two periods of each level, with the stimulus at each opening edge; residual_peak is the largest distance from a straight-line fit, and gain its slope.
+- The trim bench holds code 32 for six clocks with RSTN low (offset_pretrim), runs the search, holds the final code for twelve clocks while the output path settles, and then steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv). Each code is judged on its last run of samples less the first; the best code is the one with the smallest offset, and code_error is its distance from the final code. shortest_bit is the shortest bit of the search in clocks, from CRST.
+- The clamp bench steps the input from 50 uA to -20 uA and to 150 uA for four clocks each at code 32, and prints the error of the first three samples after each step against each cell's settled error before it.
 
 ## Run time
 
-Single-thread ngspice CPU time per run at tt on this machine (user seconds, one run of each deck outside signoff), against the plan's 2.5 minutes (150 s) for a channel-length run:
-
-| Bench | Simulated | CPU per run | Runs in CI |
-|---|---|---|---|
-| channel | 4.4 us | 99 s | 18 (5 corners, 8 mismatch samples, 5 corners at 50 MHz) |
-| trim | 3.6 us | 87 s | 25 (5 corners, 5 samples each) |
-| dcsweep | 3.6 us | 87 s | 5 |
-| loop | AC | 3 s | 5 |
-| comparator | AC | 1 s | 5 |
-
-That is about 74 CPU-minutes of simulation. The CI run of this release (.ci/run from a fresh clone with an empty HOME, on 8 cores) took 10 min 24 s of wall time, of which signoff's spec check was 612 s, and 77.7 CPU-minutes (4603 s user, 61 s system), against the 30-minute aim. On a 2-core machine that is about 40 minutes.
+The release run of signoff/sith.toml on this machine (8 cores, signoff's default parallelism, one thread per ngspice run) took 22 min 49 s of wall time and 152 CPU-minutes (8999 s user, 113 s system). It runs 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp and 5 each of the AC and clock benches, and the clock fault at 5 corners. One channel run at tt alone on an idle machine took 96 s of CPU (`signoff sim signoff/sith.toml channel --corner tt --samples 0 --at fclk=25e6`); with all cores busy the same runs take more CPU each. CI runs the pytest tests, this run and the run of signoff/sith_core.toml.
 
 ## Python
 

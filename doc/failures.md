@@ -93,3 +93,7 @@ The size was chosen in a reduced channel deck (code 32, no trim, 1 MHz sine). Wi
 ## Held error after the faster hand-over
 
 With both fixes the rms of the held error about its mean is within 0.005 uA of its earlier value at every corner at 25 MHz (channel bench, schematic, nominal). The mean moved at ff and sf, because the trim now ends one code lower there (34 and 38 instead of 35 and 39). At the same code the comparator reads 0.02 to 0.03 uA more in the last bit than before (copy of the channel deck), and the trim bench puts the new codes nearest zero offset (0.009 and -0.009 uA, code error 0, against 0.14 and 0.12 uA, code error 1). On the sine the mean error is dominated by the gain error (-1.2 % at ff), so the lower code raised the held error there from 0.79 to 0.88 uA (ff) and from 0.68 to 0.76 uA (sf). At 50 MHz the trim ends two codes lower at tt and the gain error grew from -0.64 % to -0.87 %, so the stretch figure rose from 0.55 to 0.78 uA (tt) and from 0.99 to 1.13 uA (ff). Every line variant tried in the copy of the channel deck, and the new clock on its own, raised the 50 MHz figure at tt.
+
+## Trim sweep read before the output settled
+
+The trim bench first held the final code for four clocks after DONE and then stepped through the neighbouring codes. The output path is still settling from the trim then: in the trim bench at tt, sample 1 (signoff run of this release, extracted core), the held error at the final code was 0.93, 0.36, 0.18 and 0.08 uA in the first four samples after DONE and reached its settled -0.14 uA only about ten clocks later, with the same shape at ss. The first code of the sweep was therefore judged against a moving output. The final code is now held for twelve clocks before the sweep, and each code is judged on its last run of samples, less its first sample, so the return to the final code at the end of the sweep is what counts for it. The same settling applies in use: the first samples after DONE carry up to about 1 uA of extra error (see the README, Measurement).

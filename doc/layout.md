@@ -75,7 +75,7 @@ signoff/sith_core.toml judges the drawn core. Its one row, core_loop_pm, is read
 
 The planted fault tests/faults/layout_dummy_off_gate.patch routes the nfet dummy's source and drain to the cell node instead of GS. LVS catches it (GSA and GSB each lack two nfet source/drain terminals).
 
-Results of `signoff run -j 3 signoff/sith_core.toml` on the layout of this release, all from the extracted layout:
+Results of `signoff run signoff/sith_core.toml` on the layout of this release, all from the extracted layout:
 
 | Check | Result |
 |---|---|
@@ -85,16 +85,16 @@ Results of `signoff run -j 3 signoff/sith_core.toml` on the layout of this relea
 | faults | layout_dummy_off_gate caught by lvs |
 | verdict | SIGNOFF PASS |
 
-core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level, in deg. The schematic column is the same bench at the same corner with `signoff sim signoff/sith_core.toml coreloop --schematic`.
+core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level, in deg, from `signoff run signoff/sith_core.toml` on the layout of this release (extracted core, sith_bias and sith_ggi as schematics).
 
-| Corner | 0 uA | 50 uA | 100 uA | Schematic, lowest |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 61.0 | 55.2 | 54.8 | 54.8 |
-| ss, 1.62 V, -20 C | 58.8 | 51.6 | 48.5 | 49.5 |
-| ff, 1.98 V, 100 C | 64.2 | 57.0 | 56.6 | 56.3 |
-| sf, 1.8 V, 27 C | 62.3 | 57.0 | 56.6 | 56.8 |
-| fs, 1.8 V, 27 C | 59.9 | 53.4 | 53.0 | 52.8 |
+| Corner | 0 uA | 50 uA | 100 uA |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 61.6 | 58.9 | 57.9 |
+| ss, 1.62 V, -20 C | 60.1 | 56.1 | 52.1 |
+| ff, 1.98 V, 100 C | 64.3 | 60.2 | 59.5 |
+| sf, 1.8 V, 27 C | 62.7 | 60.2 | 59.2 |
+| fs, 1.8 V, 27 C | 60.6 | 57.7 | 56.5 |
 
-Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA. The first draft, with 0.5 um source and drain regions in the memory and cascode rows, gave 46.2 deg there, and narrowing the regions to 0.3 um raised it to 48.5 deg.
+Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA. The first draft, with 0.5 um source and drain regions in the memory and cascode rows, gave 46.2 deg there, and narrowing the regions to 0.3 um raised it to 48.5 deg. The shorter hand-over and the capacitors on the cascode gate lines then raised it to 52.1 deg.
 
 The whole run took 11 s of wall time and 25.6 s of CPU time (22.4 s user, 3.2 s system) on this machine, with at most 3 cores.
