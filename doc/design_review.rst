@@ -50,18 +50,18 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - R8
      - A sine that starts at 50 uA on its steepest slope, or a SIN source that outputs its offset during the trim.
      - moderate
-     - The channel bench drives 50 - 50 cos from zero at a clock edge after DONE and measures one period from two clocks later. sith/measure.py refuses a record where DONE is low at the start of the measured period.
+     - The channel bench drives 50 - 50 cos from zero at a clock edge after DONE and measures one period from two clocks later. sith/measure.py refuses a record in which DONE does not rise once, ahead of the measured period, and stay high (C6).
      - channel bench; tests/test_measure.py (known-answer record)
    * - R9
      - The locked rows imply about 80 transient runs.
      - moderate
-     - Trim sweep of final-2 to final+2 at four clocks each. CPU time per bench is recorded in the README.
+     - Trim sweep of final-2 to final+2 at four clocks each. The README records the CPU time of the whole sign-off run, of the CI run and of one channel run.
      - README, CI run
    * - R10
      - tt, input at -20 uA: the grounded gate cuts off and the pin has nothing to clamp it.
      - moderate
      - A twentieth-size copy of the grounded gate carries one DAC unit while the input is in range. When the input falls 5 to 7 uA below zero it can no longer supply it, and a pmos feeds the pin until the input returns.
-     - DC run of the input stage at tt, ss and ff (clamp off from -1 uA up, on by -7 uA). Recovery was run once at tt outside the project's benches (signoff/pending, clamp-recovery).
+     - DC run of the input stage at tt, ss and ff (clamp off from -1 uA up, on by -7 uA). Recovery from -20 uA and from 150 uA is the clamp bench, held by the rows clamp_recovery_low and clamp_recovery_high at every corner.
    * - R11
      - RSTN pulsed while current flows: the code rails with no flag.
      - minor

@@ -6,7 +6,7 @@ xcas node VCN drain VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=14.5 as=14.5 pd=1
 
 * gate switch with antiphase half-size dummies
 xgn node PG GS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ under 2 kohm at ss, -20 c, 1.62 v over the gate range
-xgp node PGN GS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ never conducts here; wider drawn, its node-to-gate wiring undoes its gain (doc/failures.md)
+xgp node PGN GS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as wide as xgn so the overlap charges match; hardly conducts at the gate's 0.40 to 0.64 v, and wider it coupled the node into gs when drawn (doc/failures.md)
 xdn GS PGN GS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xgn takes back its channel charge
 xdp GS PG GS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xgp
 

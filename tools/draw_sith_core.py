@@ -3,28 +3,29 @@ from pathlib import Path
 
 import klayout.db as db
 
-# device sizes, um (w is the total over all fingers)
+# device sizes, um (w is the total over all fingers); the sizes are those of
+# ip/sith_cell.spice, whose comments give the reason for each
 MEMORY_W = 400
 MEMORY_L = 1
-MEMORY_FINGERS = 16
+MEMORY_FINGERS = 16  # 25 um fingers, a multiple of 4 for the AABBBBAA groups of the common centroid
 CASCODE_W = 100
 CASCODE_L = 0.5
-CASCODE_FINGERS = 20
+CASCODE_FINGERS = 20  # 5 um fingers, a row of 16 um that sits within the 44.5 um memory row
 SWITCH_L = 0.15
 GATE_SWITCH_NFET_W = 8
 GATE_SWITCH_PFET_W = 8
-GATE_SWITCH_FINGERS = 2
+GATE_SWITCH_FINGERS = 2  # two 4 um fingers with the cell node shared in the middle, GS at both ends
 GATE_SWITCH_PFET_FINGERS = 2
 DUMMY_NFET_W = 4
 DUMMY_PFET_W = 4
-DUMMY_FINGERS = 1
+DUMMY_FINGERS = 1  # one 4 um finger, the same finger as the switch, so the charges scale alike
 DUMMY_PFET_FINGERS = 1
 BUS_SWITCH_NFET_W = 10
 BUS_SWITCH_PFET_W = 10
 BUS_SWITCH_FINGERS = 2
 
 # drawing pitches, um
-MEMORY_SOURCE_DRAIN = 0.3
+MEMORY_SOURCE_DRAIN = 0.3  # 0.5 um gave 46.2 deg of loop margin at ss and 100 uA, 0.3 um 48.5 deg (doc/layout.md)
 CASCODE_SOURCE_DRAIN = 0.3
 SWITCH_SOURCE_DRAIN = 0.5
 DEVICE_GAP = 1.0

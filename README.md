@@ -42,11 +42,11 @@ Every figure below comes from one run, `signoff run signoff/sith.toml` on this r
 | clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.138 to -0.096 uA | five corners | met |
 | clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.564 (ff) to 1.138 (ss) ns | five corners | met |
 | clock switch skews (gate, X, Y) | at most 50 ps | 14 ps at most (fs) | five corners | met |
-| X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.082, 0.119, 2.8 ns at least (ff) | five corners | met |
+| X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.082, 0.119, 0.284 ns at least (ff) | five corners | met |
 | core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
 | model and logic rows, flow slacks | | not built | | pending |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms that issue 6 set is met at ss, tt and fs and missed at sf and ff; this is listed in signoff/pending.
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms or less at every corner is met at ss, tt and fs and missed at sf and ff; this is listed in signoff/pending (held-error-aim).
 
 Other figures of the release run that no row of the specification reads:
 

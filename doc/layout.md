@@ -37,17 +37,18 @@ The centroids of A and B both fall on the centre of the row. Neighbouring finger
 
 Everything outside the memory row is drawn once and mirrored, so the gate switch, its two dummies, the GS line and the phase lines of B are the mirror images of those of A. The phase lines lie beyond the switch gates, on the far side from the GS line and the memory gate bar. They reach the switches only through the gate contact stubs, and no phase line crosses a GS or GM wire. The dummies sit between the gate switches and the centre line, next to the GS line.
 
-The extraction (Magic, capacitance only, from the run below) gives these wiring capacitances, in fF:
+The extraction (Magic, capacitance only, from the CI run of this release, as simulated in signoff/sith.toml) gives these wiring capacitances, in fF:
 
 | Net or pair | Cell A | Cell B |
 |---|---|---|
 | GM, total | 64.59 | 64.37 |
 | GM to own memory drain | 24.95 | 24.93 |
 | GM to the other cell's drain | 1.51 | 1.50 |
-| GS, total | 7.16 | 7.16 |
-| GS to G phase | 0.243 | 0.243 |
-| GS to GN phase | 0.228 | 0.228 |
-| cell node, total | 33.94 | 33.94 |
+| GS, total | 7.80 | 7.80 |
+| GS to G phase | 0.248 | 0.248 |
+| GS to GN phase | 0.225 | 0.225 |
+| GS to own cell node | 3.20 | 3.20 |
+| cell node, total | 34.27 | 34.27 |
 | memory drain, total | 76.24 | 76.23 |
 
 The two memory gates couple to each other by 2.6 fF through the interleaved fingers.
@@ -75,17 +76,17 @@ signoff/sith_core.toml judges the drawn core. Its one row, core_loop_pm, is read
 
 The planted fault tests/faults/layout_dummy_off_gate.patch routes the nfet dummy's source and drain to the cell node instead of GS. LVS catches it (GSA and GSB each lack two nfet source/drain terminals).
 
-Results of `signoff run signoff/sith_core.toml` on the layout of this release, all from the extracted layout:
+Results of `signoff run signoff/sith_core.toml` in the CI run of this release, all from the extracted layout:
 
 | Check | Result |
 |---|---|
 | drc | 0 errors in Magic's full rules, 0 in the kit's KLayout deck |
 | lvs | match, 20 devices and 22 ports |
-| pex | 390.3 fF of wiring capacitance |
+| pex | 390.9 fF of wiring capacitance |
 | faults | layout_dummy_off_gate caught by lvs |
 | verdict | SIGNOFF PASS |
 
-core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level, in deg, from `signoff run signoff/sith_core.toml` on the layout of this release (extracted core, sith_bias and sith_ggi as schematics).
+core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level, in deg, from `signoff run signoff/sith_core.toml` in the CI run of this release (extracted core, sith_bias and sith_ggi as schematics).
 
 | Corner | 0 uA | 50 uA | 100 uA |
 |---|---|---|---|
@@ -97,4 +98,4 @@ core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level,
 
 Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA. The first draft, with 0.5 um source and drain regions in the memory and cascode rows, gave 46.2 deg there, and narrowing the regions to 0.3 um raised it to 48.5 deg. The shorter hand-over and the capacitors on the cascode gate lines then raised it to 52.1 deg.
 
-The whole run took 11 s of wall time and 25.6 s of CPU time (22.4 s user, 3.2 s system) on this machine, with at most 3 cores.
+In the CI run of this release signoff reported 4.8 s for drc, 4.2 s for spec, 2.0 s for faults and 1.0 s each for lvs and pex.
