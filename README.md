@@ -142,7 +142,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-The release run of signoff/sith.toml on this machine (8 cores, signoff's default parallelism, one thread per ngspice run) took 22 min 49 s of wall time and 152 CPU-minutes (8999 s user, 113 s system). It runs 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp and 5 each of the AC and clock benches, and the clock fault at 5 corners. One channel run at tt alone on an idle machine took 96 s of CPU (`signoff sim signoff/sith.toml channel --corner tt --samples 0 --at fclk=25e6`); with all cores busy the same runs take more CPU each. CI runs the pytest tests, this run and the run of signoff/sith_core.toml. The CI run of this release (.ci/run from a fresh clone with an empty HOME, on this 8-core machine) took 20 min 16 s of wall time and 148 CPU-minutes (8790 s user, 101 s system), against the budget of 3 CPU-hours; its figures were identical to the release run's. CI was not run on a 2-core machine; at the 148 CPU-minutes measured here two cores would need about 75 minutes of wall time, and less if each run then takes the CPU that it takes on an idle machine.
+The release run of signoff/sith.toml on this machine (8 cores, signoff's default parallelism, one thread per ngspice run) took 22 min 49 s of wall time and 152 CPU-minutes (8999 s user, 113 s system). It runs 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp and 5 each of the AC and clock benches, and the clock fault at 5 corners. One channel run at tt alone on an idle machine took 96 s of CPU (`signoff sim signoff/sith.toml channel --corner tt --samples 0 --at fclk=25e6`); with all cores busy the same runs take more CPU each. CI runs the pytest tests, this run and the run of signoff/sith_core.toml. The CI run of this release (.ci/run from a fresh clone with an empty HOME, on this 8-core machine) took 20 min 16 s of wall time and 148 CPU-minutes (8790 s user, 101 s system), and a second CI run after comment and document fixes took 22 min 41 s and 160 CPU-minutes (9503 s user, 106 s system), against the budget of 3 CPU-hours; their figures were identical to the release run's. CI was not run on a 2-core machine; at the 148 to 160 CPU-minutes measured here two cores would need about 75 to 80 minutes of wall time, and less if each run then takes the CPU that it takes on an idle machine.
 
 ## Python
 
