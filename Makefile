@@ -4,9 +4,11 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp
+VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_edges.vvp \
+      build/rtl/model_channel.vvp build/rtl/model_sweep.vvp build/rtl/model_trim.vvp
 
-.PHONY: all rtl gds layout-png test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp crossings clean
+.PHONY: all rtl gds layout-png test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp crossings \
+        model model-records noise logic flow plots clean
 
 all: rtl
 
@@ -23,6 +25,10 @@ build/rtl/sith_trim_sweep.vvp: bench/sith_trim_sweep.sv rtl/sith_trim.sv
 build/rtl/sith_trim_edges.vvp: bench/sith_trim_edges.sv rtl/sith_trim_cosim.sv rtl/sith_trim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s sith_trim_edges -o $@ $^
+
+build/rtl/model_%.vvp: bench/model_%.sv model/sith_model.sv rtl/sith_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s model_$* -o $@ model/sith_model.sv $< rtl/sith_trim.sv
 
 # the drawn core and its picture
 gds:
@@ -71,6 +77,30 @@ clamp: rtl
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 crossings: rtl
 	$(PYTHON) tools/crossings.py
+
+# the model bench at one corner: fit, the model's own trim and records, the transistor channel
+model: rtl gds
+	$(SIGNOFF) sim signoff/sith.toml model --corner $(CORNER) --out build/model/bench-$(CORNER)
+
+# records too long for CI on the model, fitted at every corner, into doc/model_records.md
+model-records: rtl gds
+	$(PYTHON) tools/model_records.py
+
+# doc/noise.md from the noise bench at every corner
+noise: gds
+	$(PYTHON) tools/noise_table.py
+
+# the self-checking bench and reset test of sith_trim around the model
+logic: rtl
+	sh tools/logic_bench.sh
+
+# sith_trim through the OpenROAD flow, into build/flow
+flow:
+	sh tools/flow_sith_trim.sh
+
+# the datasheet's plots from the last signoff run, into doc/
+plots:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/sith
 
 clean:
 	rm -rf build

@@ -89,6 +89,7 @@ foreach level 0 50e-6 100e-6
   echo "pm = $&pm_b"
   echo "ugf_a = $&mhz_a"
   echo "ugf_b = $&mhz_b"
+  wrdata loop_{$&ua}.txt gain_a phase_a gain_b phase_b
 end
 .endc
 .end

@@ -28,26 +28,25 @@ module sith_trim (
   logic       bit_end;
   logic       finish;
 
+  // ph toggles once per clock period, shortly after the edge. Every register
+  // that counts clocks advances only on a tick, where ph differs from its
+  // value at the last edge, so a clock edge that arrives twice in one period
+  // moves it once. ph_q follows ph through reset too, so that the first edge
+  // after release is a tick whatever the divider's phase.
+  always_ff @(posedge clk) ph_q <= ph;
+
+  assign tick = ph ^ ph_q;
+
   // reset release synchronizer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sync_first <= 1'b0;
       run <= 1'b0;
-    end else begin
+    end else if (tick) begin
       sync_first <= 1'b1;
       run <= sync_first;
     end
   end
-
-  // ph toggles once per clock period, shortly after the edge. The sequencer
-  // advances only on a tick, where ph differs from its value at the last
-  // edge, so a clock edge that arrives twice in one period moves it once.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ph_q <= 1'b0;
-    else ph_q <= ph;
-  end
-
-  assign tick = ph ^ ph_q;
 
   // The comparator latch decides at the rising edge, so it is read at the
   // falling edge. Comparing against 1 makes an x or z input read as 0.
@@ -115,7 +114,7 @@ module sith_trim (
   // Trim is a second stage beside run, so it rises on the same edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) trim <= 1'b0;
-    else trim <= sync_first && !done && !finish;
+    else if (tick) trim <= sync_first && !done && !finish;
   end
 
 endmodule

@@ -1,0 +1,175 @@
+`timescale 1ns / 1ps
+
+module sith_model (
+  input  logic       clk,
+  input  logic       trim,
+  input  logic       crst,
+  input  logic [5:0] code,
+  input  real        iin,
+  output logic       ph,
+  output logic       cmp,
+  output real        iout
+);
+
+  // channel, currents in uA, times in ns
+  real izs = 10.0;
+  real tau = 3.0;
+
+  // memory of each cell, from weak to strong inversion:
+  // Vg = vt + 2 n phit ln(exp(sqrt(I / Is)) - 1), gm = sqrt(I Is) (1 - exp(-sqrt(I / Is))) / (n phit)
+  real is_a = 900e-6, is_b = 900e-6;
+  real n_a = 1.55, n_b = 1.55;
+  real vt_a = 0.66, vt_b = 0.66;
+  real phit = 0.0259;
+
+  // injected charge in fC, Q = q0 + q1 (Vg - vref), onto the gate capacitance in fF
+  real q0_a = -1.0, q0_b = -1.0;
+  real q1_a = 0.0, q1_b = 0.0;
+  real vref = 0.55;
+  real cgate_a = 3300.0, cgate_b = 3300.0;
+
+  // what injection leaves out: gain and offset of each cell
+  real gain_a = 0.0, gain_b = 0.0;
+  real offset_a = 0.0, offset_b = 0.0;
+
+  // trim dac: net sink at code 0, and each bit's step
+  real dac_zero = -4.8;
+  real dac_bit [6] = '{0.12, 0.24, 0.48, 0.95, 1.9, 3.8};
+
+  // comparator: iref plus half an lsb, and its own offset
+  real cmp_offset = 0.0;
+
+  real track;
+  real held_a, held_b;
+  real last_time;
+  real integral;
+  real window_value;
+  real window_start;
+  logic holding_a;
+
+  initial begin
+    read_parameters();
+    track = 0.0;
+    last_time = 0.0;
+    held_a = 0.0;
+    held_b = 0.0;
+    integral = 0.0;
+    window_value = 0.0;
+    window_start = 0.0;
+    holding_a = 1'b0;
+    ph = 1'b0;
+    cmp = 1'b0;
+  end
+
+  // parameters from a fit, one "name value" pair per line
+  task automatic read_parameters();
+    string path, name;
+    real value;
+    int file, count;
+    if (!$value$plusargs("params=%s", path)) return;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "sith_model: cannot open %s", path);
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", name, value);
+      if (count != 2) $fatal(1, "sith_model: unreadable line in %s", path);
+      if (name == "izs") izs = value;
+      else if (name == "tau") tau = value;
+      else if (name == "phit") phit = value;
+      else if (name == "is_a") is_a = value;
+      else if (name == "is_b") is_b = value;
+      else if (name == "n_a") n_a = value;
+      else if (name == "n_b") n_b = value;
+      else if (name == "vt_a") vt_a = value;
+      else if (name == "vt_b") vt_b = value;
+      else if (name == "q0_a") q0_a = value;
+      else if (name == "q0_b") q0_b = value;
+      else if (name == "q1_a") q1_a = value;
+      else if (name == "q1_b") q1_b = value;
+      else if (name == "vref") vref = value;
+      else if (name == "cgate_a") cgate_a = value;
+      else if (name == "cgate_b") cgate_b = value;
+      else if (name == "gain_a") gain_a = value;
+      else if (name == "gain_b") gain_b = value;
+      else if (name == "offset_a") offset_a = value;
+      else if (name == "offset_b") offset_b = value;
+      else if (name == "dac_zero") dac_zero = value;
+      else if (name == "dac_bit0") dac_bit[0] = value;
+      else if (name == "dac_bit1") dac_bit[1] = value;
+      else if (name == "dac_bit2") dac_bit[2] = value;
+      else if (name == "dac_bit3") dac_bit[3] = value;
+      else if (name == "dac_bit4") dac_bit[4] = value;
+      else if (name == "dac_bit5") dac_bit[5] = value;
+      else if (name == "cmp_offset") cmp_offset = value;
+      else $fatal(1, "sith_model: unknown parameter %s in %s", name, path);
+    end
+    $fclose(file);
+  endtask
+
+  // tracking: d(track)/dt = (iin - track) / tau, with iin held between its updates
+  function automatic real tracked(real now);
+    return iin + (track - iin) * $exp(-(now - last_time) / tau);
+  endfunction
+
+  always @(iin) begin
+    track = tracked($realtime);
+    last_time = $realtime;
+  end
+
+  // injected step: dI = gm dV, dV = Q / C
+  function automatic real injected(real current, real specific, real n, real vt, real q0, real q1, real cgate);
+    real memory, root, vgate, gm, charge;
+    memory = (izs + current) * 1e-6;
+    if (memory < 1e-7) memory = 1e-7;
+    root = $sqrt(memory / specific);
+    vgate = vt + 2.0 * n * phit * $ln($exp(root) - 1.0);
+    gm = $sqrt(memory * specific) * (1.0 - $exp(-root)) / (n * phit) * 1e6;
+    charge = q0 + q1 * (vgate - vref);
+    return gm * charge / cgate;
+  endfunction
+
+  function automatic real dac(logic [5:0] value);
+    real sum;
+    sum = dac_zero;
+    for (int bit_index = 0; bit_index < 6; bit_index++)
+      if (value[bit_index]) sum += dac_bit[bit_index];
+    return sum;
+  endfunction
+
+  // held value of a cell for a steady input, and the mean of both at zero input for a code
+  function automatic real steady_held(real current, logic cell_b);
+    if (cell_b) return (1.0 + gain_b) * current + offset_b + injected(current, is_b, n_b, vt_b, q0_b, q1_b, cgate_b);
+    return (1.0 + gain_a) * current + offset_a + injected(current, is_a, n_a, vt_a, q0_a, q1_a, cgate_a);
+  endfunction
+
+  function automatic real zero_output(logic [5:0] value);
+    return 0.5 * (steady_held(0.0, 1'b0) + steady_held(0.0, 1'b1)) + dac(value);
+  endfunction
+
+  // opening edge: the tracking cell holds, the other tracks; PH follows the
+  // divider a little after the edge, as the clock generator's does
+  always @(posedge clk) begin
+    real sample;
+    sample = tracked($realtime);
+    if (holding_a) held_b = steady_held(sample, 1'b1);
+    else held_a = steady_held(sample, 1'b0);
+    holding_a = !holding_a;
+    ph <= #0.3 holding_a;
+  end
+
+  // output less zero scale
+  always @* iout = (holding_a ? held_a : held_b) + dac(code);
+
+  // comparator: the difference from iref plus half an lsb is integrated while
+  // WIN (clk low) is high in trim, reset by CRST and latched at the rising edge
+  always @(negedge clk) begin
+    window_value = iout - (0.5 * dac_bit[0] + cmp_offset);
+    window_start = $realtime;
+  end
+
+  always @(posedge clk) begin
+    if (trim && !crst && window_start > 0.0) integral += window_value * ($realtime - window_start);
+    if (crst) integral = 0.0;
+    cmp <= integral > 0.0;
+  end
+
+endmodule

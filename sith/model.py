@@ -1,0 +1,389 @@
+"""Parameter fit of the sith real-number model from block runs of the core.
+
+Currents in the tables are in A, as in measure.py. The fitted parameters are
+written in the model's units: uA, ns, V, fF, fC and A/V^2.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+try:
+    from . import measure
+except ImportError:
+    import measure
+
+CELLS = measure.CELLS
+LEVELS = 5
+SETTLED = 1.25
+TRACK_WINDOW = (2.5e-9, 0.5e-9)
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+
+class FitError(Exception):
+    pass
+
+
+def core_points(table):
+    """Held and gate-voltage points of each cell from the core run.
+
+    Returns (zero scale in A, static points, ramp points). Static points are
+    taken from the two samples opened at least SETTLED clocks into each dc
+    level, ramp points from two clocks into the ramp to its end.
+    """
+    time = table["time"]
+    start = measure.constant(table, "start")
+    step = measure.constant(table, "step")
+    ramp = measure.constant(table, "ramp")
+    slope = measure.constant(table, "slope")
+    records = measure.samples(table)
+    period = measure.clock_period(records)
+    zero = float(np.mean(table["iref"][time > start]))
+
+    static, ramped = [], []
+    for t_open, cell, t_leave, held, stimulus, pin, valid in records:
+        end = t_leave - measure.GUARD
+        point = {
+            "cell": cell,
+            "input": stimulus,
+            "held": held,
+            "gate_track": measure.window_mean(time, table[f"gate_{cell}"], t_open - TRACK_WINDOW[0], t_open - TRACK_WINDOW[1]),
+            "gate_held": measure.window_mean(time, table[f"gate_{cell}"], end - measure.WINDOW, end),
+        }
+        level = int((t_open - start) // step)
+        if 0 <= level < LEVELS and t_open - start - level * step >= SETTLED * period:
+            static.append(point)
+        elif ramp + 2 * period <= t_open <= ramp + 100e-6 / slope:
+            ramped.append(point)
+    for cell in CELLS:
+        levels = {round(p["input"] * 1e6) for p in static if p["cell"] == cell}
+        if len(levels) < LEVELS:
+            raise FitError(f"cell {cell}: settled samples at {len(levels)} dc levels, expected {LEVELS}")
+        if sum(p["cell"] == cell for p in ramped) < 3:
+            raise FitError(f"cell {cell}: fewer than three ramp samples")
+    return zero, static, ramped, slope
+
+
+def gate_voltage(current, memory):
+    """Vg = vt + 2 n phit ln(exp(sqrt(I / Is)) - 1), from weak to strong inversion."""
+    return memory["vt"] + 2 * memory["n"] * memory["phit"] * np.log(np.expm1(np.sqrt(current / memory["is"])))
+
+
+def transconductance(current, memory):
+    """gm = sqrt(I Is) (1 - exp(-sqrt(I / Is))) / (n phit)."""
+    root = np.sqrt(current / memory["is"])
+    return np.sqrt(current * memory["is"]) * (1 - np.exp(-root)) / (memory["n"] * memory["phit"])
+
+
+def memory_law(current, gate, phit):
+    """Slope factor n, specific current Is (A) and vt (V) of the memory through the tracked points."""
+    best = None
+    for n in np.linspace(1.0, 2.5, 151):
+        for specific in np.logspace(-7, -1, 601):
+            shape = 2 * n * phit * np.log(np.expm1(np.sqrt(current / specific)))
+            vt = np.mean(gate - shape)
+            error = np.sqrt(np.mean((gate - shape - vt) ** 2))
+            if best is None or error < best[0]:
+                best = (error, n, specific, vt)
+    error, n, specific, vt = best
+    if error > 2e-3:
+        raise FitError(f"the memory law misses the tracked gate voltages by {error * 1e3:.2g} mV rms")
+    return {"n": n, "is": specific, "vt": vt, "phit": phit}
+
+
+def fit_cell(points, zero, cgate, vref, phit):
+    """Gain, offset and injection of one cell, in the model's units.
+
+    The injected step is gm dV with dV = Q / C, Q linear in the gate voltage.
+    Gain and offset are fitted to what the injection leaves.
+    """
+    level = np.array([p["input"] for p in points])
+    held = np.array([p["held"] for p in points])
+    track = np.array([p["gate_track"] for p in points])
+    step = np.array([p["gate_held"] for p in points]) - track
+    cell = memory_law(zero + level, track, phit)
+    charge = cgate * step
+    q1, q0 = np.polyfit(track - vref, charge, 1)
+    cell.update(q0=q0, q1=q1, cgate=cgate, vref=vref)
+    left = held - level - injected(level, zero, cell)
+    gain, offset = np.polyfit(level, left, 1)
+    cell.update(gain=gain, offset=offset)
+    return cell
+
+
+def injected(level, zero, cell):
+    """Held-current step in A for inputs in A."""
+    memory = zero + np.asarray(level)
+    gate = gate_voltage(memory, cell)
+    gm = transconductance(memory, cell)
+    charge = cell["q0"] + cell["q1"] * (gate - cell["vref"])
+    return gm * charge / cell["cgate"]
+
+
+def static_held(level, zero, cell):
+    return (1 + cell["gain"]) * np.asarray(level) + cell["offset"] + injected(level, zero, cell)
+
+
+def fit(table, caps, dac, temp):
+    """Model parameters from the core run, the gate capacitances (fF), the dac currents (uA by code) and the temperature (C)."""
+    phit = BOLTZMANN_OVER_Q * (temp + 273.15)
+    zero, static, ramped, slope = core_points(table)
+    vref = float(np.mean([p["gate_track"] for p in static if abs(p["input"] - 50e-6) < 1e-6]))
+    dac_32 = dac[32]
+    parameters = {"izs": zero * 1e6, "vref": vref, "phit": phit}
+    lags = []
+    for cell in CELLS:
+        mine = [p for p in static if p["cell"] == cell]
+        values = fit_cell(mine, zero, caps[cell], vref, phit)
+        # the ramp falls, so a lag of tau leaves the held value tau * slope high
+        for p in ramped:
+            if p["cell"] == cell:
+                lags.append((p["held"] - static_held(p["input"], zero, values)) / (slope * (1 + values["gain"])))
+        parameters.update({
+            f"is_{cell}": values["is"],
+            f"n_{cell}": values["n"],
+            f"vt_{cell}": values["vt"],
+            f"q0_{cell}": values["q0"],
+            f"q1_{cell}": values["q1"],
+            f"cgate_{cell}": values["cgate"],
+            f"gain_{cell}": values["gain"],
+            f"offset_{cell}": values["offset"] * 1e6 - dac_32,
+        })
+    parameters["tau"] = float(np.mean(lags)) * 1e9
+    if not 0 < parameters["tau"] < 20:
+        raise FitError(f"tracking lag of {parameters['tau']:.3g} ns is outside 0 to 20 ns")
+    parameters["dac_zero"] = dac[0]
+    for bit in range(6):
+        parameters[f"dac_bit{bit}"] = dac[1 << bit] - dac[0]
+    parameters["cmp_offset"] = 0.0
+    return parameters
+
+
+def write_parameters(parameters, path):
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.9g}\n")
+
+
+def read_parameters(path):
+    parameters = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise FitError(f"{path}:{number}: expected a name and a value")
+        parameters[fields[0]] = float(fields[1])
+    return parameters
+
+
+# decks through signoff's header and netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def inline(path, cells):
+    """The deck's text with its includes inlined, less the files that define listed cells."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        included = (Path(path).parent / match.group(1)).resolve()
+        defined = re.findall(r"^\s*\.subckt\s+(\S+)", included.read_text(), re.IGNORECASE | re.MULTILINE)
+        if defined and all(name.lower() in cells for name in defined):
+            continue
+        lines += inline(included, cells)
+    return lines
+
+
+def run_deck(deck, folder, replace=None):
+    """Run one bench deck in folder with the corner's header and netlist; returns its output."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    cells = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)}
+    body = inline(ROOT / deck, cells)
+    text = "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n"
+    # ngspice lowers the case of sim_args, so the logic is linked into the folder
+    for vvp in set(re.findall(r"\$ROOT/build/rtl/(\w+)\.vvp", text)):
+        link = folder / f"{vvp.lower()}.vvp"
+        if not link.exists():
+            link.symlink_to(ROOT / "build" / "rtl" / f"{vvp}.vvp")
+        text = text.replace(f"$ROOT/build/rtl/{vvp}.vvp", f"./{vvp.lower()}.vvp")
+    for old, new in (replace or {}).items():
+        text, count = re.subn(old, new, text, flags=re.MULTILINE)
+        if count != 1:
+            raise FitError(f"{deck}: {old!r} matched {count} times")
+    name = Path(deck).stem
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
+        raise FitError(f"{deck}: ngspice failed, see {folder / (name + '.log')}")
+    return result.stdout
+
+
+def printed(output, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+        if not match:
+            raise FitError(f"no value printed for {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def fit_corner(folder):
+    """Run the three block benches and fit; writes sith_model.params in folder."""
+    dac = printed(run_deck("bench/model_dac.spice", folder), [f"dac_{code}" for code in DAC_CODES])
+    dac = {code: dac[f"dac_{code}"] for code in DAC_CODES}
+    run_deck("bench/model_core.spice", folder)
+    table = measure.read_table(folder / "model_core.txt", ["ga", "gb", "ya", "yb", "gate_a", "gate_b", "iout", "stimulus", "iin", "iref", "start", "step", "ramp", "slope"])
+    zero, static, ramped, slope = core_points(table)
+    gates = {cell: float(np.mean([p["gate_track"] for p in static if p["cell"] == cell and abs(p["input"] - 50e-6) < 1e-6])) for cell in CELLS}
+    output = run_deck("bench/model_gate.spice", folder, {r"^\.param vg_a=.*$": f".param vg_a={gates['a']:.6f}", r"^\.param vg_b=.*$": f".param vg_b={gates['b']:.6f}"})
+    caps = printed(output, ["cap_a", "cap_b"])
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise FitError("SIGNOFF_TEMP is not set")
+    parameters = fit(table, {"a": caps["cap_a"], "b": caps["cap_b"]}, dac, float(temp))
+    write_parameters(parameters, folder / "sith_model.params")
+    return parameters
+
+
+def fit_figures(parameters):
+    """Injected step of each cell at 0, 50 and 100 uA, and its part that follows the 500 kHz sine, in uA.
+
+    injection_rms is the rms over one period of 50 - 50 cos of the injected
+    step less its mean, the larger of the two cells. The mean is an offset
+    that the trim takes out.
+    """
+    figures = {}
+    sine = 50e-6 * (1 - np.cos(2 * np.pi * np.arange(50) / 50))
+    spread = []
+    for cell in CELLS:
+        values = {name: parameters[f"{name}_{cell}"] for name in ("is", "n", "vt", "q0", "q1", "cgate")}
+        values.update(vref=parameters["vref"], phit=parameters["phit"])
+        zero = parameters["izs"] * 1e-6
+        for level in (0, 50, 100):
+            figures[f"injection_{cell}_{level}"] = float(injected(level * 1e-6, zero, values)) * 1e6
+        step = injected(sine, zero, values)
+        spread.append(float(np.sqrt(np.mean((step - np.mean(step)) ** 2))) * 1e6)
+        figures[f"gain_{cell}"] = parameters[f"gain_{cell}"] * 100
+    figures["injection_rms"] = max(spread)
+    figures["tau"] = parameters["tau"]
+    figures["lsb"] = parameters["dac_bit0"]
+    return figures
+
+
+# the model's own runs
+
+MODEL_VVP = ROOT / "build" / "rtl" / "model_channel.vvp"
+
+
+def run_model(folder, parameters, name="model_channel", options=()):
+    """Run the model with its own trim; returns its table of samples."""
+    if not MODEL_VVP.is_file():
+        raise FitError(f"{MODEL_VVP} is not built (make rtl)")
+    out = f"{name}.txt"
+    result = subprocess.run(["vvp", "-n", str(MODEL_VVP), f"+params={parameters}", f"+out={out}", *options],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise FitError(f"the model run failed, see {folder / (name + '.log')}")
+    return read_samples(folder / out)
+
+
+def read_samples(path):
+    rows = {}
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != ["segment", "opened", "stimulus", "held", "code", "done"]:
+        raise FitError(f"{path}: not a model sample table")
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 6:
+            raise FitError(f"{path}:{number}: expected six fields")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number") from None
+        rows.setdefault(fields[0], []).append(values)
+    return {segment: np.array(values) for segment, values in rows.items()}
+
+
+def held_error_rms(rows):
+    return float(np.sqrt(np.mean((rows[:, 2] - rows[:, 1]) ** 2)))
+
+
+def spectrum(held, cycles):
+    """SNDR and SFDR in dB of a coherent record, and its power spectrum in dB of full scale."""
+    record = held.size
+    power = np.abs(np.fft.rfft(held - np.mean(held))) ** 2
+    if not 0 < cycles < record // 2 or power[cycles] <= 0:
+        raise FitError("the signal bin is empty or out of range")
+    signal = power[cycles]
+    rest = np.delete(power[1:], cycles - 1)
+    sndr = 10 * np.log10(signal / np.sum(rest))
+    sfdr = 10 * np.log10(signal / np.max(rest))
+    return sndr, sfdr, 10 * np.log10(power / signal + 1e-30)
+
+
+def model_figures(rows, cycles, period_samples=50):
+    if "period" not in rows or len(rows["period"]) != period_samples:
+        raise FitError(f"the model's 500 khz period does not hold {period_samples} samples")
+    record = rows.get("record")
+    if record is None or len(record) != 4096:
+        raise FitError("the model's coherent record does not hold 4096 samples")
+    sndr, sfdr, _ = spectrum(record[:, 2], cycles)
+    return {
+        "held_error_rms": held_error_rms(record),
+        "period_error_rms": held_error_rms(rows["period"]),
+        "code": int(rows["period"][0, 3]),
+        "sndr": sndr,
+        "sfdr": sfdr,
+    }
+
+
+def bench(folder):
+    parameters = fit_corner(folder)
+    cycles = 83
+    rows = run_model(folder, "sith_model.params", options=[f"+cycles={cycles}"])
+    figures = model_figures(rows, cycles)
+
+    run_deck("bench/channel.spice", folder)
+    table = measure.read_table(folder / "channel.txt", ["ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref", "done", "vdd", "start", "stop"])
+    transistors = measure.channel(table)
+    figures["transistor_error_rms"] = transistors["held_error_rms"]
+    figures["agreement"] = abs(figures["period_error_rms"] - transistors["held_error_rms"])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["fit", "bench"])
+    args = parser.parse_args(argv)
+    if not os.environ.get("SIGNOFF_DIR"):
+        parser.error("run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        if args.bench == "fit":
+            figures = fit_figures(fit_corner(folder))
+        else:
+            figures = bench(folder)
+    except (FitError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sith"))
+import model  # noqa: E402
+
+PHIT = 0.02585
+MEMORY = {"n": 1.55, "is": 8.8e-4, "vt": 0.66, "phit": PHIT}
+ZERO = 10e-6
+LEVELS = np.array([0, 25, 50, 75, 100]) * 1e-6
+
+
+def cell_points(gain, offset, q0, q1, cgate=3300.0, vref=0.56):
+    """Static points of a cell made from known parameters."""
+    values = dict(MEMORY, q0=q0, q1=q1, cgate=cgate, vref=vref, gain=gain, offset=offset)
+    points = []
+    for level in LEVELS:
+        gate = model.gate_voltage(ZERO + level, MEMORY)
+        step = (q0 + q1 * (gate - vref)) / cgate
+        points.append({"cell": "a", "input": level, "held": float(model.static_held(level, ZERO, values)),
+                       "gate_track": float(gate), "gate_held": float(gate + step)})
+    return points
+
+
+def test_memory_law_recovers_its_parameters():
+    current = ZERO + LEVELS
+    fitted = model.memory_law(current, model.gate_voltage(current, MEMORY), PHIT)
+    assert fitted["n"] == pytest.approx(MEMORY["n"], abs=0.011)
+    gm = model.transconductance(current, fitted)
+    assert gm == pytest.approx(model.transconductance(current, MEMORY), rel=0.02)
+
+
+def test_memory_law_rejects_a_falling_gate():
+    current = ZERO + LEVELS
+    with pytest.raises(model.FitError):
+        model.memory_law(current, model.gate_voltage(current, MEMORY)[::-1], PHIT)
+
+
+def test_transconductance_is_the_slope_of_the_gate_voltage():
+    current = np.array([20e-6, 60e-6, 110e-6])
+    slope = 1e-9 / (model.gate_voltage(current + 0.5e-9, MEMORY) - model.gate_voltage(current - 0.5e-9, MEMORY))
+    assert model.transconductance(current, MEMORY) == pytest.approx(slope, rel=1e-4)
+
+
+def test_fit_cell_recovers_gain_offset_and_charge():
+    fitted = model.fit_cell(cell_points(-0.004, -0.3e-6, -0.9, -10.0), ZERO, 3300.0, 0.56, PHIT)
+    assert fitted["gain"] == pytest.approx(-0.004, abs=2e-4)
+    assert fitted["offset"] == pytest.approx(-0.3e-6, abs=0.02e-6)
+    assert fitted["q0"] == pytest.approx(-0.9, abs=0.02)
+    assert fitted["q1"] == pytest.approx(-10.0, rel=0.05)
+
+
+def test_fit_cell_sees_twice_the_charge():
+    once = model.fit_cell(cell_points(0.0, 0.0, -0.9, -10.0), ZERO, 3300.0, 0.56, PHIT)
+    twice = model.fit_cell(cell_points(0.0, 0.0, -1.8, -20.0), ZERO, 3300.0, 0.56, PHIT)
+    assert twice["q0"] / once["q0"] == pytest.approx(2.0, rel=0.02)
+
+
+def parameters(q1_a, q1_b):
+    values = {"izs": 10.0, "vref": 0.56, "phit": PHIT, "tau": 3.0, "dac_bit0": 0.12}
+    for cell, q1 in (("a", q1_a), ("b", q1_b)):
+        values.update({f"is_{cell}": MEMORY["is"], f"n_{cell}": MEMORY["n"], f"vt_{cell}": MEMORY["vt"],
+                       f"q0_{cell}": -0.9, f"q1_{cell}": q1, f"cgate_{cell}": 3300.0, f"gain_{cell}": 0.0})
+    return values
+
+
+def test_injection_rms_takes_the_larger_cell_in_either_order():
+    small = model.fit_figures(parameters(-5.0, -5.0))["injection_rms"]
+    large = model.fit_figures(parameters(-20.0, -20.0))["injection_rms"]
+    assert large > 1.5 * small
+    assert model.fit_figures(parameters(-5.0, -20.0))["injection_rms"] == pytest.approx(large)
+    assert model.fit_figures(parameters(-20.0, -5.0))["injection_rms"] == pytest.approx(large)
+
+
+def test_injection_rms_of_a_charge_that_does_not_follow_the_gate_is_only_gm():
+    figures = model.fit_figures(parameters(0.0, 0.0))
+    sine = 50e-6 * (1 - np.cos(2 * np.pi * np.arange(50) / 50))
+    step = model.transconductance(ZERO + sine, MEMORY) * (-0.9 / 3300.0)
+    assert figures["injection_rms"] == pytest.approx(np.std(step) * 1e6, rel=1e-6)
+
+
+def test_spectrum_of_a_known_harmonic():
+    n = np.arange(4096)
+    held = 50 * (1 - np.cos(2 * np.pi * 83 * n / 4096)) + 0.05 * np.cos(2 * np.pi * 166 * n / 4096)
+    sndr, sfdr, power = model.spectrum(held, 83)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+    assert sndr == pytest.approx(60.0, abs=0.01)
+    assert power[166] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_spectrum_rejects_a_wrong_signal_bin():
+    held = 50 * (1 - np.cos(2 * np.pi * 83 * np.arange(4096) / 4096))
+    with pytest.raises(model.FitError):
+        model.spectrum(held, 4000)
+
+
+def write_samples(path, rows):
+    path.write_text("segment opened stimulus held code done\n" + "".join(f"{row}\n" for row in rows))
+
+
+def test_held_error_against_the_stimulus(tmp_path):
+    rows = [f"period {40 * k} {k} {k + 0.5} 40 1" for k in range(50)]
+    rows += [f"period {2000 + 40 * k} {k} {k - 0.5} 40 1" for k in range(50)]
+    write_samples(tmp_path / "samples.txt", rows)
+    samples = model.read_samples(tmp_path / "samples.txt")
+    assert model.held_error_rms(samples["period"]) == pytest.approx(0.5)
+
+
+def test_model_figures_need_whole_records(tmp_path):
+    rows = [f"period {40 * k} 0 0 40 1" for k in range(49)]
+    write_samples(tmp_path / "samples.txt", rows)
+    with pytest.raises(model.FitError):
+        model.model_figures(model.read_samples(tmp_path / "samples.txt"), 83)
+
+
+def test_garbled_samples_fail(tmp_path):
+    write_samples(tmp_path / "samples.txt", ["period 0 1.0 x 40 1"])
+    with pytest.raises(model.FitError):
+        model.read_samples(tmp_path / "samples.txt")
+    (tmp_path / "headless.txt").write_text("period 0 1 1 40 1\n")
+    with pytest.raises(model.FitError):
+        model.read_samples(tmp_path / "headless.txt")
+
+
+def test_unreadable_parameters_fail(tmp_path):
+    (tmp_path / "params").write_text("izs 10\ntau\n")
+    with pytest.raises(model.FitError):
+        model.read_parameters(tmp_path / "params")
