@@ -8,7 +8,7 @@ VVP = build/rtl/sith_trim.vvp build/rtl/sith_trim_sweep.vvp build/rtl/sith_trim_
       build/rtl/model_channel.vvp build/rtl/model_sweep.vvp build/rtl/model_trim.vvp
 
 .PHONY: all rtl gds layout-png test pytest signoff channel channel-mismatch channel-50mhz sim switch-table ablation clamp crossings \
-        model model-records noise logic flow plots clean
+        model model-records noise droop logic flow plots clean
 
 all: rtl
 
@@ -89,6 +89,10 @@ model-records: rtl gds
 # doc/noise.md from the noise bench at every corner
 noise: gds
 	$(PYTHON) tools/noise_table.py
+
+# held current with the clock stopped, at ff and 100 C, at 0, 50 and 100 uA
+droop: rtl gds
+	$(SIGNOFF) sim signoff/sith.toml droop --corner ff --at level=0,50e-6,100e-6 --out build/droop
 
 # the self-checking bench and reset test of sith_trim around the model
 logic: rtl

@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref) v(done) v(vdd) i(vdd)
+save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref) v(done) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 50p $&tend 0 500p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
@@ -40,7 +40,7 @@ let iref = i(vsense_iref)
 let done = v(done)
 let start = ga*0 + tstart
 let stop = ga*0 + tstop
-wrdata channel.txt ga gb ya yb iout stimulus iin iref done v(vdd) start stop
+wrdata channel.txt ga gb ya yb iout stimulus iin iref done v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) start stop
 meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop
 let power = -supply_current*supply*1e3
 echo "power = $&power"

@@ -3,7 +3,7 @@
 module model_channel;
 
   localparam real Pi = 3.14159265358979;
-  localparam real Step = 0.5;
+  localparam real Step = 0.1;
 
   real fclk = 25e6;
   real period;

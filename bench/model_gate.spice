@@ -11,7 +11,8 @@ vy y 0 {vdd/2}
 .include ../ip/sith_ggi.spice
 .include ../ip/sith_core.spice
 
-* one cell holds with its gate set through 1 tohm, the other tracks the input
+* One cell holds with its gate set through 1 mh, the other tracks the input.
+* A resistor would let the held cell's leakage move the gate by tenths of a volt.
 .subckt gate_probe VDD Y GSA GSB GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN
 iref 0 iref 10u
 rref iref 0 10meg
@@ -27,8 +28,8 @@ xcore VDD 0 x Y vcn_a vcn_b GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN GSA GSA GS
 
 xa vdd y gate_a track_b 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd gate_probe
 xb vdd y track_a gate_b vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 gate_probe
-ra gate_a vga 1e12
-rb gate_b vgb 1e12
+la gate_a vga 1e6
+lb gate_b vgb 1e6
 vga vga 0 {vg_a}
 vgb vgb 0 {vg_b}
 iac_a 0 gate_a dc 0 ac 1

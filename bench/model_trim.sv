@@ -53,12 +53,13 @@ module model_trim;
       shift = centre - (model.zero_output(6'd0) - model.dac(6'd0));
       model.offset_a = fitted_a + shift + spread;
       model.offset_b = fitted_b + shift - spread;
-      repeat (8) @(posedge clk);
+      // release on either phase of the divider
+      repeat (8 + run % 2) @(posedge clk);
       #(0.25 * period) rst_n = 1'b1;
       clocks = 0;
       while (!done && clocks < 100) begin
         @(posedge clk);
-        clocks++;
+        #0.1 clocks++;
       end
       best = 0;
       for (int value = 1; value < 64; value++)

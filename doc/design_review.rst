@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic.
+The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic. M1 to M6 and L1 to L3 come from a review of the real-number model, its fit and the trim logic's bench and flow, worked through them with Icarus runs of the model and the logic, the stored block runs of the fit and two ngspice runs of the gate-capacitance deck.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,48 @@ The plan was reviewed before design work began, and the cases below were worked 
      - moderate
      - make channel is one run at the chosen corner, with channel-mismatch and channel-50mhz beside it. The transient benches use gear integration, with a 500 ps maximum step in the channel-length benches. At tt on the extracted core the held error reads 0.702 uA rms with gear (release run of signoff/sith.toml) and read 0.695 uA rms with the trapezoidal rule in a copy of the channel deck, where the ringing stretched the valid window from 9.6 to 19.3 ns.
      - make channel; bench decks
+   * - M1
+     - The model took one tracking lag for all levels. On the falling ramp of the fit's core run the lag is 1.4 ns at 84 uA and 6 to 8 ns near zero (tt, extracted core), so over the 500 kHz period the model differed from the transistors by 0.178 uA rms per sample, up to 0.38 uA, while the rms values agreed within 0.033 uA because the differences cancel. The model's SNDR read 63 dB against about 46 dB on transistors.
+     - serious
+     - The lag follows the memory's gm: tau = ctrack / gm(I), with ctrack fitted from the ramp (2.75 and 2.81 pF at tt, within 15 % over the ramp or the fit fails), and each cell tracks from its own state. The model bench prints the sample-by-sample difference and the project row model_sample_agreement holds it to 0.3 uA rms at every corner. At tt it reads 0.030 uA rms and 0.067 uA peak, and the model's SNDR 45.6 dB.
+     - rows model_sample_agreement and model_agreement; tests/test_model.py (test_fit_recovers_a_known_core)
+   * - M2
+     - The model's tracking took each new input value as if it had been there since the last update, so a 0 to 100 uA step was followed at once, and the 0.5 ns staircase of the model's channel bench gave a lead of 0.25 ns.
+     - moderate
+     - The tracking cell advances with the input held between updates, and the bench updates the input every 0.1 ns.
+     - model bench (sample_difference_rms)
+   * - M3
+     - The gate-capacitance deck set the held gate through 1 TOhm, so leakage moved it to 0.86 V at tt and 0.14 V at ff instead of 0.56 and 0.49 V, and C read 3348 and 1253 fF instead of about 2275 and 2232 fF. No figure moved, because dI = gm Q / C takes C back out, but Q was wrong by the same factor.
+     - moderate
+     - The gate is set through a 1 MH inductor, which holds its DC level and leaves it open at the 1 MHz of the measurement. C now reads 2275 fF at tt.
+     - modelfit bench (cgate in sith_model.params)
+   * - M4
+     - The locked agreement row compares two rms values after each side's own trim, so a wrong cell offset or DAC sign in the fit (2 uA added to both cells) moved the model's code from 42 to 25 but its held error only from 0.669 to 0.690 uA. fit() had no test.
+     - moderate
+     - The model bench also compares the held value at zero input and code 32 before the trim (project row model_pretrim_agreement, 0.3 uA; 0.0065 uA at tt) and prints both final codes (42 and 42 at tt). A test fits a synthetic core run made from known parameters.
+     - row model_pretrim_agreement; tests/test_model.py (test_fit_recovers_a_known_core)
+   * - M5
+     - The comparator's threshold was taken as ideal, so the model's 1000 trims never ended a code off, while the transistor trim did at ss.
+     - moderate
+     - The fit reads the threshold from a DC run of sith_cmp with its integrator held in reset. That run showed the corner shift of the threshold (-0.11 uA at ss, +0.12 uA at ff against half an LSB) and its cause, the pmos copy's drain voltage, which is now cascoded (doc/failures.md, trim code error, attempt 7). Dynamic errors of the integration windows and mismatch are not in the model.
+     - modelfit bench (cmp_offset); make model-records
+   * - M6
+     - The model's trim records counted one clock too many to DONE and released on one divider phase only; the sweep held each level for four clocks where the record said three.
+     - minor
+     - The count is read after the edge, releases alternate between the phases, and the record says four clocks.
+     - make model-records
+   * - L1
+     - A clock edge repeated 21 ps later, as ngspice hands it over, at the first clock after the reset release raised TRIM one clock early and could start the search a clock early, ending it after 45 clocks (logic bench, edges twice, 5 failed checks).
+     - moderate
+     - The reset synchronizer and the TRIM register advance only on a tick, and the register that holds PH for the tick follows PH through reset.
+     - row logic_failures (edges twice, three cases)
+   * - L2
+     - An offset that puts the best code at 0 or 63 raises RAIL although the search did not run out of range.
+     - minor
+     - None. RAIL means that the code ended at an end of the range, as the datasheet states, and the system cannot tell these apart from a railed search without a second measurement.
+     - logic bench (boundaries 0|1 and 62|63)
+   * - L3
+     - The flow's netlist holds one conb_1 tie cell, which signoff's notes on the stock flow say can break the rule npc.2 beside some cells. The flow's own DRC passes and no check of this project reads the GDS.
+     - minor
+     - None. sith_trim is delivered as RTL with its flow results, and the placement padding that avoids the case was not added.
+     - row flow_violations

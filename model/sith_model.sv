@@ -11,37 +11,41 @@ module sith_model (
   output real        iout
 );
 
-  // channel, currents in uA, times in ns
-  real izs = 10.0;
-  real tau = 3.0;
+  // channel, currents in uA, times in ns; the defaults are a tt fit of the
+  // extracted core, rounded
+  real izs = 9.93;
 
   // memory of each cell, from weak to strong inversion:
   // Vg = vt + 2 n phit ln(exp(sqrt(I / Is)) - 1), gm = sqrt(I Is) (1 - exp(-sqrt(I / Is))) / (n phit)
-  real is_a = 900e-6, is_b = 900e-6;
+  real is_a = 9.0e-4, is_b = 9.0e-4;
   real n_a = 1.55, n_b = 1.55;
-  real vt_a = 0.66, vt_b = 0.66;
-  real phit = 0.0259;
+  real vt_a = 0.659, vt_b = 0.659;
+  real phit = 0.02586;
 
   // injected charge in fC, Q = q0 + q1 (Vg - vref), onto the gate capacitance in fF
-  real q0_a = -1.0, q0_b = -1.0;
-  real q1_a = 0.0, q1_b = 0.0;
-  real vref = 0.55;
-  real cgate_a = 3300.0, cgate_b = 3300.0;
+  real q0_a = -0.62, q0_b = -0.62;
+  real q1_a = -7.5, q1_b = -7.5;
+  real vref = 0.561;
+  real cgate_a = 2275.0, cgate_b = 2275.0;
+
+  // tracking lag, the gate charged through gm: tau = ctrack / gm, in fF
+  real ctrack_a = 2780.0, ctrack_b = 2780.0;
 
   // what injection leaves out: gain and offset of each cell
-  real gain_a = 0.0, gain_b = 0.0;
-  real offset_a = 0.0, offset_b = 0.0;
+  real gain_a = -0.0014, gain_b = -0.0014;
+  real offset_a = -0.205, offset_b = -0.205;
 
   // trim dac: net sink at code 0, and each bit's step
-  real dac_zero = -4.8;
-  real dac_bit [6] = '{0.12, 0.24, 0.48, 0.95, 1.9, 3.8};
+  real dac_zero = -4.810;
+  real dac_bit [6] = '{0.1192, 0.2383, 0.4767, 0.9533, 1.9063, 3.8117};
 
   // comparator: iref plus half an lsb, and its own offset
   real cmp_offset = 0.0;
 
-  real track;
-  real held_a, held_b;
+  real track_a, track_b;
+  real input_last;
   real last_time;
+  real held_a, held_b;
   real integral;
   real window_value;
   real window_start;
@@ -49,7 +53,9 @@ module sith_model (
 
   initial begin
     read_parameters();
-    track = 0.0;
+    track_a = 0.0;
+    track_b = 0.0;
+    input_last = 0.0;
     last_time = 0.0;
     held_a = 0.0;
     held_b = 0.0;
@@ -73,7 +79,8 @@ module sith_model (
       count = $fscanf(file, "%s %f\n", name, value);
       if (count != 2) $fatal(1, "sith_model: unreadable line in %s", path);
       if (name == "izs") izs = value;
-      else if (name == "tau") tau = value;
+      else if (name == "ctrack_a") ctrack_a = value;
+      else if (name == "ctrack_b") ctrack_b = value;
       else if (name == "phit") phit = value;
       else if (name == "is_a") is_a = value;
       else if (name == "is_b") is_b = value;
@@ -105,26 +112,45 @@ module sith_model (
     $fclose(file);
   endtask
 
-  // tracking: d(track)/dt = (iin - track) / tau, with iin held between its updates
-  function automatic real tracked(real now);
-    return iin + (track - iin) * $exp(-(now - last_time) / tau);
+  // tracking: the tracking cell follows d(track)/dt = (iin - track) / tau, with
+  // iin held between its updates, so the bench must update it often
+  function automatic real followed(real state, real input_value, real span, real ctrack, real specific, real n);
+    real tau;
+    tau = ctrack / transconductance(izs + state, specific, n);
+    return input_value + (state - input_value) * $exp(-span / tau);
   endfunction
 
+  task automatic advance(real now);
+    if (now <= last_time) return;
+    if (holding_a) track_b = followed(track_b, input_last, now - last_time, ctrack_b, is_b, n_b);
+    else track_a = followed(track_a, input_last, now - last_time, ctrack_a, is_a, n_a);
+    last_time = now;
+  endtask
+
   always @(iin) begin
-    track = tracked($realtime);
-    last_time = $realtime;
+    advance($realtime);
+    input_last = iin;
   end
+
+  // memory gm in uS and gate voltage in V at a current in uA
+  function automatic real transconductance(real current, real specific, real n);
+    real memory, root;
+    memory = current < 0.1 ? 0.1e-6 : current * 1e-6;
+    root = $sqrt(memory / specific);
+    return $sqrt(memory * specific) * (1.0 - $exp(-root)) / (n * phit) * 1e6;
+  endfunction
+
+  function automatic real gate_voltage(real current, real specific, real n, real vt);
+    real memory;
+    memory = current < 0.1 ? 0.1e-6 : current * 1e-6;
+    return vt + 2.0 * n * phit * $ln($exp($sqrt(memory / specific)) - 1.0);
+  endfunction
 
   // injected step: dI = gm dV, dV = Q / C
   function automatic real injected(real current, real specific, real n, real vt, real q0, real q1, real cgate);
-    real memory, root, vgate, gm, charge;
-    memory = (izs + current) * 1e-6;
-    if (memory < 1e-7) memory = 1e-7;
-    root = $sqrt(memory / specific);
-    vgate = vt + 2.0 * n * phit * $ln($exp(root) - 1.0);
-    gm = $sqrt(memory * specific) * (1.0 - $exp(-root)) / (n * phit) * 1e6;
-    charge = q0 + q1 * (vgate - vref);
-    return gm * charge / cgate;
+    real charge;
+    charge = q0 + q1 * (gate_voltage(izs + current, specific, n, vt) - vref);
+    return transconductance(izs + current, specific, n) * charge / cgate;
   endfunction
 
   function automatic real dac(logic [5:0] value);
@@ -148,10 +174,9 @@ module sith_model (
   // opening edge: the tracking cell holds, the other tracks; PH follows the
   // divider a little after the edge, as the clock generator's does
   always @(posedge clk) begin
-    real sample;
-    sample = tracked($realtime);
-    if (holding_a) held_b = steady_held(sample, 1'b1);
-    else held_a = steady_held(sample, 1'b0);
+    advance($realtime);
+    if (holding_a) held_b = steady_held(track_b, 1'b1);
+    else held_a = steady_held(track_a, 1'b0);
     holding_a = !holding_a;
     ph <= #0.3 holding_a;
   end

@@ -1,7 +1,8 @@
 """Parameter fit of the sith real-number model from block runs of the core.
 
 Currents in the tables are in A, as in measure.py. The fitted parameters are
-written in the model's units: uA, ns, V, fF, fC and A/V^2.
+written in the model's units: uA, V, fF and fC, and A for the memory's
+specific current.
 """
 
 import argparse
@@ -24,6 +25,7 @@ SETTLED = 1.25
 TRACK_WINDOW = (2.5e-9, 0.5e-9)
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32)
 BOLTZMANN_OVER_Q = 8.617333e-5
+LAG_SPREAD = 0.15
 
 
 class FitError(Exception):
@@ -130,21 +132,30 @@ def static_held(level, zero, cell):
     return (1 + cell["gain"]) * np.asarray(level) + cell["offset"] + injected(level, zero, cell)
 
 
-def fit(table, caps, dac, temp):
-    """Model parameters from the core run, the gate capacitances (fF), the dac currents (uA by code) and the temperature (C)."""
+def fit(table, caps, dac, threshold, temp):
+    """Model parameters from the core run and the block runs.
+
+    caps are the held gate capacitances in fF, dac the dac's net sink in uA by
+    code, threshold the comparator's threshold above zero scale in uA, and temp
+    the temperature in C.
+    """
     phit = BOLTZMANN_OVER_Q * (temp + 273.15)
     zero, static, ramped, slope = core_points(table)
     vref = float(np.mean([p["gate_track"] for p in static if abs(p["input"] - 50e-6) < 1e-6]))
-    dac_32 = dac[32]
     parameters = {"izs": zero * 1e6, "vref": vref, "phit": phit}
-    lags = []
     for cell in CELLS:
         mine = [p for p in static if p["cell"] == cell]
         values = fit_cell(mine, zero, caps[cell], vref, phit)
-        # the ramp falls, so a lag of tau leaves the held value tau * slope high
-        for p in ramped:
-            if p["cell"] == cell:
-                lags.append((p["held"] - static_held(p["input"], zero, values)) / (slope * (1 + values["gain"])))
+        # the ramp falls, so a lag of tau leaves the held value tau * slope high;
+        # the gate is charged through gm, so tau * gm is a capacitance
+        lags = [(p["held"] - static_held(p["input"], zero, values)) / (slope * (1 + values["gain"]))
+                for p in ramped if p["cell"] == cell]
+        gm = [transconductance(zero + p["input"], values) for p in ramped if p["cell"] == cell]
+        charged = np.array(lags) * np.array(gm) * 1e15
+        ctrack = float(np.mean(charged))
+        spread = float(np.sqrt(np.mean((charged / ctrack - 1) ** 2)))
+        if not 0 < ctrack < 20000 or spread > LAG_SPREAD:
+            raise FitError(f"cell {cell}: tau gm of {ctrack:.4g} fF with a spread of {spread:.0%} does not fit the ramp")
         parameters.update({
             f"is_{cell}": values["is"],
             f"n_{cell}": values["n"],
@@ -152,16 +163,14 @@ def fit(table, caps, dac, temp):
             f"q0_{cell}": values["q0"],
             f"q1_{cell}": values["q1"],
             f"cgate_{cell}": values["cgate"],
+            f"ctrack_{cell}": ctrack,
             f"gain_{cell}": values["gain"],
-            f"offset_{cell}": values["offset"] * 1e6 - dac_32,
+            f"offset_{cell}": values["offset"] * 1e6 - dac[32],
         })
-    parameters["tau"] = float(np.mean(lags)) * 1e9
-    if not 0 < parameters["tau"] < 20:
-        raise FitError(f"tracking lag of {parameters['tau']:.3g} ns is outside 0 to 20 ns")
     parameters["dac_zero"] = dac[0]
     for bit in range(6):
         parameters[f"dac_bit{bit}"] = dac[1 << bit] - dac[0]
-    parameters["cmp_offset"] = 0.0
+    parameters["cmp_offset"] = threshold - 0.5 * parameters["dac_bit0"]
     return parameters
 
 
@@ -241,7 +250,7 @@ def printed(output, names):
 
 
 def fit_corner(folder):
-    """Run the three block benches and fit; writes sith_model.params in folder."""
+    """Run the four block benches and fit; writes sith_model.params in folder."""
     dac = printed(run_deck("bench/model_dac.spice", folder), [f"dac_{code}" for code in DAC_CODES])
     dac = {code: dac[f"dac_{code}"] for code in DAC_CODES}
     run_deck("bench/model_core.spice", folder)
@@ -250,10 +259,11 @@ def fit_corner(folder):
     gates = {cell: float(np.mean([p["gate_track"] for p in static if p["cell"] == cell and abs(p["input"] - 50e-6) < 1e-6])) for cell in CELLS}
     output = run_deck("bench/model_gate.spice", folder, {r"^\.param vg_a=.*$": f".param vg_a={gates['a']:.6f}", r"^\.param vg_b=.*$": f".param vg_b={gates['b']:.6f}"})
     caps = printed(output, ["cap_a", "cap_b"])
+    threshold = printed(run_deck("bench/model_cmp.spice", folder), ["threshold"])["threshold"]
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         raise FitError("SIGNOFF_TEMP is not set")
-    parameters = fit(table, {"a": caps["cap_a"], "b": caps["cap_b"]}, dac, float(temp))
+    parameters = fit(table, {"a": caps["cap_a"], "b": caps["cap_b"]}, dac, threshold, float(temp))
     write_parameters(parameters, folder / "sith_model.params")
     return parameters
 
@@ -278,8 +288,13 @@ def fit_figures(parameters):
         spread.append(float(np.sqrt(np.mean((step - np.mean(step)) ** 2))) * 1e6)
         figures[f"gain_{cell}"] = parameters[f"gain_{cell}"] * 100
     figures["injection_rms"] = max(spread)
-    figures["tau"] = parameters["tau"]
+    for cell in CELLS:
+        memory = {name: parameters[f"{name}_{cell}"] for name in ("is", "n")}
+        memory["phit"] = parameters["phit"]
+        gm = transconductance(parameters["izs"] * 1e-6 + 50e-6, memory)
+        figures[f"lag_{cell}_50"] = parameters[f"ctrack_{cell}"] * 1e-15 / gm * 1e9
     figures["lsb"] = parameters["dac_bit0"]
+    figures["cmp_offset"] = parameters["cmp_offset"]
     return figures
 
 
@@ -351,6 +366,14 @@ def model_figures(rows, cycles, period_samples=50):
     }
 
 
+def pretrim(rows, period):
+    """Mean held value at zero input and code 32, before the reset release."""
+    before = rows["trim"][(rows["trim"][:, 0] >= 2 * period) & (rows["trim"][:, 0] < 8 * period)]
+    if len(before) != 6 or np.any(before[:, 3] != 32):
+        raise FitError("the model's first samples are not six at code 32")
+    return float(np.mean(before[:, 2]))
+
+
 def bench(folder):
     parameters = fit_corner(folder)
     cycles = 83
@@ -358,10 +381,25 @@ def bench(folder):
     figures = model_figures(rows, cycles)
 
     run_deck("bench/channel.spice", folder)
-    table = measure.read_table(folder / "channel.txt", ["ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref", "done", "vdd", "start", "stop"])
+    table = measure.read_table(folder / "channel.txt", ["ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref", "done", "vdd",
+                                                        "d0", "d1", "d2", "d3", "d4", "d5", "start", "stop"])
     transistors = measure.channel(table)
+    records = measure.samples(table)
+    period = measure.clock_period(records)
+    start = measure.constant(table, "start")
+    chosen = measure.select(records, start, measure.constant(table, "stop"))
+    if len(chosen) != len(rows["period"]):
+        raise FitError(f"the transistor period holds {len(chosen)} samples, the model's {len(rows['period'])}")
+
     figures["transistor_error_rms"] = transistors["held_error_rms"]
     figures["agreement"] = abs(figures["period_error_rms"] - transistors["held_error_rms"])
+    difference = rows["period"][:, 2] - rows["period"][:, 1] - measure.errors(chosen) * 1e6
+    figures["sample_difference_rms"] = float(np.sqrt(np.mean(difference ** 2)))
+    figures["sample_difference_peak"] = float(np.max(np.abs(difference)))
+    figures["transistor_code"] = measure.code_at(table, start)
+    figures["pretrim"] = pretrim(rows, period * 1e9)
+    figures["transistor_pretrim"] = measure.both_cells(measure.select(records, 2 * period, 8 * period)) * 1e6
+    figures["pretrim_difference"] = abs(figures["pretrim"] - figures["transistor_pretrim"])
     return figures
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sith"))
 import model  # noqa: E402
 
-PHIT = 0.02585
+PHIT = 0.025864
 MEMORY = {"n": 1.55, "is": 8.8e-4, "vt": 0.66, "phit": PHIT}
 ZERO = 10e-6
 LEVELS = np.array([0, 25, 50, 75, 100]) * 1e-6
@@ -60,10 +60,11 @@ def test_fit_cell_sees_twice_the_charge():
 
 
 def parameters(q1_a, q1_b):
-    values = {"izs": 10.0, "vref": 0.56, "phit": PHIT, "tau": 3.0, "dac_bit0": 0.12}
+    values = {"izs": 10.0, "vref": 0.56, "phit": PHIT, "dac_bit0": 0.12, "cmp_offset": 0.0}
     for cell, q1 in (("a", q1_a), ("b", q1_b)):
         values.update({f"is_{cell}": MEMORY["is"], f"n_{cell}": MEMORY["n"], f"vt_{cell}": MEMORY["vt"],
-                       f"q0_{cell}": -0.9, f"q1_{cell}": q1, f"cgate_{cell}": 3300.0, f"gain_{cell}": 0.0})
+                       f"q0_{cell}": -0.9, f"q1_{cell}": q1, f"cgate_{cell}": 3300.0, f"ctrack_{cell}": 2800.0,
+                       f"gain_{cell}": 0.0})
     return values
 
 
@@ -129,3 +130,65 @@ def test_unreadable_parameters_fail(tmp_path):
     (tmp_path / "params").write_text("izs 10\ntau\n")
     with pytest.raises(model.FitError):
         model.read_parameters(tmp_path / "params")
+
+
+def core_table(truth, dac_32):
+    """A core run made from known cell parameters, on the test cases' clock."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import make_cases
+
+    start, step, slope = 60e-9, 120e-9, 157.08
+    ramp = start + 5 * step
+
+    def stimulus(t):
+        if t < ramp:
+            return 25e-6 * max(0, int((t - start) // step)) if t >= start else 0.0
+        return max(0.0, 100e-6 - slope * (t - ramp))
+
+    def lagged(t, cell):
+        value = stimulus(t)
+        if ramp < t < ramp + 100e-6 / slope:
+            value += truth[cell]["ctrack"] * 1e-15 / model.transconductance(make_cases.ZERO_SCALE + value, truth[cell]) * slope
+        return value
+
+    def held_error(t_open, cell):
+        value = lagged(t_open, cell)
+        return float(model.static_held(value, make_cases.ZERO_SCALE, truth[cell])) + dac_32 * 1e-6 - stimulus(t_open)
+
+    frames = 18
+    edges = make_cases.opening_edges(frames)
+
+    def gate(cell):
+        def level(t):
+            for t_open, owner, leave in edges:
+                if owner == cell and t_open <= t < leave:
+                    value = lagged(t_open, cell)
+                    current = make_cases.ZERO_SCALE + value
+                    track = model.gate_voltage(current, truth[cell])
+                    return track + (truth[cell]["q0"] + truth[cell]["q1"] * (track - truth[cell]["vref"])) / truth[cell]["cgate"]
+            return model.gate_voltage(make_cases.ZERO_SCALE + stimulus(t), truth[cell])
+        return level
+
+    columns = {"gate_a": gate("a"), "gate_b": gate("b"), "start": lambda t: start, "step": lambda t: step,
+               "ramp": lambda t: ramp, "slope": lambda t: slope}
+    extra = [start + k * step - shift for k in range(6) for shift in (1e-12, 0.0)]
+    extra += [moment - 1e-12 for t_open, _, leave in edges for moment in (t_open, leave)]
+    extra += list(np.linspace(ramp, ramp + 100e-6 / slope, 200))
+    data, _ = make_cases.table(frames, stimulus, held_error, columns, extra=extra)
+    return data
+
+
+def test_fit_recovers_a_known_core():
+    truth = {}
+    for cell, offset, q1, ctrack in (("a", -0.3e-6, -7.0, 2800.0), ("b", -0.1e-6, -9.0, 2600.0)):
+        truth[cell] = dict(MEMORY, q0=-0.6, q1=q1, cgate=2300.0, vref=0.56, gain=-0.002, offset=offset, ctrack=ctrack)
+    dac = {0: -4.8, 1: -4.68, 2: -4.56, 4: -4.32, 8: -3.84, 16: -2.88, 32: -0.96}
+    fitted = model.fit(core_table(truth, dac[32]), {"a": 2300.0, "b": 2300.0}, dac, 0.07, 27.0)
+    for cell in ("a", "b"):
+        assert fitted[f"gain_{cell}"] == pytest.approx(truth[cell]["gain"], abs=3e-4)
+        assert fitted[f"offset_{cell}"] == pytest.approx(truth[cell]["offset"] * 1e6, abs=0.03)
+        assert fitted[f"q1_{cell}"] == pytest.approx(truth[cell]["q1"], rel=0.1)
+        assert fitted[f"ctrack_{cell}"] == pytest.approx(truth[cell]["ctrack"], rel=0.1)
+    assert fitted["dac_bit5"] == pytest.approx(3.84)
+    assert fitted["cmp_offset"] == pytest.approx(0.07 - 0.06)
+

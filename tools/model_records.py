@@ -107,7 +107,7 @@ def main():
         "",
         "## Static linearity",
         "",
-        f"After the model's own trim the input steps from 0 to 100 uA in {LEVELS} levels of three clocks at 25 MHz, "
+        f"After the model's own trim the input steps from 0 to 100 uA in {LEVELS} levels of four clocks at 25 MHz, "
         "and both cells are read in the last two. The residual is taken after a best-fit gain and offset.",
         "",
         "| Corner | Residual peak (uA) | Gain error (%) |",
@@ -132,8 +132,10 @@ def main():
         "## Trim over offsets",
         "",
         f"{TRIMS} trims at 25 MHz (seed 1), each with the mean of both cells at zero input drawn evenly over the DAC's "
-        "reach and the two cells spread by up to 1 uA apart. The best code is the one whose mean output at zero "
-        "input lies nearest zero in the model. A trim that ends on code 0 or 63 raises RAIL and is counted apart.",
+        "reach and the two cells spread by up to 1 uA apart, released on alternate phases of the divider. The best "
+        "code is the one whose mean output at zero input lies nearest zero in the model. The comparator's threshold "
+        "is the static one that the fit finds, so the error that the integration windows add on transistors is not "
+        "in these figures. A trim that ends on code 0 or 63 raises RAIL and is counted apart.",
         "",
         "| Corner | Trims | Railed | One code off | More than one off | Largest residual (uA) | Clocks to DONE |",
         "|---|---|---|---|---|---|---|",

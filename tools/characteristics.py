@@ -1,0 +1,91 @@
+"""Types out the datasheet's table of electrical characteristics from a signoff run folder."""
+
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+LOGS = ["post.log", "command.log", "run.log"]
+FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+
+# parameter, bench, figure, unit, runs, conditions, source
+ROWS = [
+    ("Held error, rms", "channel", "held_error_rms", "uA", "nominal", "25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim", "layout"),
+    ("Held error, rms, mismatch", "channel", "held_error_rms", "uA", "samples", "as above, 8 samples at tt, 3 each at ss and ff", "layout"),
+    ("Held error, rms, 50 MHz", "channel", "held_error_rms", "uA", "fclk", "50 MHz clock, 500 kHz sine", "layout"),
+    ("Held error, peak", "channel", "held_error_peak", "uA", "nominal", "25 MHz, 500 kHz sine", "layout"),
+    ("Valid output window", "channel", "valid_window", "ns", "nominal", "opening edge to within 0.25 uA of the held value", "layout"),
+    ("Valid output window, mismatch", "channel", "valid_window", "ns", "samples", "as above, with mismatch", "layout"),
+    ("Supply power", "channel", "power", "mW", "nominal", "sampling the sine", "layout"),
+    ("DC residual, peak", "dcsweep", "residual_peak", "uA", "nominal", "0 to 100 uA, best-fit gain and offset, code 32", "layout"),
+    ("Gain", "dcsweep", "gain", "", "nominal", "0 to 100 uA, code 32", "layout"),
+    ("Offset after trim", "trim", "offset", "uA", "samples", "zero input, mean of both cells, 5 samples per corner", "layout"),
+    ("Offset before trim", "trim", "offset_pretrim", "uA", "samples", "zero input, code 32", "layout"),
+    ("Trim time", "trim", "settle_clocks", "clocks", "samples", "reset release to DONE", "layout"),
+    ("Trim code error", "trim", "code_error", "LSB", "samples", "final code against the best code", "layout"),
+    ("Loop phase margin, cell A", "loop", "pm_a", "deg", "nominal", "0, 50 and 100 uA", "layout"),
+    ("Loop unity-gain frequency, cell A", "loop", "ugf_a", "MHz", "nominal", "0, 50 and 100 uA", "layout"),
+    ("Comparator phase margin", "comparator", "pm", "deg", "nominal", "transimpedance stage, reset open", "schematic"),
+    ("Recovery from -20 uA", "clamp", "after_low_3", "uA", "nominal", "third sample after the input returns to 50 uA", "layout"),
+    ("Recovery from 150 uA", "clamp", "after_high_1", "uA", "nominal", "first sample after the input returns to 50 uA", "layout"),
+    ("Non-overlap at the opening edge", "clk", "t_nov_open_min", "ns", "nominal", "shortest swap", "schematic"),
+    ("Non-overlap at the closing edge", "clk", "t_nov_close_min", "ns", "nominal", "shortest swap", "schematic"),
+    ("Model held error, rms", "model", "held_error_rms", "uA", "nominal", "4096-sample coherent record, after the model's own trim", "model"),
+    ("Model against transistors", "model", "agreement", "uA", "nominal", "difference of the rms held errors over one 500 kHz period, each after its own trim", "model and layout"),
+    ("Model SNDR", "model", "sndr", "dB", "nominal", "4096-point spectrum, 83 cycles", "model"),
+    ("Model SFDR", "model", "sfdr", "dB", "nominal", "4096-point spectrum, 83 cycles", "model"),
+]
+
+
+def figures(folder):
+    values = {}
+    found = False
+    for name in LOGS:
+        log = folder / name
+        if log.is_file():
+            found = True
+            for line in log.read_text().splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    values.setdefault(match.group(1), []).append(float(match.group(2)))
+    if not found:
+        raise SystemExit(f"{folder}: no log")
+    return values
+
+
+def runs(spec, bench, kind):
+    folders = sorted(path for path in (spec / bench).iterdir() if path.is_dir()) if (spec / bench).is_dir() else []
+    if kind == "nominal":
+        folders = [path for path in folders if path.name in CORNERS]
+    elif kind == "samples":
+        folders = [path for path in folders if "_sample_" in path.name]
+    else:
+        folders = [path for path in folders if "_fclk_" in path.name]
+    if not folders:
+        raise SystemExit(f"{spec / bench}: no {kind} runs")
+    return folders
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+
+
+def main(argv):
+    spec = Path(argv[1] if len(argv) > 1 else "build/signoff/sith") / "spec"
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | From |", "|---|---|---|---|---|---|---|"]
+    for label, bench, name, unit, kind, conditions, source in ROWS:
+        every, typical = [], []
+        for folder in runs(spec, bench, kind):
+            values = figures(folder).get(name)
+            if not values:
+                raise SystemExit(f"{folder}: no {name}")
+            every += values
+            if folder.name == "tt":
+                typical += values
+        typ = number(typical[0]) if len(set(typical)) == 1 else "-"
+        lines.append(f"| {label} | {conditions} | {number(min(every))} | {typ} | {number(max(every))} | {unit} | {source} |")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

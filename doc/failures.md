@@ -62,7 +62,9 @@ The input is now read from the stimulus (Input current at the opening edge, abov
 5. The comparator's pmos reference pair four times larger (Comparator reference pair, below): 0 or 1 in five of five samples at tt. At the five corners with five samples each, 2 in 3 of 24 runs (ss samples 2 and 4 and fs sample 2, offsets -0.23, -0.15 and -0.11 uA), 1 in 12 and 0 in 9, with offsets from -0.23 to +0.16 uA. The 25th run (ff sample 1) lost its last swept code to a repeated logic edge in the bench wrapper, which now steps on a change of PH as the search does.
 6. The same pair at w=256 l=16, to test whether the drain voltages of the pair (0.28 V apart at ss, the other way at ff) set the spread: ss samples 2 and 4 still ended 2 codes off (-0.20 and -0.12 uA), and ff moved to +0.10 to +0.20 uA. The pair was left at w=128 l=8.
 
-The measured LSB at the output is 0.10 to 0.12 uA, not the nominal 0.156 uA, so 1.5 LSB of threshold error is enough for a code error of 2. The comparator's threshold sits about 0.1 uA low at ss and about 0.1 uA high at ff over the samples, with a spread of about 0.07 uA. Where that corner shift comes from was not found. The row stays in signoff/pending.
+The measured LSB at the output is 0.10 to 0.12 uA, not the nominal 0.156 uA, so 1.5 LSB of threshold error is enough for a code error of 2. The comparator's threshold sat about 0.1 uA low at ss and about 0.1 uA high at ff over the samples, with a spread of about 0.07 uA, and where that corner shift came from was not found in these six attempts.
+
+7. The model's fit reads the comparator's threshold from a DC run of sith_cmp with its integrator held in reset (bench/model_cmp.spice): the held current at which the reset switch carries nothing, less the zero scale. Nominal, it was 0.061 (tt), -0.064 (ss) and 0.190 uA (ff) against half an LSB of 0.060, 0.050 and 0.072 uA. Device currents in a copy of that deck put the shift in the pmos pair that copies IREF plus half an LSB into the integrator's input: the diode's drain sits a vsg below VDD and the copy's drain at the input node, 0.28 V apart at ss and 0.37 V the other way at ff, and the copy ran 1.1 % low at ss and 1.2 % high at ff. The nmos copy of IREF and the half-LSB units were within 0.01 uA. Both pmos devices now have a cascode (w=256 l=4) with its gate at VBP, so both drains sit at the same level, and the threshold error is -0.008 (tt), -0.026 (ss), +0.009 (ff), -0.009 (sf) and -0.008 uA (fs) (cmp_offset of the model's fit at each corner). The comparator's phase margin stayed at 97 to 99 degrees. With `signoff sim signoff/sith.toml trim --samples 5` on the extracted core the code errors were 2, 0, 1, 1, 0 at ss (before: 2, 1, 2, 2, 1) and 1, 0, 0, 1, 1 at ff (before: 0, 1, 1, 0, 0), so ss sample 1 still ends 2 codes off, at an offset of -0.17 uA.
 
 ## Logic clock edges delivered twice
 
@@ -97,3 +99,15 @@ With both fixes the rms of the held error about its mean is within 0.005 uA of i
 ## Trim sweep read before the output settled
 
 The trim bench first held the final code for four clocks after DONE and then stepped through the neighbouring codes. The output path is still settling from the trim then: in the trim bench at tt, sample 1 (signoff run of this release, extracted core), the held error at the final code was 0.93, 0.36, 0.18 and 0.08 uA in the first four samples after DONE and reached its settled -0.14 uA only about ten clocks later, with the same shape at ss. The first code of the sweep was therefore judged against a moving output. The final code is now held for twelve clocks before the sweep, and each code is judged on its last run of samples, less its first sample, so the return to the final code at the end of the sweep is what counts for it. The same settling applies in use: the first samples after DONE carry up to about 1 uA of extra error (see the README, Measurement).
+
+## Square-law memory in the model
+
+The first fit of the model took the memory as I = k (Vg - vt)^2 through the tracked gate voltages at 0 to 100 uA. Near zero input the memory is in moderate inversion, so the fitted vt came out 0.22 V low and gm at 110 uA 1.42 mS, where a held copy of the memory in the noise bench reads 2.29 mS (tt, extracted core). The model still agreed with the transistors on the held error (0.029 uA at tt), because the cell gain took up what the injection term missed, but its injected step, and the model_injection figure built on it, read about a third low at full scale. The memory law is now the weak-to-strong inversion form Vg = vt + 2 n phit ln(exp(sqrt(I / Is)) - 1), fitted by a grid over n and Is. It meets the tracked gate voltages within 25 uV rms, and its gm at 10, 60 and 110 uA is within 2 % of the noise bench's (231, 1312 and 2307 uS against 234, 1318 and 2293 uS). model_injection at tt went from 0.20 to 0.31 uA.
+
+## Model defaults
+
+The model's first default parameters mixed units (k = 6000 where the code took A/V^2), so the model run without a parameter file held -148 uA at zero input and its trim railed at code 63. The fitted runs were not affected, because every parameter comes from the file there. The defaults are now a tt fit of the extracted core, rounded, and the logic bench, which runs on the defaults, sets its cell offsets from the model's own output at code 32.
+
+## Doubled clock edge at the reset release
+
+The logic bench repeats every logic clock edge 21 ps later, as ngspice was seen to do (Logic clock edges delivered twice, above). The sequencer stepped once per period, but the reset synchronizer and the TRIM register were not gated by the tick, so a repeated first edge after the release raised TRIM one clock early and could start the search a clock early, ending it after 45 clocks instead of 46 or 47 (5 failed checks in three cases). Both now advance only on a tick, and the register that holds PH for the tick follows PH through reset as well, so the first edge after the release is a tick whatever the divider's phase. The clock counts of every other case are unchanged.

@@ -6,15 +6,15 @@ These records are too long for CI and are run on the real-number model (model/si
 
 ## Static linearity
 
-After the model's own trim the input steps from 0 to 100 uA in 1001 levels of three clocks at 25 MHz, and both cells are read in the last two. The residual is taken after a best-fit gain and offset.
+After the model's own trim the input steps from 0 to 100 uA in 1001 levels of four clocks at 25 MHz, and both cells are read in the last two. The residual is taken after a best-fit gain and offset.
 
 | Corner | Residual peak (uA) | Gain error (%) |
 |---|---|---|
-| tt | 0.059 | -1.00 |
-| ss | 0.087 | -0.74 |
-| ff | 0.055 | -1.39 |
+| tt | 0.058 | -1.00 |
+| ss | 0.081 | -0.76 |
+| ff | 0.060 | -1.41 |
 | sf | 0.052 | -1.21 |
-| fs | 0.067 | -0.85 |
+| fs | 0.069 | -0.85 |
 
 ## Spectrum
 
@@ -22,25 +22,25 @@ After the model's own trim a 4096-sample coherent record of 50 - 50 cos uA with 
 
 | Corner | Clock (MHz) | Held error rms (uA) | SNDR (dB) | SFDR (dB) |
 |---|---|---|---|---|
-| tt | 25 | 0.672 | 63.3 | 63.7 |
-| tt | 50 | 0.880 | 63.3 | 63.7 |
-| ss | 25 | 0.469 | 59.7 | 60.2 |
-| ss | 50 | 0.690 | 59.7 | 60.2 |
-| ff | 25 | 0.899 | 63.8 | 64.3 |
-| ff | 50 | 1.118 | 63.8 | 64.3 |
-| sf | 25 | 0.774 | 64.4 | 64.9 |
-| sf | 50 | 0.961 | 64.4 | 64.9 |
-| fs | 25 | 0.590 | 62.2 | 62.6 |
-| fs | 50 | 0.819 | 62.2 | 62.6 |
+| tt | 25 | 0.687 | 45.6 | 47.1 |
+| tt | 50 | 0.964 | 38.4 | 40.3 |
+| ss | 25 | 0.545 | 46.6 | 48.1 |
+| ss | 50 | 0.804 | 39.8 | 41.6 |
+| ff | 25 | 0.912 | 44.2 | 45.8 |
+| ff | 50 | 1.211 | 36.9 | 38.8 |
+| sf | 25 | 0.787 | 45.6 | 47.1 |
+| sf | 50 | 1.038 | 38.4 | 40.3 |
+| fs | 25 | 0.607 | 45.6 | 47.1 |
+| fs | 50 | 0.907 | 38.5 | 40.3 |
 
 ## Trim over offsets
 
-1000 trims at 25 MHz (seed 1), each with the mean of both cells at zero input drawn evenly over the DAC's reach and the two cells spread by up to 1 uA apart. The best code is the one whose mean output at zero input lies nearest zero in the model. A trim that ends on code 0 or 63 raises RAIL and is counted apart.
+1000 trims at 25 MHz (seed 1), each with the mean of both cells at zero input drawn evenly over the DAC's reach and the two cells spread by up to 1 uA apart, released on alternate phases of the divider. The best code is the one whose mean output at zero input lies nearest zero in the model. The comparator's threshold is the static one that the fit finds, so the error that the integration windows add on transistors is not in these figures. A trim that ends on code 0 or 63 raises RAIL and is counted apart.
 
 | Corner | Trims | Railed | One code off | More than one off | Largest residual (uA) | Clocks to DONE |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 20 | 0 | 0 | 0.060 | 48 |
-| ss | 1000 | 20 | 0 | 0 | 0.050 | 48 |
-| ff | 1000 | 20 | 0 | 0 | 0.072 | 48 |
-| sf | 1000 | 20 | 0 | 0 | 0.067 | 48 |
-| fs | 1000 | 20 | 0 | 0 | 0.052 | 48 |
+| tt | 1000 | 19 | 75 | 0 | 0.068 | 46, 47 |
+| ss | 1000 | 16 | 270 | 0 | 0.077 | 46, 47 |
+| ff | 1000 | 21 | 57 | 0 | 0.081 | 46, 47 |
+| sf | 1000 | 20 | 66 | 0 | 0.076 | 46, 47 |
+| fs | 1000 | 19 | 78 | 0 | 0.060 | 46, 47 |
