@@ -5,9 +5,9 @@ module sith_trim_tb;
   // A final code passes when its residual (mean held output at zero input
   // plus the DAC) is within Tolerance of the smallest residual, among the
   // codes that keep the bits forced by an unknown cmp. The comparator
-  // threshold is half of bit 0 (0.06 uA), while the DAC step at a major carry
-  // is 0.11 uA, so there the search may end on the neighbour that is up to
-  // 0.005 uA worse. At an exact code boundary both neighbours pass. RAIL must
+  // threshold is half of bit 0 (0.060 uA), while the DAC step at the major
+  // carry is 0.118 uA with the model's defaults, so there the search may end
+  // on the neighbour that is up to 0.002 uA worse. At an exact code boundary both neighbours pass. RAIL must
   // be high when the final code is 0 or 63 and low otherwise.
   localparam real Tolerance = 0.01;
   localparam int SearchClocks = 36;

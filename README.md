@@ -20,73 +20,79 @@ The memory carries I_ZS + i_in, where I_ZS is the current delivered into IREF (1
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/sith.toml` on this release (the release run), unless the row names another. In it sith_core is simulated from its drawn layout with the capacitance that Magic extracts (signoff's pex, `parasitics = "c"`), and the other blocks from their schematics. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds.
+doc/datasheet.md is the reference manual: design, pins, operation, the table of electrical characteristics, the model, the trim logic and special cases. The table below follows it. Every figure comes from one run, `signoff run signoff/sith.toml` as CI ran it on this release (the release run), unless the row names another. In that run sith_core is simulated from its drawn layout with the capacitance that Magic extracts (`parasitics = "c"`), and the other blocks from their schematics; model rows come from the real-number model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.623 (fs), 0.641 (ss), 0.702 (tt), 0.802 (sf), 0.924 (ff) uA | five corners | met |
-| held_error_tt | at most 1.5 uA rms | 0.702 uA | tt | met |
-| held_error_mismatch | at most 1.5 uA rms | 0.588 to 0.860 uA | tt, 8 samples | met |
-| held_error_mismatch_corners | at most 1.5 uA rms | 0.586 to 0.828 uA (ss), 0.860 to 1.060 uA (ff) | ss and ff, 3 samples each | met |
-| held_error_tt_stretch | at most 0.5 uA rms | 0.702 uA | tt | missed (stretch) |
-| held_error_50mhz | at most 2 uA rms | 0.917 (ss) to 1.298 (ff) uA | five corners | met (stretch) |
-| dc_residual | at most 0.5 uA peak | 0.030 (ff) to 0.072 (ss) uA | five corners | met |
-| dc_offset, after trim | -0.5 to 0.5 uA | -0.406 to +0.100 uA | five corners, 5 samples each | met |
-| dc_offset_pretrim | reported | -1.99 to +0.045 uA | five corners, 5 samples each | reported |
+| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.568 (ss), 0.621 (fs), 0.700 (tt), 0.801 (sf), 1.029 (ff) uA | five corners | met |
+| held_error_tt | at most 1.5 uA rms | 0.700 uA | tt | met |
+| held_error_mismatch | at most 1.5 uA rms | 0.676 to 0.799 uA | tt, 8 samples | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.511 to 0.641 uA (ss), 0.934 to 1.040 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_tt_stretch | at most 0.5 uA rms | 0.700 uA | tt | missed (stretch) |
+| held_error_50mhz | at most 2 uA rms | 0.830 (ss) to 1.417 (ff) uA | five corners | met (stretch) |
+| dc_residual | at most 0.5 uA peak | 0.030 (ff) to 0.073 (ss) uA | five corners | met |
+| dc_offset, after trim | -0.5 to 0.5 uA | -0.171 to +0.048 uA | five corners, 5 samples each | met |
+| dc_offset_pretrim | reported | -1.99 to +0.054 uA | five corners, 5 samples each | reported |
 | trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 to 2 LSB, 6 of 25 runs at 2 | five corners, 5 samples each | not met, pending |
+| trim_code_error | at most 1 LSB | 0 to 2 LSB, 1 of 25 runs at 2 (ss sample 1) | five corners, 5 samples each | not met, pending |
 | power | at most 2 mW | 0.221 mW | tt | met |
 | loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
-| comparator_pm | at least 45 deg | 96.3 to 99.3 deg | five corners | met |
-| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.0016 to +0.0010 uA | five corners | met |
-| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.138 to -0.096 uA | five corners | met |
+| comparator_pm | at least 45 deg | 97.2 to 99.2 deg | five corners | met |
+| model_agreement | at most 0.3 uA | 0.016 (tt, sf) to 0.120 (ff) uA | five corners | met |
+| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.545 (ss) to 0.912 (ff) uA | five corners, model | met |
+| model_sndr, model_sfdr | reported | 44.2 to 46.6 dB, 45.8 to 48.1 dB | five corners, model | reported |
+| logic_failures, logic_reset_unknowns | 0 | 0 and 0 | Icarus | met |
+| flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
+| setup and hold slack, slow corner, 5 % derate | at least 0 | 1.271 and 0.255 ns | 50 MHz | met |
+| setup and hold slack, fast corner, 5 % derate | at least 0 | 3.206 and 0.227 ns | 50 MHz | met |
+| model_sample_agreement (project) | at most 0.3 uA rms | 0.030 (sf) to 0.164 (ff) uA | five corners | met |
+| model_pretrim_agreement (project) | at most 0.3 uA | 0.002 (ff) to 0.014 (ss) uA | five corners | met |
+| model_injection (project) | at most 0.4 uA rms | 0.313 uA | tt, model fit | met |
+| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.0036 to +0.0005 uA | five corners | met |
+| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.136 to -0.094 uA | five corners | met |
 | clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.564 (ff) to 1.138 (ss) ns | five corners | met |
 | clock switch skews (gate, X, Y) | at most 50 ps | 14 ps at most (fs) | five corners | met |
 | X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.082, 0.119, 0.284 ns at least (ff) | five corners | met |
 | core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
-| model and logic rows, flow slacks | | not built | | pending |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms or less at every corner is met at ss, tt and fs and missed at sf and ff; this is listed in signoff/pending (held-error-aim).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms or less at every corner is met at ss, fs and tt and missed at sf and ff; this is listed in signoff/pending (held-error-aim). The valid window is 8.5 (sf) to 10.9 (ss) ns with nominal models and up to 12.3 ns with mismatch, against an aim of 10 ns (signoff/pending, valid-window). The first samples after the trim's DONE carry extra error while the output path settles from the trim mode (doc/datasheet.md, special cases).
 
-Other figures of the release run that no row of the specification reads:
-
-| Figure | Result | Where |
-|---|---|---|
-| valid_window (from the opening edge until IOUT stays within 0.25 uA of its end-of-hold value) | 8.5 (sf) to 10.9 (ss) ns, up to 11.9 ns with mismatch (ss) | channel, five corners and samples |
-| shortest_bit of the trim, in clocks | 6 in every run | trim, 25 runs |
-| pin_draw (stimulus less IIN pin current, mean) | 0.19 (ff) to 0.24 (ss) uA | channel |
-| clamp, first and second sample after -20 uA | 0.21 to 0.69 uA, 0.13 to 0.22 uA | clamp, five corners |
-| dcsweep gain | 0.986 (ff) to 0.993 (ss) | dcsweep, five corners |
-
-The valid window is aimed at 10 ns or less at every corner, and misses that at ss and fs and in some mismatch samples (signoff/pending, valid-window). The first samples after the trim's DONE carry extra error while the output path settles from the trim mode: 0.93, 0.36, 0.18 and 0.08 uA in the first four at tt (trim bench, sample 1, release run).
-
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI).
+Rows that are not met, and the tool item about signoff's netlist label, are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, from the previous release).
 
 ## What the complementary gate switch does here
 
-Each memory gate is sampled through an nfet and a pfet (w=8 l=0.15), and each carries a half-size dummy (w=4) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on this release, the held error was 0.598 uA rms at tt and 0.832 at ff with the full technique, 0.603 and 0.902 with both pfets held off, 3.03 and 3.50 without the dummies, and 3.64 and 4.22 as a plain nfet. The schematic carries none of the drawn core's wiring, so these are lower than the release run's figures on the extracted core.
+Each memory gate is sampled through an nfet and a pfet (w=8 l=0.15), and each carries a half-size dummy (w=4) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on this release, the held error was 0.680 uA rms at tt and 0.933 at ff with the full technique, 0.685 and 1.008 with both pfets held off, 3.13 and 3.62 without the dummies, and 3.64 and 4.33 as a plain nfet. The schematic carries none of the drawn core's wiring, so these differ from the release run's figures on the extracted core.
 
 - The nfet does the sampling. The memory gate sits at 0.40 to 0.64 V over the corners, where the nfet has over 0.1 V of overdrive (doc/switch_conductance.md).
-- The pfet hardly conducts at the memory gate's level: its source-gate voltage stays below its threshold at every corner, and at ss, -20 C, 1.62 V no gate level lets both halves conduct. Holding both pfets off changes little (see the table). It stays because the technique is specified with it. A wider pfet, which returns more charge as it turns off, was tried and rejected on the extracted core (doc/failures.md, wide pfet half).
+- The pfet hardly conducts at the memory gate's level: its source-gate voltage stays below its threshold at every corner, and at ss, -20 C, 1.62 V no gate level lets both halves conduct. Holding both pfets off changes little (see the figures above). It stays because the technique is specified with it. A wider pfet, which returns more charge as it turns off, was tried and rejected on the extracted core (doc/failures.md, wide pfet half).
 - The nfet's dummy takes back most of the channel charge and clock feedthrough that the nfet leaves on the memory gate when it opens, and the pfet's dummy does the same for the pfet. Without the dummies the held error is several times larger, mostly as an offset that grows with the input, which the zero-input trim cannot remove.
 
 ## Sign-off
 
 `signoff` is a required tool: it runs the benches at every corner and sample, checks the drawn core (Magic and KLayout DRC, netgen LVS, capacitance extraction) and the planted faults, and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run of signoff/sith.toml ends in SIGNOFF OPEN. Nothing in this project re-implements or wraps its checks.
 
-Two planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug, show that the checks see a slip:
+Four planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug, show that the checks see a slip:
 
 - tests/faults/clk_gate_close_tap.patch closes cell A's gate switch from the wrong delay tap of sith_clk. The clock bench's clk_nov_close_min row catches it at every corner.
 - tests/faults/layout_dummy_off_gate.patch connects the nfet dummies' source and drain to the cell node instead of the memory gate in tools/draw_sith_core.py. LVS catches it.
+- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (3.76 uA rms against the limit of 0.4 at tt in the release run's fault check, 0.31 without the fault).
+- tests/faults/trim_rail_register.patch takes RAIL in sith_trim from the code register, which still holds the last trial, instead of the decided code. The logic bench's RAIL checks fail (12 failed checks in the release run's fault check).
 
 ## Use
 
-On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and signoff on PATH:
+On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with its flow in $FLOW_HOME, and signoff on PATH:
 
     make channel            # the main job: trim, then the 500 kHz sine at 25 MHz, at tt (CORNER=ss for another), with its figures
     make channel-mismatch   # the same with 8 mismatch samples
     make channel-50mhz      # the same at a 50 MHz clock
     make sim BENCH=loop CORNER=ss   # any bench at one corner
+    make model              # the model bench at one corner: fit, the model's trim and records, the transistor channel
+    make model-records      # doc/model_records.md: long records on the model at every corner, outside CI
+    make logic              # the self-checking bench and reset test of sith_trim
+    make flow               # sith_trim through the OpenROAD flow, into build/flow
+    make noise              # doc/noise.md, the .noise estimate at every corner, outside CI
+    make droop              # held current with the clock stopped, at ff, outside CI
+    make plots              # the datasheet's plots from build/signoff/sith, outside CI
     make gds                # draws build/gds/sith_core.gds
     make layout-png         # redraws doc/sith_core_layout.png from the GDS
     make ablation           # doc/ablation.md, outside CI
@@ -108,7 +114,8 @@ On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and signoff
 | sith_cmp | ip/sith_cmp.spice | VDD VSS Y IOUT TRIM WIN CRST CLK CMP VBN VBP VBD VCN SUM AMP |
 | sith_clk | ip/sith_clk.spice (generated by tools/gen_sith_clk.py) | VDD VSS CLK PH WIN GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN |
 | sith_top | ip/sith_top.spice | VDD VSS CLK IREF IIN IOUT PH CMP TRIM CRST D5 D4 D3 D2 D1 D0 |
-| sith_trim | rtl/sith_trim.sv | clk rst_n cmp ph, code[5:0] trim crst done rail |
+| sith_trim | rtl/sith_trim.sv; flow/sith_trim/ for the OpenROAD flow | clk rst_n cmp ph, code[5:0] trim crst done rail |
+| sith_model | model/sith_model.sv, the real-number model of the channel | clk trim crst code[5:0] iin (real), ph cmp iout (real) |
 
 Each cell's memory gate is split into GS (switch and dummies) and GM (memory device), and the comparator's integrator input into SUM and AMP. The level above ties each pair, and the loop and comparator benches break the loop there for a Middlebrook measurement, on the extracted core for the loop. The wire loads of sith_core's nets come from its layout; sith_top carries estimated loads only for the nets outside the core.
 
@@ -120,7 +127,8 @@ The design differs from the plan in a few places, each for a reason recorded in 
 - Both output steering paths are single nfets. The IOUT path's gate sits one vgs above a replica of the integrator's trip point, so Y is at the same level in use and during the trim.
 - The memory is w=400 l=1, so the gate stays at 0.64 V or below at ss, -20 C, 1.62 V and the gate switch keeps over 0.1 V of nfet overdrive (doc/switch_conductance.md).
 - The holding cell keeps Y until shortly before the sampled cell joins X, so the output is undriven for 0.38 ns (ff) to 0.86 ns (ss) at each hand-over.
-- sith_trim advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice).
+- Every register of sith_trim that counts clocks, the reset synchronizer and TRIM included, advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice, and doubled clock edge at the reset release).
+- The comparator's pmos pair that copies IREF plus half an LSB into the integrator's input is cascoded at VBP, so both drains sit at one level (doc/failures.md, trim code error, attempt 7).
 
 ## Layout
 
@@ -139,11 +147,12 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 - The dcsweep bench steps the input from 0 to 100 uA in 21 levels of four clocks each, at code 32, and takes the samples opened in the last two periods of each level, with the stimulus at each opening edge; residual_peak is the largest distance from a straight-line fit, and gain its slope.
 - The trim bench holds code 32 for six clocks with RSTN low (offset_pretrim), runs the search, holds the final code for twelve clocks while the output path settles, and then steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv). Each code is judged on its last run of samples less the first; the best code is the one with the smallest offset, and code_error is its distance from the final code. shortest_bit is the shortest bit of the search in clocks, from CRST.
 - The clamp bench steps the input from 50 uA to -20 uA and to 150 uA for four clocks each at code 32, and prints the error of the first three samples after each step against each cell's settled error before it.
+- sith/model.py fits the real-number model from the block runs of the model bench and compares it with the transistor channel, whose samples it takes through the same functions of sith/measure.py. The model's own samples are the input at each clock edge and its output 2 ns before the next one. The agreement figures compare held errors over the same 500 kHz period after each side's own trim, the sample-by-sample difference over that period, and the held value at zero input and code 32 before the trim. SNDR and SFDR come from the 4096-point spectrum of the model's held output, with the signal in bin 83 and every other bin but DC counted as noise and distortion.
 
 ## Run time
 
-The release run of signoff/sith.toml on this machine (8 cores, signoff's default parallelism, one thread per ngspice run) took 22 min 49 s of wall time and 152 CPU-minutes (8999 s user, 113 s system). It runs 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp and 5 each of the AC and clock benches, and the clock fault at 5 corners. One channel run at tt alone on an idle machine took 96 s of CPU (`signoff sim signoff/sith.toml channel --corner tt --samples 0 --at fclk=25e6`); with all cores busy the same runs take more CPU each. CI runs the pytest tests, this run and the run of signoff/sith_core.toml. The CI run of this release (.ci/run from a fresh clone with an empty HOME, on this 8-core machine) took 20 min 16 s of wall time and 148 CPU-minutes (8790 s user, 101 s system), and a second CI run after comment and document fixes took 22 min 41 s and 160 CPU-minutes (9503 s user, 106 s system), against the budget of 3 CPU-hours; their figures were identical to the release run's. CI was not run on a 2-core machine; at the 148 to 160 CPU-minutes measured here two cores would need about 75 to 80 minutes of wall time, and less if each run then takes the CPU that it takes on an idle machine.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The run of signoff/sith.toml holds 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp, 5 each of the AC and clock benches, the model bench at 5 corners (four short block runs, the model's Icarus runs and a trimmed transistor channel each), the model fit at tt, the logic bench, the OpenROAD flow (about 80 s of CPU on one thread), and three planted faults. The CI run of this release (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 23 min 48 s of wall time and 153 CPU-minutes (9057 s user, 125 s system), against the budget of 3 CPU-hours. CI was not run on a 2-core machine; at 153 CPU-minutes two cores would need about 77 minutes of wall time, and less if each run then takes the CPU that it takes on an idle machine (a channel run at tt alone took 96 s of CPU at the previous release).
 
 ## Python
 
-The measurement and its tests use Python 3.11 with NumPy and pytest, installed from PyPI by .ci/run.
+The measurement, the model fit and their tests use Python 3.11 with NumPy and pytest, installed from PyPI by .ci/run. The plots of `make plots` also need Matplotlib, which CI does not install because CI draws no plot.

@@ -55,40 +55,211 @@ Between the analog blocks and sith_trim the channel exposes PH (cell phase), CMP
 
 sith_clk divides CLK by two. At each rising CLK edge the cell that was tracking opens its gate switch first; this falling nfet gate edge is the opening edge, and the sample is the input at that instant. After a non-overlap gap the two cells exchange buses, X make-before-break, and after a second gap the other cell closes its gate switch and starts tracking. Each cell tracks for one period and holds for the next.
 
-@@SAMPLING@@
+| Figure | Min | Max | Source |
+|---|---|---|---|
+| Non-overlap, opening edge to the other cell joining X | 0.56 ns (ff) | 1.10 ns (ss) | clk bench, schematic |
+| Non-overlap, sampled cell joining Y to the other cell closing its gate switch | 0.62 ns (ff) | 1.14 ns (ss) | clk bench, schematic |
+| Skew of a switch's nmos and pmos gates | | 14 ps (fs) | clk bench, schematic |
+| WIN falling ahead of the opening edge | 0.28 ns (ff) | | clk bench, schematic |
+| Valid window, opening edge to IOUT within 0.25 uA of its held value | 8.5 ns (sf) | 10.9 ns (ss), 12.3 ns with mismatch | channel bench, extracted layout |
+
+IOUT carries a sample from the valid window after the opening edge until the next rising CLK edge. The converter should take the held value late in the period; the figures here are measured as the mean of IOUT over 2 ns ending 1 ns before the holding cell leaves Y.
 
 ### Trim
 
 RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp, and waits 8 clocks for the comparator to settle. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) over two holds of each cell, and the latch decides at the sixth rising edge. The search ends 46 or 47 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63.
 
-The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC corrects the mean of both cells over about -2.7 to +4.8 uA, in steps of 0.10 to 0.14 uA over the corners (the model's fit of sith_dac, below).
+The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below). The offsets before trim of the release run, -1.99 to +0.05 uA, leave 1.1 uA to spare at ss.
 
-@@TRIM@@
+In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.171 to +0.048 uA, from -1.99 to +0.054 uA before it. The final code was within one code of the best code in 24 of the 25 runs and two codes off in one (ss, sample 1, offset -0.171 uA), which misses the specification's limit of one code (signoff/pending).
 
 ## Electrical characteristics
 
-@@TABLE@@
+Release run on this release (CI, `signoff run signoff/sith.toml`). Min and max are over the five corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C) and, where the conditions say so, over the mismatch samples; typ is tt with nominal models. The table is typed out by tools/characteristics.py from the run folders.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.568 | 0.7 | 1.03 | uA | extracted layout |
+| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.511 | - | 1.04 | uA | extracted layout |
+| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.83 | - | 1.42 | uA | extracted layout |
+| Held error, peak | 25 MHz, 500 kHz sine | 0.834 | 1.05 | 1.55 | uA | extracted layout |
+| Valid output window | opening edge to within 0.25 uA of the held value | 8.53 | 9.62 | 10.9 | ns | extracted layout |
+| Valid output window, mismatch | as above, with mismatch | 7.56 | - | 12.3 | ns | extracted layout |
+| Supply power | sampling the sine | 0.19 | 0.221 | 0.267 | mW | extracted layout |
+| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0299 | 0.0406 | 0.0731 | uA | extracted layout |
+| Gain | 0 to 100 uA, code 32 | 0.986 | 0.99 | 0.993 |  | extracted layout |
+| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.171 | - | 0.048 | uA | extracted layout |
+| Offset before trim | zero input, code 32 | -1.99 | - | 0.0537 | uA | extracted layout |
+| Trim time | reset release to DONE | 46 | - | 47 | clocks | extracted layout |
+| Trim code error | final code against the best code | 0 | - | 2 | LSB | extracted layout |
+| Loop phase margin, cell A | 0, 50 and 100 uA | 52.1 | - | 64.3 | deg | extracted layout |
+| Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 14.9 | - | 139 | MHz | extracted layout |
+| Comparator phase margin | transimpedance stage, reset open | 97.2 | 97.5 | 99.2 | deg | schematic |
+| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00357 | -0.00114 | 0.000491 | uA | extracted layout |
+| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.136 | -0.111 | -0.0944 | uA | extracted layout |
+| Non-overlap at the opening edge | shortest swap | 0.564 | 0.73 | 1.09 | ns | schematic |
+| Non-overlap at the closing edge | shortest swap | 0.624 | 0.782 | 1.14 | ns | schematic |
+| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.545 | 0.687 | 0.912 | uA | model |
+| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.016 | 0.016 | 0.12 | uA | model, extracted layout |
+| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0298 | 0.0303 | 0.164 | uA | model, extracted layout |
+| Model against transistors, before trim | held value at zero input and code 32 | 0.00161 | 0.0067 | 0.0137 | uA | model, extracted layout |
+| Model SNDR | 4096-point spectrum, 83 cycles | 44.2 | 45.6 | 46.6 | dB | model |
+| Model SFDR | 4096-point spectrum, 83 cycles | 45.8 | 47.1 | 48.1 | dB | model |
+| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.313 | 0.313 | 0.313 | uA | model |
+
+A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met in this run except the trim code error, and the stretch row of 0.5 uA rms at tt is missed (0.700 uA).
 
 ## What the technique buys
 
-@@ABLATION@@
+`make ablation` (tools/ablation.py, doc/ablation.md) runs the trimmed channel at tt and ff on the schematic with parts of the gate switch removed. Its run on this release gave:
+
+| Variant | Held error, tt (uA rms) | Held error, ff (uA rms) |
+|---|---|---|
+| full technique | 0.680 | 0.933 |
+| nfet with its dummy, pfets held off | 0.685 | 1.008 |
+| complementary switch without dummies | 3.127 | 3.618 |
+| plain nfet | 3.638 | 4.334 |
+
+The dummies buy a factor of 4.6 at tt and 3.9 at ff; without them most of the error is an offset that grows with the input, which the zero-input trim cannot remove. The pfet half changes the held error by 0.005 uA rms at tt and 0.074 uA rms at ff. The schematic has none of the drawn core's wiring capacitance, so these figures differ from the release run's on the extracted core.
 
 ## Noise
 
-@@NOISE@@
+The figures in this section are an estimate from ngspice's .noise analysis. ngspice has no periodic noise analysis and its devices are silent in transient, so no channel bench carries noise. The noise bench (bench/noise.spice, `make noise`, extracted core) holds cell A in its tracking state with the input stage and the bench's sources, integrates the noise on the memory gate from 1 kHz to 10 GHz, which the opening switch samples (the kT/C noise, shaped by the loop), and refers it to the held current through the memory's gm. doc/noise.md holds the full table and each group's share.
+
+| Input (uA) | Held noise, all sources (uA rms) | Of it, input stage (uA rms) |
+|---|---|---|
+| 0 | 0.020 to 0.021 | 0.013 to 0.014 |
+| 50 | 0.091 to 0.097 | 0.040 to 0.042 |
+| 100 | 0.156 to 0.166 | 0.060 to 0.066 |
+
+The ranges are over the five corners. The largest estimate, 0.166 uA rms at fs and 100 uA, is about a ninth of the held-error limit of 1.5 uA rms. The poly resistors of sith_bias make noise in .noise (3.1 to 8.6 uV of the gate noise at every corner and level). The estimate leaves out the charge that the gate switch injects as it opens and the holding cell's own noise during the hold.
 
 ## Model
 
-@@MODEL@@
+model/sith_model.sv is a real-number SystemVerilog model of the channel. It runs with rtl/sith_trim.sv in Icarus and trims itself. Currents are in uA and times in ns.
+
+| Part | Equation or behaviour |
+|---|---|
+| Tracking | the tracking cell follows d(track)/dt = (i_in - track) / tau, with tau = ctrack / gm(I_ZS + track) |
+| Memory | Vg = vt + 2 n phit ln(exp(sqrt(I / Is)) - 1), gm = sqrt(I Is) (1 - exp(-sqrt(I / Is))) / (n phit), with I = I_ZS + i_in |
+| Injection | Q = q0 + q1 (Vg - vref) on the memory gate, dV = Q / C, dI = gm dV |
+| Held value | (1 + gain) track + offset + dI, at the opening edge, per cell |
+| Output | held value of the holding cell plus the DAC's net sink at the code |
+| DAC | net sink at code 0 plus the step of each set bit |
+| Comparator | integrates the output less (half of bit 0 plus its offset) while CLK is low in trim, resets on CRST, latches at the rising edge |
+
+The model bench (`signoff run`, bench model, a command in sith/model.py) fits these parameters at each corner from four block runs of the extracted core and its neighbours, made through signoff's header and netlist:
+
+- bench/model_core.spice: the channel at code 32 with the reset held, five DC levels from 0 to 100 uA and a falling ramp at the sine's peak slope (157 uA/us). The tracked and held memory gate voltages and the held currents give the memory law, dV, the gain and offset, and tau gm from the ramp.
+- bench/model_gate.spice: the gate capacitance of each cell while it holds, from its AC impedance at 1 MHz with the gate set at its 50 uA level.
+- bench/model_dac.spice: the DAC's sink into Y at code 0 and at each bit alone.
+- bench/model_cmp.spice: the comparator's threshold, the held current at which its integrator's reset switch carries nothing, less the zero scale.
+
+Fitted parameters at each corner (`make model-records`, this release):
+
+| Corner | n | vt (V) | gm at 60 uA (uS) | C (fF) | Q at vref (fC) | dQ/dVg (fC/V) | ctrack (fF) | Gain (%) | Offset (uA) | LSB (uA) | Comparator offset (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.55 / 1.55 | 0.658 / 0.658 | 1317 / 1317 | 2275 / 2274 | -0.62 / -0.61 | -6.7 / -8.3 | 2804 / 2752 | -0.15 / -0.12 | -0.201 / -0.211 | 0.1192 | -0.008 |
+| ss | 1.61 / 1.61 | 0.685 / 0.686 | 1476 / 1478 | 2319 / 2319 | -0.16 / -0.17 | -10.6 / -8.2 | 2788 / 2787 | -0.20 / -0.24 | -0.442 / -0.414 | 0.1003 | -0.026 |
+| ff | 1.48 / 1.48 | 0.609 / 0.609 | 1109 / 1109 | 2232 / 2232 | -1.24 / -1.25 | -8.4 / -7.0 | 2658 / 2721 | -0.11 / -0.13 | 0.169 / 0.175 | 0.1437 | +0.009 |
+| sf | 1.56 / 1.56 | 0.635 / 0.635 | 1316 / 1316 | 2269 / 2269 | -0.87 / -0.86 | -6.3 / -7.8 | 2796 / 2746 | -0.14 / -0.12 | -0.271 / -0.280 | 0.1347 | -0.009 |
+| fs | 1.54 / 1.54 | 0.682 / 0.682 | 1319 / 1319 | 2280 / 2280 | -0.42 / -0.43 | -8.9 / -7.3 | 2758 / 2801 | -0.12 / -0.15 | -0.142 / -0.132 | 0.1047 | -0.008 |
+
+Each pair is cell A / cell B. The offset is each cell's held value at zero input less its injected step, without the DAC. The DAC's net sink runs from -4.99 to -4.68 uA at code 0 and from 1.64 to 4.06 uA at code 63 over the corners.
+
+The bench then runs the model with its own trim over the channel bench's 500 kHz period and over a 4096-sample coherent record, and runs the transistor channel (bench/channel.spice, extracted core) over the same period after its own trim. Both read the input as the stimulus at the opening edge.
+
+| Corner | Model held error, period (uA rms) | Transistors (uA rms) | Agreement (uA) | Per sample (uA rms) | Model code | Transistor code | Before trim, model / transistors (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.684 | 0.700 | 0.016 | 0.030 | 42 | 42 | -1.207 / -1.214 |
+| ss | 0.543 | 0.568 | 0.025 | 0.039 | 50 | 50 | -1.842 / -1.855 |
+| ff | 0.909 | 1.029 | 0.120 | 0.164 | 34 | 33 | -0.270 / -0.268 |
+| sf | 0.785 | 0.801 | 0.016 | 0.030 | 38 | 38 | -0.799 / -0.804 |
+| fs | 0.604 | 0.621 | 0.017 | 0.031 | 47 | 47 | -1.588 / -1.596 |
+
+The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The largest differences are at ff, where the transistor trim ends one code below the model's (33 against 34), 0.14 uA at the LSB there. The model has no mismatch and no noise, and its comparator has only the static threshold that the fit finds, so the integration windows' own error is not in it.
+
+Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner.
+
+| Record (model) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Static residual peak after best-fit gain and offset, 1001 levels (uA) | 0.058 | 0.081 | 0.060 | 0.052 | 0.069 |
+| Gain error (%) | -1.00 | -0.76 | -1.41 | -1.21 | -0.85 |
+| Held error, 4096 samples at 25 MHz (uA rms) | 0.687 | 0.545 | 0.912 | 0.787 | 0.607 |
+| Held error, 4096 samples at 50 MHz (uA rms) | 0.964 | 0.804 | 1.211 | 1.038 | 0.907 |
+| SNDR and SFDR at 25 MHz (dB) | 45.6, 47.1 | 46.6, 48.1 | 44.2, 45.8 | 45.6, 47.1 | 45.6, 47.1 |
+| SNDR and SFDR at 50 MHz (dB) | 38.4, 40.3 | 39.8, 41.6 | 36.9, 38.8 | 38.4, 40.3 | 38.5, 40.3 |
+| Trims one code off the best, of 1000 | 75 | 270 | 57 | 66 | 78 |
+| Trims more than one code off | 0 | 0 | 0 | 0 | 0 |
+
+The distortion is mostly the second harmonic (-47 dBc at tt), from the tracking lag, which grows as the memory current falls. At 50 MHz the input is at 1.01 MHz, so the lag costs more. The trims that end one code off at ss come from the comparator's threshold, 0.026 uA below half an LSB there. The 16 to 21 trims of 1000 that ended on code 0 or 63 and raised RAIL are counted apart. All but two of them at each corner ended on the best code; those two ended on code 0 where code 1 was better by 0.001 to 0.011 uA (residuals of -0.050 to -0.065 against +0.046 to +0.059 uA at tt and ss).
 
 ## Trim logic
 
-@@LOGIC@@
+sith_trim (rtl/sith_trim.sv) is synthesisable SystemVerilog. Every register that counts clocks advances only where PH differs from its value at the last clock edge, because ngspice can hand the cosimulated logic one clock edge twice, 21 ps apart. The comparator's decision is registered at the falling clock edge, and an unknown or floating CMP reads as 0.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | CLK, ahead of the channel's 1 kOhm |
+| rst_n | in | RSTN, asynchronous, active low |
+| cmp | in | comparator decision, 1 when the held current is above IREF plus half an LSB |
+| ph | in | cell phase from sith_clk |
+| code[5:0] | out | DAC code, 32 in reset |
+| trim | out | steers Y into the comparator |
+| crst | out | integrator reset, the first clock of each bit |
+| done | out | the search has ended |
+| rail | out | the search ended on code 0 or 63 |
+
+The self-checking bench (bench/sith_trim_tb.sv, around the model with its default tt parameters) and the reset test (bench/sith_trim_reset.sv) run in Icarus as the logic bench (tools/logic_bench.sh). The bench checks the final code against the model's best code, the clocks to DONE against the exact count, TRIM, the code before the first decision, RAIL and unknown outputs in every case: cell offsets across the trim range in both signs, both sides of all 63 code boundaries, searches that rail at both ends, CMP at x or z over the whole search or single bits, a reset asserted in the settling time, in the search and after DONE, every clock edge repeated 21 ps later, and cases at 50 MHz.
+
+| Figure | Result | Source |
+|---|---|---|
+| logic.failures, failed checks of the self-checking bench | 0 | logic bench, release run |
+| logic.reset_unknowns, output bits unknown after reset, 90 check points | 0 | logic bench, release run |
+| flow.violations, routing DRC and antenna violations | 0 | flow bench, release run |
+| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5 % derate | 1.271 and 0.255 ns | flow bench, release run |
+| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5 % derate | 3.206 and 0.227 ns | flow bench, release run |
+| Cells and core area | 181 cells, 1446 um2 of cells in a 3716 um2 core (39 %) | flow bench, release run |
+
+The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow/sith_trim/config.mk) times sith_trim at 50 MHz, the channel's fastest clock, with the slow and fast Liberty in one flow and each corner alone at the end on the routed design and its parasitics. The SDC (flow/sith_trim/constraint.sdc) lets CMP arrive up to 5 ns after the rising edge, because the latch decides there and the logic reads it at the falling edge, and PH 0.25 to 1 ns after it, as sith_clk drives it.
 
 ## Special cases
 
-@@SPECIAL@@
+| Condition | Behaviour | Source |
+|---|---|---|
+| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.14 uA of its settled value (-0.094 to -0.136 uA over the corners). | clamp bench, extracted layout, release run |
+| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.004 uA of its settled value; the first two are off by 0.21 to 0.68 uA and 0.13 to 0.20 uA. | clamp bench, extracted layout, release run |
+| CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moves by -0.003, -0.014 and -0.026 uA in 1 us at 0, 50 and 100 uA (0.014 uA is 0.03 % of 50 uA). | `make droop`, extracted layout |
+| First samples after DONE | The output path settles from the trim mode for about ten clocks, and the first samples carry up to about 1 uA of extra error (0.93, 0.36, 0.18 and 0.08 uA in the first four at tt, trim bench, sample 1, in the release run of the previous release). | trim bench |
+| RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
+| Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
+| Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
+| IREF missing | Every bias is a copy of IREF, so all currents are zero. This case was not simulated. | none |
 
 ## Plots
 
-@@PLOTS@@
+The plots are drawn by tools/plot_datasheet.py (`make plots`) from the release run's folders.
+
+![held error](plot_held_error.png)
+
+Held error of each sample over the 500 kHz period at the five corners (channel bench, extracted layout).
+
+![DC residual](plot_dc_residual.png)
+
+Residual of the DC sweep after a best-fit gain and offset (dcsweep bench, extracted layout).
+
+![trim search](plot_trim.png)
+
+The trim search at tt, mismatch sample 1: the code after each bit, and the held value before the trim and after DONE while the code is stepped around the final one (trim bench, extracted layout).
+
+![loop gain](plot_loop.png)
+
+Loop gain of both cells at 0, 50 and 100 uA, tt (loop bench, extracted layout).
+
+![model spectrum](plot_model_spectrum.png)
+
+The model's 4096-point held-output spectrum at tt after its own trim (model bench).
+
+![sith_core layout](sith_core_layout.png)
+
+The drawn core, 52.45 by 82.64 um (tools/draw_sith_core.py; doc/layout.md).
