@@ -44,9 +44,9 @@ xrefc ref_gate VCN ref_drain VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.2
 xhalf1 ref_gate VBD half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two dac units in series, half an lsb
 xhalf2 half VBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrefd ref_top ref_gate VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=8 ad=37.1 as=37.1 pd=258.6 ps=258.6 $ w/l of 16 keeps the cascode 0.12 v at ss; four times the area of w=64 l=4, which set most of the threshold spread
-xrefdc ref_gate VBP ref_top VDD sky130_fd_pr__pfet_01v8 w=256 l=4 ad=74.2 as=74.2 pd=516.6 ps=516.6 $ cascode at vbp; w/l of 64 leaves each mirror drain 0.05 to 0.09 v below vdd, alike in both branches
+xrefdc ref_gate VBP ref_top VDD sky130_fd_pr__pfet_01v8 w=512 l=2 ad=148.5 as=148.5 pd=1033 ps=1033 $ cascode at vbp; w/l of 256 leaves each mirror 0.11 to 0.15 v, alike in both branches; at 0.05 v the cascodes' mismatch moved the copy too
 xrefs input_top ref_gate VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=8 ad=37.1 as=37.1 pd=258.6 ps=258.6 $ static, so its size costs no speed
-xrefsc input VBP input_top VDD sky130_fd_pr__pfet_01v8 w=256 l=4 ad=74.2 as=74.2 pd=516.6 ps=516.6 $ without it the copy's drain followed the input node, and the threshold moved 0.11 uA at ss and ff
+xrefsc input VBP input_top VDD sky130_fd_pr__pfet_01v8 w=512 l=2 ad=148.5 as=148.5 pd=1033 ps=1033 $ without it the copy's drain followed the input node, and the threshold moved 0.11 uA at ss and ff
 
 * window
 xws input window SUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
