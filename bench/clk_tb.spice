@@ -36,7 +36,8 @@ bx mx 0 v = max(v(xa)-{vdd/2}, v(xb)-{vdd/2})
 
 .control
 set num_threads=1
-tran 2p 405n
+* 10 ps steps move the edge times by under 1 ps against 2 ps steps, in a fifth of the time
+tran 2p 405n 0 10p
 let vh = v(vdd)[0]/2
 let v10 = v(vdd)[0]*0.1
 let v90 = v(vdd)[0]*0.9

@@ -80,8 +80,8 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - S2
      - Comparing the model and the transistors at code 32 lets an untrimmed offset of about 3.3 uA hide a disagreement of 0.8 uA in the trimmed error.
      - serious
-     - The model bench is not built yet. Its description in signoff/pending requires the comparison after trim: the transistor channel's trimmed run against the model after its own trim, over the same sine period.
-     - not built yet (signoff/pending, model)
+     - The model bench compares the transistor channel's trimmed run with the model after its own trim over the same 500 kHz period, never both at code 32. The held value at code 32 before the trim is compared on its own (M4).
+     - rows model_agreement, model_sample_agreement and model_pretrim_agreement
    * - C1
      - tt, 500 kHz sine: the held error was taken against the IIN pin current averaged over a clock period, which carries the source's 0.17 to 0.22 uA draw at the pin voltage and a term that follows the input's slope. It read 0.31 uA rms where the stimulus gives 0.58 uA rms, and the same draw put the trim 1 to 2 codes off.
      - serious
@@ -145,7 +145,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - M5
      - The comparator's threshold was taken as ideal, so the model's 1000 trims never ended a code off, while the transistor trim did at ss.
      - moderate
-     - The fit reads the threshold from a DC run of sith_cmp with its integrator held in reset. That run showed the corner shift of the threshold (-0.11 uA at ss, +0.12 uA at ff against half an LSB) and its cause, the pmos copy's drain voltage, which is now cascoded (doc/failures.md, trim code error, attempt 7). Dynamic errors of the integration windows and mismatch are not in the model.
+     - The fit reads the threshold from a DC run of sith_cmp with its integrator held in reset. That run showed the corner shift of the threshold (-0.11 uA at ss, +0.12 uA at ff against half an LSB) and its cause, the pmos copy's drain voltage, which is now cascoded (doc/failures.md, trim code error, attempts 7 and 8); the trim code error row is now met. Dynamic errors of the integration windows and mismatch are not in the model.
      - modelfit bench (cmp_offset); make model-records
    * - M6
      - The model's trim records counted one clock too many to DONE and released on one divider phase only; the sweep held each level for four clocks where the record said three.
