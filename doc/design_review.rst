@@ -95,7 +95,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - C3
      - Every hand-over: no cell drove Y for 1.2 to 1.6 ns, IOUT fell to 3 to 22 uA and settled within 0.25 uA only 12.9 ns after the opening edge at tt.
      - moderate
-     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner: 8.5 (sf) to 10.9 ns (ss) with nominal models and up to 11.9 ns with mismatch on the extracted core (release run), against 12.9 ns at tt before. The 10 ns aim is missed at ss and fs and stays in signoff/pending (valid-window).
+     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner: 8.5 (sf) to 10.9 ns (ss) with nominal models and up to 12.2 ns with mismatch on the extracted core (release run of this release), against 12.9 ns at tt before. The 10 ns aim is missed at ss and fs and stays in signoff/pending (valid-window).
      - channel bench (valid_window); clk rows
    * - C4
      - ss and ff: the held error rows ran nominal models, so the cell-to-cell offset was exercised only at tt.
@@ -120,7 +120,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - C8
      - make channel ran ten simulations, and trapezoidal integration rang IOUT by up to 1 uA per step after each hand-over.
      - moderate
-     - make channel is one run at the chosen corner, with channel-mismatch and channel-50mhz beside it. The transient benches use gear integration, with a 500 ps maximum step in the channel-length benches. At tt on the extracted core the held error reads 0.702 uA rms with gear (release run of signoff/sith.toml) and read 0.695 uA rms with the trapezoidal rule in a copy of the channel deck, where the ringing stretched the valid window from 9.6 to 19.3 ns.
+     - make channel is one run at the chosen corner, with channel-mismatch and channel-50mhz beside it. The transient benches use gear integration, with a 500 ps maximum step in the channel-length benches. At tt on the extracted core the held error read 0.702 uA rms with gear (release run of signoff/sith.toml at the previous release) and read 0.695 uA rms with the trapezoidal rule in a copy of the channel deck, where the ringing stretched the valid window from 9.6 to 19.3 ns.
      - make channel; bench decks
    * - M1
      - The model took one tracking lag for all levels. On the falling ramp of the fit's core run the lag is 1.4 ns at 84 uA and 6 to 8 ns near zero (tt, extracted core), so over the 500 kHz period the model differed from the transistors by 0.178 uA rms per sample, up to 0.38 uA, while the rms values agreed within 0.033 uA because the differences cancel. The model's SNDR read 63 dB against about 46 dB on transistors.

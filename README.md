@@ -24,44 +24,44 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.568 (ss), 0.621 (fs), 0.700 (tt), 0.801 (sf), 1.029 (ff) uA | five corners | met |
+| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.568 (ss), 0.694 (fs), 0.700 (tt), 0.901 (sf), 1.029 (ff) uA | five corners | met |
 | held_error_tt | at most 1.5 uA rms | 0.700 uA | tt | met |
-| held_error_mismatch | at most 1.5 uA rms | 0.676 to 0.799 uA | tt, 8 samples | met |
-| held_error_mismatch_corners | at most 1.5 uA rms | 0.511 to 0.641 uA (ss), 0.934 to 1.040 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_mismatch | at most 1.5 uA rms | 0.678 to 0.800 uA | tt, 8 samples | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.511 to 0.641 uA (ss), 0.934 to 1.046 uA (ff) | ss and ff, 3 samples each | met |
 | held_error_tt_stretch | at most 0.5 uA rms | 0.700 uA | tt | missed (stretch) |
 | held_error_50mhz | at most 2 uA rms | 0.830 (ss) to 1.417 (ff) uA | five corners | met (stretch) |
-| dc_residual | at most 0.5 uA peak | 0.030 (ff) to 0.073 (ss) uA | five corners | met |
-| dc_offset, after trim | -0.5 to 0.5 uA | -0.171 to +0.048 uA | five corners, 5 samples each | met |
-| dc_offset_pretrim | reported | -1.99 to +0.054 uA | five corners, 5 samples each | reported |
+| dc_residual | at most 0.5 uA peak | 0.030 (ff) to 0.082 (ss) uA | five corners | met |
+| dc_offset, after trim | -0.5 to 0.5 uA | -0.168 to +0.083 uA | five corners, 5 samples each | met |
+| dc_offset_pretrim | reported | -2.00 to +0.044 uA | five corners, 5 samples each | reported |
 | trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 to 2 LSB, 1 of 25 runs at 2 (ss sample 1) | five corners, 5 samples each | not met, pending |
+| trim_code_error | at most 1 LSB | 0 in 7 runs, 1 in 18 | five corners, 5 samples each | met |
 | power | at most 2 mW | 0.221 mW | tt | met |
 | loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
-| comparator_pm | at least 45 deg | 97.2 to 99.2 deg | five corners | met |
-| model_agreement | at most 0.3 uA | 0.016 (tt, sf) to 0.120 (ff) uA | five corners | met |
+| comparator_pm | at least 45 deg | 99.8 to 101.6 deg | five corners | met |
+| model_agreement | at most 0.3 uA | 0.016 (tt) to 0.119 (ff) uA | five corners | met |
 | model_held_error, 4096-sample record | at most 1.5 uA rms | 0.545 (ss) to 0.912 (ff) uA | five corners, model | met |
-| model_sndr, model_sfdr | reported | 44.2 to 46.6 dB, 45.8 to 48.1 dB | five corners, model | reported |
+| model_sndr, model_sfdr | reported | 44.2 to 46.7 dB, 45.8 to 48.2 dB | five corners, model | reported |
 | logic_failures, logic_reset_unknowns | 0 | 0 and 0 | Icarus | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
 | setup and hold slack, slow corner, 5 % derate | at least 0 | 1.271 and 0.255 ns | 50 MHz | met |
 | setup and hold slack, fast corner, 5 % derate | at least 0 | 3.206 and 0.227 ns | 50 MHz | met |
-| model_sample_agreement (project) | at most 0.3 uA rms | 0.030 (sf) to 0.164 (ff) uA | five corners | met |
-| model_pretrim_agreement (project) | at most 0.3 uA | 0.002 (ff) to 0.014 (ss) uA | five corners | met |
-| model_injection (project) | at most 0.4 uA rms | 0.313 uA | tt, model fit | met |
-| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.0036 to +0.0005 uA | five corners | met |
-| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.136 to -0.094 uA | five corners | met |
-| clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.564 (ff) to 1.138 (ss) ns | five corners | met |
+| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.162 (ff) uA | five corners | met |
+| model_pretrim_agreement (project) | at most 0.3 uA | 0.001 (ff) to 0.008 (fs) uA | five corners | met |
+| model_injection (project) | at most 0.4 uA rms | 0.312 uA | tt, model fit | met |
+| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.0045 to -0.0003 uA | five corners | met |
+| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.137 to -0.096 uA | five corners | met |
+| clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.565 (ff) to 1.138 (ss) ns | five corners | met |
 | clock switch skews (gate, X, Y) | at most 50 ps | 14 ps at most (fs) | five corners | met |
 | X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.082, 0.119, 0.284 ns at least (ff) | five corners | met |
 | core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms or less at every corner is met at ss, fs and tt and missed at sf and ff; this is listed in signoff/pending (held-error-aim). The valid window is 8.5 (sf) to 10.9 (ss) ns with nominal models and up to 12.3 ns with mismatch, against an aim of 10 ns (signoff/pending, valid-window). The first samples after the trim's DONE carry extra error while the output path settles from the trim mode (doc/datasheet.md, special cases).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms or less at every corner is met at ss, fs and tt and missed at sf and ff; this is listed in signoff/pending (held-error-aim). The valid window is 8.5 (sf) to 10.9 (ss) ns with nominal models and up to 12.2 ns with mismatch, against an aim of 10 ns (signoff/pending, valid-window). The first samples after the trim's DONE carry extra error while the output path settles from the trim mode (doc/datasheet.md, special cases).
 
-Rows that are not met, and the tool item about signoff's netlist label, are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, from the previous release).
+Every row of the specification is met, and the run ends in SIGNOFF PASS. The two aims above and the tool item about signoff's netlist label are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, from the previous release).
 
 ## What the complementary gate switch does here
 
-Each memory gate is sampled through an nfet and a pfet (w=8 l=0.15), and each carries a half-size dummy (w=4) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on this release, the held error was 0.680 uA rms at tt and 0.933 at ff with the full technique, 0.685 and 1.008 with both pfets held off, 3.13 and 3.62 without the dummies, and 3.64 and 4.33 as a plain nfet. The schematic carries none of the drawn core's wiring, so these differ from the release run's figures on the extracted core.
+Each memory gate is sampled through an nfet and a pfet (w=8 l=0.15), and each carries a half-size dummy (w=4) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on this release, the held error was 0.679 uA rms at tt and 0.934 at ff with the full technique, 0.685 and 1.007 with both pfets held off, 3.13 and 3.62 without the dummies, and 3.74 and 4.34 as a plain nfet. The schematic carries none of the drawn core's wiring, so these differ from the release run's figures on the extracted core.
 
 - The nfet does the sampling. The memory gate sits at 0.40 to 0.64 V over the corners, where the nfet has over 0.1 V of overdrive (doc/switch_conductance.md).
 - The pfet hardly conducts at the memory gate's level: its source-gate voltage stays below its threshold at every corner, and at ss, -20 C, 1.62 V no gate level lets both halves conduct. Holding both pfets off changes little (see the figures above). It stays because the technique is specified with it. A wider pfet, which returns more charge as it turns off, was tried and rejected on the extracted core (doc/failures.md, wide pfet half).
@@ -69,7 +69,7 @@ Each memory gate is sampled through an nfet and a pfet (w=8 l=0.15), and each ca
 
 ## Sign-off
 
-`signoff` is a required tool: it runs the benches at every corner and sample, checks the drawn core (Magic and KLayout DRC, netgen LVS, capacitance extraction) and the planted faults, and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run of signoff/sith.toml ends in SIGNOFF OPEN. Nothing in this project re-implements or wraps its checks.
+`signoff` is a required tool: it runs the benches at every corner and sample, checks the drawn core (Magic and KLayout DRC, netgen LVS, capacitance extraction) and the planted faults, and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is signed off. The release run of signoff/sith.toml and the run of signoff/sith_core.toml both end in SIGNOFF PASS; a row of the specification listed in signoff/pending would turn the first into SIGNOFF OPEN. Nothing in this project re-implements or wraps its checks.
 
 Four planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug, show that the checks see a slip:
 
@@ -151,7 +151,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The run of signoff/sith.toml holds 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp, 5 each of the AC and clock benches, the model bench at 5 corners (four short block runs, the model's Icarus runs and a trimmed transistor channel each), the model fit at tt, the logic bench, the OpenROAD flow (about 80 s of CPU on one thread), and three planted faults. The CI run of this release (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 23 min 48 s of wall time and 153 CPU-minutes (9057 s user, 125 s system), against the budget of 3 CPU-hours. CI was not run on a 2-core machine; at 153 CPU-minutes two cores would need about 77 minutes of wall time, and less if each run then takes the CPU that it takes on an idle machine (a channel run at tt alone took 96 s of CPU at the previous release).
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The run of signoff/sith.toml holds 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp, 5 each of the AC and clock benches, the model bench at 5 corners (four short block runs, the model's Icarus runs and a trimmed transistor channel each), the model fit at tt, the logic bench, the OpenROAD flow (about 80 s of CPU on one thread), and three planted faults. The CI run of this release (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 5 s of wall time and 167 CPU-minutes (9925 s user, 122 s system), against the budget of 3 CPU-hours. Two earlier CI runs in the same session, with the clock bench at a 2 ps step, took 23 min 48 s and 153 CPU-minutes, and 30 min 29 s and 193 CPU-minutes; the work was nearly the same, so the CPU time of a run varies by about a quarter with the machine's load. The clock bench's step was raised to 10 ps after the second, which moves every clock row by at most 0.46 ps and takes about a fifth of its CPU time (ten runs in CI, five of them for the clock fault). Eight channel runs in parallel took 123 to 139 s of CPU each, against about 96 to 106 s for one alone. CI was not run on a 2-core machine; at 167 CPU-minutes two cores would need about 84 minutes of wall time, within the 120 minutes that CI may take.
 
 ## Python
 

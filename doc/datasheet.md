@@ -61,7 +61,7 @@ sith_clk divides CLK by two. At each rising CLK edge the cell that was tracking 
 | Non-overlap, sampled cell joining Y to the other cell closing its gate switch | 0.62 ns (ff) | 1.14 ns (ss) | clk bench, schematic |
 | Skew of a switch's nmos and pmos gates | | 14 ps (fs) | clk bench, schematic |
 | WIN falling ahead of the opening edge | 0.28 ns (ff) | | clk bench, schematic |
-| Valid window, opening edge to IOUT within 0.25 uA of its held value | 8.5 ns (sf) | 10.9 ns (ss), 12.3 ns with mismatch | channel bench, extracted layout |
+| Valid window, opening edge to IOUT within 0.25 uA of its held value | 8.5 ns (sf) | 10.9 ns (ss), 12.2 ns with mismatch | channel bench, extracted layout |
 
 IOUT carries a sample from the valid window after the opening edge until the next rising CLK edge. The converter should take the held value late in the period; the figures here are measured as the mean of IOUT over 2 ns ending 1 ns before the holding cell leaves Y.
 
@@ -69,9 +69,9 @@ IOUT carries a sample from the valid window after the opening edge until the nex
 
 RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp, and waits 8 clocks for the comparator to settle. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) over two holds of each cell, and the latch decides at the sixth rising edge. The search ends 46 or 47 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63.
 
-The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below). The offsets before trim of the release run, -1.99 to +0.05 uA, leave 1.1 uA to spare at ss.
+The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below). The offsets before trim of the release run, -2.00 to +0.04 uA, leave 1.1 uA to spare at ss.
 
-In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.171 to +0.048 uA, from -1.99 to +0.054 uA before it. The final code was within one code of the best code in 24 of the 25 runs and two codes off in one (ss, sample 1, offset -0.171 uA), which misses the specification's limit of one code (signoff/pending).
+In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.168 to +0.083 uA, from -2.00 to +0.04 uA before it. The final code was the best code in 7 of the 25 runs and one code from it in 18, within the specification's limit of one code. In 17 of those 18 the code is one below the best and the offset negative, so the transistor comparator reads about 0.05 to 0.1 uA more than its static threshold (the model's, below) in the integration windows.
 
 ## Electrical characteristics
 
@@ -80,34 +80,34 @@ Release run on this release (CI, `signoff run signoff/sith.toml`). Min and max a
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.568 | 0.7 | 1.03 | uA | extracted layout |
-| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.511 | - | 1.04 | uA | extracted layout |
+| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.511 | - | 1.05 | uA | extracted layout |
 | Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.83 | - | 1.42 | uA | extracted layout |
-| Held error, peak | 25 MHz, 500 kHz sine | 0.834 | 1.05 | 1.55 | uA | extracted layout |
-| Valid output window | opening edge to within 0.25 uA of the held value | 8.53 | 9.62 | 10.9 | ns | extracted layout |
-| Valid output window, mismatch | as above, with mismatch | 7.56 | - | 12.3 | ns | extracted layout |
+| Held error, peak | 25 MHz, 500 kHz sine | 0.835 | 1.05 | 1.55 | uA | extracted layout |
+| Valid output window | opening edge to within 0.25 uA of the held value | 8.47 | 9.57 | 10.9 | ns | extracted layout |
+| Valid output window, mismatch | as above, with mismatch | 7.58 | - | 12.2 | ns | extracted layout |
 | Supply power | sampling the sine | 0.19 | 0.221 | 0.267 | mW | extracted layout |
-| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0299 | 0.0406 | 0.0731 | uA | extracted layout |
+| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0301 | 0.041 | 0.082 | uA | extracted layout |
 | Gain | 0 to 100 uA, code 32 | 0.986 | 0.99 | 0.993 |  | extracted layout |
-| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.171 | - | 0.048 | uA | extracted layout |
-| Offset before trim | zero input, code 32 | -1.99 | - | 0.0537 | uA | extracted layout |
+| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.168 | - | 0.0834 | uA | extracted layout |
+| Offset before trim | zero input, code 32 | -2 | - | 0.0441 | uA | extracted layout |
 | Trim time | reset release to DONE | 46 | - | 47 | clocks | extracted layout |
-| Trim code error | final code against the best code | 0 | - | 2 | LSB | extracted layout |
+| Trim code error | final code against the best code | 0 | - | 1 | LSB | extracted layout |
 | Loop phase margin, cell A | 0, 50 and 100 uA | 52.1 | - | 64.3 | deg | extracted layout |
 | Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 14.9 | - | 139 | MHz | extracted layout |
-| Comparator phase margin | transimpedance stage, reset open | 97.2 | 97.5 | 99.2 | deg | schematic |
-| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00357 | -0.00114 | 0.000491 | uA | extracted layout |
-| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.136 | -0.111 | -0.0944 | uA | extracted layout |
-| Non-overlap at the opening edge | shortest swap | 0.564 | 0.73 | 1.09 | ns | schematic |
-| Non-overlap at the closing edge | shortest swap | 0.624 | 0.782 | 1.14 | ns | schematic |
-| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.545 | 0.687 | 0.912 | uA | model |
-| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.016 | 0.016 | 0.12 | uA | model, extracted layout |
-| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0298 | 0.0303 | 0.164 | uA | model, extracted layout |
-| Model against transistors, before trim | held value at zero input and code 32 | 0.00161 | 0.0067 | 0.0137 | uA | model, extracted layout |
-| Model SNDR | 4096-point spectrum, 83 cycles | 44.2 | 45.6 | 46.6 | dB | model |
-| Model SFDR | 4096-point spectrum, 83 cycles | 45.8 | 47.1 | 48.1 | dB | model |
-| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.313 | 0.313 | 0.313 | uA | model |
+| Comparator phase margin | transimpedance stage, reset open | 99.8 | 99.9 | 102 | deg | schematic |
+| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00446 | -0.00151 | -0.000293 | uA | extracted layout |
+| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.137 | -0.112 | -0.0959 | uA | extracted layout |
+| Non-overlap at the opening edge | shortest swap | 0.565 | 0.73 | 1.09 | ns | schematic |
+| Non-overlap at the closing edge | shortest swap | 0.624 | 0.781 | 1.14 | ns | schematic |
+| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.545 | 0.686 | 0.912 | uA | model |
+| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0161 | 0.0161 | 0.119 | uA | model, extracted layout |
+| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0308 | 0.0308 | 0.162 | uA | model, extracted layout |
+| Model against transistors, before trim | held value at zero input and code 32 | 0.00137 | 0.00714 | 0.00764 | uA | model, extracted layout |
+| Model SNDR | 4096-point spectrum, 83 cycles | 44.2 | 45.6 | 46.7 | dB | model |
+| Model SFDR | 4096-point spectrum, 83 cycles | 45.8 | 47.1 | 48.2 | dB | model |
+| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.312 | 0.312 | 0.312 | uA | model |
 
-A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met in this run except the trim code error, and the stretch row of 0.5 uA rms at tt is missed (0.700 uA).
+A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met in this run. The stretch row of 0.5 uA rms at tt is missed (0.700 uA).
 
 ## What the technique buys
 
@@ -115,12 +115,12 @@ A figure of a row with several levels or samples has no single typical value (-)
 
 | Variant | Held error, tt (uA rms) | Held error, ff (uA rms) |
 |---|---|---|
-| full technique | 0.680 | 0.933 |
-| nfet with its dummy, pfets held off | 0.685 | 1.008 |
+| full technique | 0.679 | 0.934 |
+| nfet with its dummy, pfets held off | 0.685 | 1.007 |
 | complementary switch without dummies | 3.127 | 3.618 |
-| plain nfet | 3.638 | 4.334 |
+| plain nfet | 3.738 | 4.335 |
 
-The dummies buy a factor of 4.6 at tt and 3.9 at ff; without them most of the error is an offset that grows with the input, which the zero-input trim cannot remove. The pfet half changes the held error by 0.005 uA rms at tt and 0.074 uA rms at ff. The schematic has none of the drawn core's wiring capacitance, so these figures differ from the release run's on the extracted core.
+The dummies buy a factor of 4.6 at tt and 3.9 at ff; without them most of the error is an offset that grows with the input, which the zero-input trim cannot remove. The pfet half changes the held error by 0.007 uA rms at tt and 0.073 uA rms at ff. The schematic has none of the drawn core's wiring capacitance, so these figures differ from the release run's on the extracted core.
 
 ## Noise
 
@@ -159,11 +159,11 @@ Fitted parameters at each corner (`make model-records`, this release):
 
 | Corner | n | vt (V) | gm at 60 uA (uS) | C (fF) | Q at vref (fC) | dQ/dVg (fC/V) | ctrack (fF) | Gain (%) | Offset (uA) | LSB (uA) | Comparator offset (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.55 / 1.55 | 0.658 / 0.658 | 1317 / 1317 | 2275 / 2274 | -0.62 / -0.61 | -6.7 / -8.3 | 2804 / 2752 | -0.15 / -0.12 | -0.201 / -0.211 | 0.1192 | -0.008 |
-| ss | 1.61 / 1.61 | 0.685 / 0.686 | 1476 / 1478 | 2319 / 2319 | -0.16 / -0.17 | -10.6 / -8.2 | 2788 / 2787 | -0.20 / -0.24 | -0.442 / -0.414 | 0.1003 | -0.026 |
-| ff | 1.48 / 1.48 | 0.609 / 0.609 | 1109 / 1109 | 2232 / 2232 | -1.24 / -1.25 | -8.4 / -7.0 | 2658 / 2721 | -0.11 / -0.13 | 0.169 / 0.175 | 0.1437 | +0.009 |
-| sf | 1.56 / 1.56 | 0.635 / 0.635 | 1316 / 1316 | 2269 / 2269 | -0.87 / -0.86 | -6.3 / -7.8 | 2796 / 2746 | -0.14 / -0.12 | -0.271 / -0.280 | 0.1347 | -0.009 |
-| fs | 1.54 / 1.54 | 0.682 / 0.682 | 1319 / 1319 | 2280 / 2280 | -0.42 / -0.43 | -8.9 / -7.3 | 2758 / 2801 | -0.12 / -0.15 | -0.142 / -0.132 | 0.1047 | -0.008 |
+| tt | 1.55 / 1.55 | 0.658 / 0.658 | 1317 / 1317 | 2275 / 2274 | -0.62 / -0.61 | -6.7 / -8.3 | 2806 / 2753 | -0.14 / -0.12 | -0.201 / -0.211 | 0.1192 | -0.005 |
+| ss | 1.61 / 1.59 | 0.685 / 0.678 | 1476 / 1477 | 2319 / 2319 | -0.16 / -0.19 | -9.9 / -5.7 | 2797 / 2771 | -0.23 / -0.37 | -0.428 / -0.340 | 0.1003 | -0.013 |
+| ff | 1.48 / 1.48 | 0.609 / 0.607 | 1109 / 1108 | 2232 / 2232 | -1.24 / -1.25 | -8.6 / -7.3 | 2660 / 2733 | -0.10 / -0.11 | 0.166 / 0.162 | 0.1437 | +0.007 |
+| sf | 1.56 / 1.56 | 0.635 / 0.635 | 1316 / 1316 | 2269 / 2269 | -0.87 / -0.86 | -6.4 / -7.9 | 2799 / 2746 | -0.14 / -0.12 | -0.274 / -0.281 | 0.1347 | -0.006 |
+| fs | 1.54 / 1.54 | 0.682 / 0.682 | 1319 / 1319 | 2280 / 2280 | -0.42 / -0.43 | -8.9 / -7.2 | 2767 / 2809 | -0.13 / -0.15 | -0.141 / -0.128 | 0.1047 | -0.004 |
 
 Each pair is cell A / cell B. The offset is each cell's held value at zero input less its injected step, without the DAC. The DAC's net sink runs from -4.99 to -4.68 uA at code 0 and from 1.64 to 4.06 uA at code 63 over the corners.
 
@@ -171,28 +171,28 @@ The bench then runs the model with its own trim over the channel bench's 500 kHz
 
 | Corner | Model held error, period (uA rms) | Transistors (uA rms) | Agreement (uA) | Per sample (uA rms) | Model code | Transistor code | Before trim, model / transistors (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.684 | 0.700 | 0.016 | 0.030 | 42 | 42 | -1.207 / -1.214 |
-| ss | 0.543 | 0.568 | 0.025 | 0.039 | 50 | 50 | -1.842 / -1.855 |
-| ff | 0.909 | 1.029 | 0.120 | 0.164 | 34 | 33 | -0.270 / -0.268 |
-| sf | 0.785 | 0.801 | 0.016 | 0.030 | 38 | 38 | -0.799 / -0.804 |
-| fs | 0.604 | 0.621 | 0.017 | 0.031 | 47 | 47 | -1.588 / -1.596 |
+| tt | 0.684 | 0.700 | 0.016 | 0.031 | 42 | 42 | -1.207 / -1.214 |
+| ss | 0.542 | 0.568 | 0.026 | 0.050 | 50 | 50 | -1.812 / -1.815 |
+| ff | 0.910 | 1.029 | 0.119 | 0.162 | 34 | 33 | -0.276 / -0.277 |
+| sf | 0.784 | 0.901 | 0.117 | 0.153 | 38 | 37 | -0.800 / -0.805 |
+| fs | 0.605 | 0.694 | 0.089 | 0.129 | 47 | 46 | -1.586 / -1.594 |
 
-The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The largest differences are at ff, where the transistor trim ends one code below the model's (33 against 34), 0.14 uA at the LSB there. The model has no mismatch and no noise, and its comparator has only the static threshold that the fit finds, so the integration windows' own error is not in it.
+The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The largest differences are at ff, sf and fs, where the transistor trim ends one code below the model's (33, 37 and 46 against 34, 38 and 47), 0.10 to 0.14 uA at the LSB there. The model has no mismatch and no noise, and its comparator has only the static threshold that the fit finds, so the integration windows' own error is not in it.
 
 Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner.
 
 | Record (model) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Static residual peak after best-fit gain and offset, 1001 levels (uA) | 0.058 | 0.081 | 0.060 | 0.052 | 0.069 |
-| Gain error (%) | -1.00 | -0.76 | -1.41 | -1.21 | -0.85 |
-| Held error, 4096 samples at 25 MHz (uA rms) | 0.687 | 0.545 | 0.912 | 0.787 | 0.607 |
-| Held error, 4096 samples at 50 MHz (uA rms) | 0.964 | 0.804 | 1.211 | 1.038 | 0.907 |
-| SNDR and SFDR at 25 MHz (dB) | 45.6, 47.1 | 46.6, 48.1 | 44.2, 45.8 | 45.6, 47.1 | 45.6, 47.1 |
-| SNDR and SFDR at 50 MHz (dB) | 38.4, 40.3 | 39.8, 41.6 | 36.9, 38.8 | 38.4, 40.3 | 38.5, 40.3 |
-| Trims one code off the best, of 1000 | 75 | 270 | 57 | 66 | 78 |
+| Static residual peak after best-fit gain and offset, 1001 levels (uA) | 0.059 | 0.089 | 0.067 | 0.054 | 0.067 |
+| Gain error (%) | -1.00 | -0.78 | -1.40 | -1.21 | -0.85 |
+| Held error, 4096 samples at 25 MHz (uA rms) | 0.686 | 0.545 | 0.912 | 0.787 | 0.607 |
+| Held error, 4096 samples at 50 MHz (uA rms) | 0.964 | 0.802 | 1.213 | 1.038 | 0.909 |
+| SNDR and SFDR at 25 MHz (dB) | 45.6, 47.1 | 46.7, 48.2 | 44.2, 45.8 | 45.6, 47.1 | 45.6, 47.1 |
+| SNDR and SFDR at 50 MHz (dB) | 38.4, 40.3 | 39.8, 41.6 | 36.9, 38.7 | 38.4, 40.3 | 38.4, 40.3 |
+| Trims one code off the best, of 1000 | 40 | 130 | 45 | 42 | 38 |
 | Trims more than one code off | 0 | 0 | 0 | 0 | 0 |
 
-The distortion is mostly the second harmonic (-47 dBc at tt), from the tracking lag, which grows as the memory current falls. At 50 MHz the input is at 1.01 MHz, so the lag costs more. The trims that end one code off at ss come from the comparator's threshold, 0.026 uA below half an LSB there. The 16 to 21 trims of 1000 that ended on code 0 or 63 and raised RAIL are counted apart. All but two of them at each corner ended on the best code; those two ended on code 0 where code 1 was better by 0.001 to 0.011 uA (residuals of -0.050 to -0.065 against +0.046 to +0.059 uA at tt and ss).
+The distortion is mostly the second harmonic (-47 dBc at tt), from the tracking lag, which grows as the memory current falls. At 50 MHz the input is at 1.01 MHz, so the lag costs more. The trims that end one code off come from the comparator's static threshold, 0.013 uA below half an LSB at ss, where 130 of 1000 do. The 17 to 21 trims of 1000 that ended on code 0 or 63 and raised RAIL are counted apart. All but one or two of them at each corner ended on the best code; the others ended on the end code where its neighbour was better by 0.001 to 0.009 uA.
 
 ## Trim logic
 
@@ -227,8 +227,8 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 
 | Condition | Behaviour | Source |
 |---|---|---|
-| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.14 uA of its settled value (-0.094 to -0.136 uA over the corners). | clamp bench, extracted layout, release run |
-| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.004 uA of its settled value; the first two are off by 0.21 to 0.68 uA and 0.13 to 0.20 uA. | clamp bench, extracted layout, release run |
+| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.14 uA of its settled value (-0.096 to -0.137 uA over the corners). | clamp bench, extracted layout, release run |
+| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.005 uA of its settled value; the first two are off by 0.21 to 0.68 uA and 0.13 to 0.19 uA. | clamp bench, extracted layout, release run |
 | CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moves by -0.003, -0.014 and -0.026 uA in 1 us at 0, 50 and 100 uA (0.014 uA is 0.03 % of 50 uA). | `make droop`, extracted layout |
 | First samples after DONE | The output path settles from the trim mode for about ten clocks, and the first samples carry up to about 1 uA of extra error (0.93, 0.36, 0.18 and 0.08 uA in the first four at tt, trim bench, sample 1, in the release run of the previous release). | trim bench |
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
