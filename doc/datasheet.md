@@ -229,7 +229,7 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 |---|---|---|
 | Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.14 uA of its settled value (-0.096 to -0.137 uA over the corners). | clamp bench, extracted layout, release run |
 | Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.005 uA of its settled value; the first two are off by 0.21 to 0.68 uA and 0.13 to 0.19 uA. | clamp bench, extracted layout, release run |
-| CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moves by -0.003, -0.014 and -0.026 uA in 1 us at 0, 50 and 100 uA (0.014 uA is 0.03 % of 50 uA). | `make droop`, extracted layout |
+| CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moves by -0.003, -0.018 and -0.034 uA in 1 us at 0, 50 and 100 uA (0.018 uA is 0.04 % of 50 uA). | `make droop` on this release, extracted layout |
 | First samples after DONE | The output path settles from the trim mode for about ten clocks, and the first samples carry up to about 1 uA of extra error (0.93, 0.36, 0.18 and 0.08 uA in the first four at tt, trim bench, sample 1, in the release run of the previous release). | trim bench |
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |

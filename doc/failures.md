@@ -64,8 +64,8 @@ The input is now read from the stimulus (Input current at the opening edge, abov
 
 The measured LSB at the output is 0.10 to 0.12 uA, not the nominal 0.156 uA, so 1.5 LSB of threshold error is enough for a code error of 2. The comparator's threshold sat about 0.1 uA low at ss and about 0.1 uA high at ff over the samples, with a spread of about 0.07 uA, and where that corner shift came from was not found in these six attempts.
 
-7. The model's fit reads the comparator's threshold from a DC run of sith_cmp with its integrator held in reset (bench/model_cmp.spice): the held current at which the reset switch carries nothing, less the zero scale. Nominal, it was 0.061 (tt), -0.064 (ss) and 0.190 uA (ff) against half an LSB of 0.060, 0.050 and 0.072 uA. Device currents in a copy of that deck put the shift in the pmos pair that copies IREF plus half an LSB into the integrator's input: the diode's drain sits a vsg below VDD and the copy's drain at the input node, 0.28 V apart at ss and 0.37 V the other way at ff, and the copy ran 1.1 % low at ss and 1.2 % high at ff. The nmos copy of IREF and the half-LSB units were within 0.01 uA. Both pmos devices now have a cascode (w=256 l=4) with its gate at VBP, so both drains sit at the same level, and the threshold error is -0.008 (tt), -0.026 (ss), +0.009 (ff), -0.009 (sf) and -0.008 uA (fs) (cmp_offset of the model's fit at each corner). The comparator's phase margin stayed at 97 to 99 degrees. With `signoff sim signoff/sith.toml trim --samples 5` on the extracted core the code errors were 2, 0, 1, 1, 0 at ss (before: 2, 1, 2, 2, 1) and 1, 0, 0, 1, 1 at ff (before: 0, 1, 1, 0, 0), so ss sample 1 still ends 2 codes off, at an offset of -0.17 uA. In the CI run with this change 1 of 25 runs ended 2 codes off (that sample).
-8. The comparator's DC deck with eight mismatch samples at ss gave a threshold sigma of 0.056 uA with the cascodes against 0.047 uA without them. The cascodes left the pmos pair only 0.05 to 0.09 V of drain voltage, where the copy follows its drain closely, so the cascodes' own mismatch moved it. The cascodes are now w=512 l=2, with the same area, which leaves the pair 0.11 to 0.15 V: the sigma fell back to 0.047 uA and the threshold error to -0.005 (tt), -0.013 (ss), +0.007 (ff), -0.006 (sf) and -0.004 uA (fs). With `signoff sim signoff/sith.toml trim --corner tt,ss,ff,sf,fs --samples 5` on the extracted core every one of the 25 runs ended 0 or 1 code from the best code (offsets -0.168 to +0.083 uA), and the row is met.
+7. The model's fit reads the comparator's threshold from a DC run of sith_cmp with its integrator held in reset (bench/model_cmp.spice): the held current at which the reset switch carries nothing, less the zero scale. Nominal, it was 0.061 (tt), -0.064 (ss) and 0.190 uA (ff) against half an LSB of 0.060, 0.050 and 0.072 uA. Device currents in a copy of that deck put the shift in the pmos pair that copies IREF plus half an LSB into the integrator's input: the diode's drain sits a vsg below VDD and the copy's drain at the input node, 0.28 V apart at ss and 0.37 V the other way at ff, and the copy ran 1.1 % low at ss and 1.2 % high at ff. The nmos copy of IREF and the half-LSB units were within 0.01 uA. Both pmos devices got a cascode (w=256 l=4, resized in attempt 8) with its gate at VBP, so both drains sat at the same level, and the threshold error was -0.008 (tt), -0.026 (ss), +0.009 (ff), -0.009 (sf) and -0.008 uA (fs) (cmp_offset of the model's fit at each corner). The comparator's phase margin was 97 to 99 degrees. With `signoff sim signoff/sith.toml trim --samples 5` on the extracted core the code errors were 2, 0, 1, 1, 0 at ss (before: 2, 1, 2, 2, 1) and 1, 0, 0, 1, 1 at ff (before: 0, 1, 1, 0, 0), so ss sample 1 still ends 2 codes off, at an offset of -0.17 uA. In the CI run with this change 1 of 25 runs ended 2 codes off (that sample).
+8. The comparator's DC deck with eight mismatch samples at ss gave a threshold sigma of 0.056 uA with the cascodes against 0.047 uA without them. The cascodes left the pmos pair only 0.05 to 0.09 V of drain voltage, where the copy follows its drain closely, so the cascodes' own mismatch moved it. The cascodes are now w=512 l=2, with the same area, which leaves the pair 0.11 to 0.15 V: the sigma fell back to 0.047 uA and the threshold error to -0.005 (tt), -0.013 (ss), +0.007 (ff), -0.006 (sf) and -0.004 uA (fs). With `signoff sim signoff/sith.toml trim --corner tt,ss,ff,sf,fs --samples 5` on the extracted core every one of the 25 runs ended 0 or 1 code from the best code (offsets -0.168 to +0.083 uA), and the row is met. The comparator's phase margin is 99.8 to 101.6 degrees.
 
 ## Logic clock edges delivered twice
 
