@@ -151,7 +151,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The run of signoff/sith.toml holds 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp, 5 each of the AC and clock benches, the model bench at 5 corners (four short block runs, the model's Icarus runs and a trimmed transistor channel each), the model fit at tt, the logic bench, the OpenROAD flow (about 80 s of CPU on one thread), and three planted faults. The CI run of this release (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 5 s of wall time and 167 CPU-minutes (9925 s user, 122 s system), against the budget of 3 CPU-hours. Two earlier CI runs in the same session, with the clock bench at a 2 ps step, took 23 min 48 s and 153 CPU-minutes, and 30 min 29 s and 193 CPU-minutes; the work was nearly the same, so the CPU time of a run varies by about a quarter with the machine's load. The clock bench's step was raised to 10 ps after the second, which moves every clock row by at most 0.46 ps and takes about a fifth of its CPU time (ten runs in CI, five of them for the clock fault). Eight channel runs in parallel took 123 to 139 s of CPU each, against about 96 to 106 s for one alone. CI was not run on a 2-core machine; at 167 CPU-minutes two cores would need about 84 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The run of signoff/sith.toml holds 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp, 5 each of the AC and clock benches, the model bench at 5 corners (four short block runs, the model's Icarus runs and a trimmed transistor channel each), the model fit at tt, the logic bench, the OpenROAD flow (about 80 s of CPU on one thread), and three planted faults. The CI run of this release (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 5 s of wall time and 167 CPU-minutes (9925 s user, 122 s system), against the budget of 3 CPU-hours. Two earlier CI runs in the same session, with the clock bench at a 2 ps step, took 23 min 48 s and 153 CPU-minutes, and 30 min 29 s and 193 CPU-minutes; the work was nearly the same, so the CPU time of a run varies by about a quarter with the machine's load. The clock bench's step was raised to 10 ps after the second, which moves every clock row by at most 0.46 ps and takes about a fifth of its CPU time (ten runs in CI, five of them for the clock fault). Eight channel runs in parallel took 123 to 139 s of CPU each, against about 96 to 106 s for one alone. A last CI run on the review fixes after it (documents, a fault patch's comment) took 24 min 38 s and 180 CPU-minutes (10669 s user, 122 s system), just inside the budget, with the same figures. CI was not run on a 2-core machine; at 167 to 180 CPU-minutes two cores would need about 84 to 90 minutes of wall time, within the 120 minutes that CI may take.
 
 ## Python
 
