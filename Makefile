@@ -48,22 +48,22 @@ signoff: rtl gds
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the main job: one channel run at one corner, with its figures
-channel: rtl
+channel: rtl gds
 	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER) --samples 0 --at fclk=25e6
 
 # the channel's mismatch samples, and the channel at a 50 MHz clock
-channel-mismatch: rtl
+channel-mismatch: rtl gds
 	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER) --samples 8 --at fclk=25e6 --out build/signoff/channel-mismatch
 
-channel-50mhz: rtl
+channel-50mhz: rtl gds
 	$(SIGNOFF) sim signoff/sith.toml channel --corner $(CORNER) --samples 0 --at fclk=50e6 --out build/signoff/channel-50mhz
 
 # any bench at one corner: make sim BENCH=loop CORNER=ss
-sim: rtl
+sim: rtl gds
 	$(SIGNOFF) sim signoff/sith.toml $(BENCH) --corner $(CORNER)
 
 # doc/switch_conductance.md from the switch bench at every corner
-switch-table:
+switch-table: gds
 	$(PYTHON) tools/switch_table.py
 
 # the channel with parts of the gate switch removed, into doc/ablation.md
@@ -71,11 +71,11 @@ ablation: rtl
 	$(PYTHON) tools/ablation.py
 
 # recovery from the input clamp and from clipping at one corner
-clamp: rtl
+clamp: rtl gds
 	$(SIGNOFF) sim signoff/sith.toml clamp --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) tools/crossings.py
 
 # the model bench at one corner: fit, the model's own trim and records, the transistor channel

@@ -20,7 +20,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, needed):
+def read_table(path, needed, scale="time"):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such waveform file")
     with open(path) as handle:
@@ -49,11 +49,11 @@ def read_table(path, needed):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         table[name] = data[:, column]
-    missing = [name for name in ["time", *needed] if name not in table]
+    missing = [name for name in [scale, *needed] if name not in table]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
-    if np.any(np.diff(table["time"]) < 0):
-        raise MeasureError(f"{path}: time is not monotonic")
+    if np.any(np.diff(table[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} is not monotonic")
     return table
 
 
@@ -360,8 +360,31 @@ def clamp(table):
     return figures
 
 
+def dacsteps(table):
+    code = table["code"]
+    if code.size != 64 or np.any(code != np.arange(64)):
+        raise MeasureError("the dac table must hold codes 0 to 63 in order")
+    current = table["current"]
+    steps = np.diff(current)
+    lsb = (current[-1] - current[0]) / 63
+    if abs(lsb) < 1e-9:
+        raise MeasureError("the dac output does not move with the code")
+
+    # step_max is the locked figure; the rest say where and by how much
+    worst = int(np.argmax(np.abs(steps)))
+    return {
+        "step_max": float(np.max(np.abs(steps))) * 1e6,
+        "step_min": float(np.min(np.abs(steps))) * 1e6,
+        "step_max_from_code": worst,
+        "lsb": abs(lsb) * 1e6,
+        "dnl_max": float(np.max(np.abs(steps / lsb - 1))),
+        "y_spread": float(np.ptp(table["y"])) * 1e3,
+    }
+
+
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
+    "dacsteps": (dacsteps, ["current", "y"]),
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
@@ -383,7 +406,8 @@ def main(argv=None):
         path = os.path.join(folder, f"{args.bench}.txt")
     function, needed = BENCHES[args.bench]
     try:
-        figures = function(read_table(path, needed))
+        scale = "code" if args.bench == "dacsteps" else "time"
+        figures = function(read_table(path, needed, scale))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -131,3 +131,58 @@ def test_trim_judges_each_code_on_its_last_run():
     figures = measure.trim(table)
     assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
     assert figures["code_error"] == 1
+
+
+def dac_table(currents):
+    return {"code": np.arange(len(currents), dtype=float), "current": np.asarray(currents, dtype=float), "y": np.full(len(currents), 0.65)}
+
+
+def dac_missing_unit(bit, lsb=0.12e-6):
+    codes = np.arange(64)
+    return -lsb * (codes - ((codes >> bit) & 1))
+
+
+def test_dacsteps_unit_missing_reads_zero_and_two_lsb():
+    figures = measure.dacsteps(dac_table(dac_missing_unit(1)))
+    assert figures["step_min"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["step_max"] == pytest.approx(0.24, abs=1e-6)
+    assert figures["step_max_from_code"] % 4 == 3
+    assert figures["lsb"] == pytest.approx(0.12 * 62 / 63, abs=1e-6)
+
+
+def test_dacsteps_ideal_and_either_sign():
+    ideal = -0.12e-6 * np.arange(64)
+    assert measure.dacsteps(dac_table(ideal))["step_max"] == pytest.approx(0.12, abs=1e-6)
+    assert measure.dacsteps(dac_table(-ideal))["step_max"] == pytest.approx(0.12, abs=1e-6)
+    assert measure.dacsteps(dac_table(-ideal))["dnl_max"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("where, other", [(5, 60), (60, 5)])
+def test_dacsteps_picks_the_largest_step_in_either_order(where, other):
+    steps = np.full(63, 0.12e-6)
+    steps[where] = 0.19e-6
+    steps[other] = 0.15e-6
+    figures = measure.dacsteps(dac_table(np.concatenate([[0.0], np.cumsum(steps)])))
+    assert figures["step_max"] == pytest.approx(0.19, abs=1e-6)
+    assert figures["step_max_from_code"] == where
+
+
+def test_dacsteps_refuses_a_short_or_unordered_table():
+    with pytest.raises(measure.MeasureError):
+        measure.dacsteps(dac_table(dac_missing_unit(1)[:63]))
+    table = dac_table(dac_missing_unit(1))
+    table["code"] = table["code"][::-1].copy()
+    with pytest.raises(measure.MeasureError):
+        measure.dacsteps(table)
+    with pytest.raises(measure.MeasureError):
+        measure.dacsteps(dac_table(np.zeros(64)))
+
+
+def test_dacsteps_garbled_file_fails(tmp_path):
+    path = tmp_path / "dacsteps.txt"
+    path.write_text("code current y\n0 -1e-6 0.65\n1 x 0.65\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["current", "y"], "code")
+    path.write_text("code current\n0 -1e-6\n1 -2e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["current", "y"], "code")
