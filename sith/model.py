@@ -379,6 +379,9 @@ def bench(folder):
     cycles = 83
     rows = run_model(folder, "sith_model.params", options=[f"+cycles={cycles}"])
     figures = model_figures(rows, cycles)
+    fitted = fit_figures(parameters)
+    for cell in CELLS:
+        figures[f"injection_{cell}_100"] = fitted[f"injection_{cell}_100"]
 
     run_deck("bench/channel.spice", folder)
     table = measure.read_table(folder / "channel.txt", ["ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref", "done", "vdd",
