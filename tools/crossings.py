@@ -32,6 +32,7 @@ BENCHES = {
     "clk": "phase sequence of sith_clk",
     "switch": "gate switch of sith_cell",
     "clamp": "input clamp of sith_ggi in the channel",
+    "dacsteps": "steps of sith_dac over its 63 code transitions, with sith_bias",
 }
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
