@@ -8,6 +8,9 @@ vdd vdd 0 {vdd}
 .include ../ip/sith_ggi.spice
 .include ../ip/sith_core.spice
 
+* Run by sith/loop.py on a copy of the netlist in which sith_core has two
+* more ports, GSA and GSB, that carry the gate switch side of each memory gate.
+
 * y is held where the steering leaves it
 vy y 0 0.6
 
@@ -24,7 +27,7 @@ rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x VBP vbd sith_ggi
 cx x 0 10f
-xcore VDD 0 x Y vcn_a vcn_b VDD 0 VDD 0 0 VDD 0 VDD 0 VDD VDD 0 GS GM held held sith_core
+xcore VDD 0 x Y vcn_a vcn_b VDD 0 VDD 0 0 VDD 0 VDD 0 VDD VDD 0 GM held GS held sith_core
 rheld held vcn_b 1g
 .ends
 
@@ -38,7 +41,7 @@ rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x VBP vbd sith_ggi
 cx x 0 10f
-xcore VDD 0 x Y vcn_a vcn_b 0 VDD 0 VDD VDD 0 VDD 0 VDD 0 0 VDD held held GS GM sith_core
+xcore VDD 0 x Y vcn_a vcn_b 0 VDD 0 VDD VDD 0 VDD 0 VDD 0 0 VDD held GM held GS sith_core
 rheld held vcn_a 1g
 .ends
 

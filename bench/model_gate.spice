@@ -23,7 +23,7 @@ rin pin 0 5meg
 cin pin 0 1p
 xggi VDD 0 pin x vbp vbd sith_ggi
 cx x 0 10f
-xcore VDD 0 x Y vcn_a vcn_b GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN GSA GSA GSB GSB sith_core
+xcore VDD 0 x Y vcn_a vcn_b GA GAN XA XAN YA YAN GB GBN XB XBN YB YBN GSA GSB sith_core
 .ends
 
 xa vdd y gate_a track_b 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd gate_probe

@@ -19,7 +19,7 @@ xbias vdd 0 iref vbp vbd vcn vcna vcnb sith_bias
 xggi vdd 0 pin ggi_out vbp vbd sith_ggi
 vbus ggi_out x 0
 vy y 0 0.6
-xcore vdd 0 x y vcna vcnb vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 gate gate held held sith_core
+xcore vdd 0 x y vcna vcnb vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 gate held sith_core
 rheld held vcnb 1g
 
 * wire loads outside the core, as estimated in sith_top
@@ -36,7 +36,7 @@ iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
 xbias VDD 0 iref vbp vbd vcn vcna vcnb sith_bias
-xcore VDD 0 Y Y vcna vcnb 0 VDD 0 VDD VDD 0 0 VDD 0 VDD VDD 0 GATE GATE 0 0 sith_core
+xcore VDD 0 Y Y vcna vcnb 0 VDD 0 VDD VDD 0 0 VDD 0 VDD VDD 0 GATE 0 sith_core
 .ends
 xcopy vdd gate_copy y_copy held_copy
 vgate_copy gate_copy 0 dc 0.5 ac 1

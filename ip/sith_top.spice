@@ -1,7 +1,7 @@
 .subckt sith_top VDD VSS CLK IREF IIN IOUT PH CMP TRIM CRST D5 D4 D3 D2 D1 D0
 xbias VDD VSS IREF vbp vbd vcn vcna vcnb sith_bias
 xggi VDD VSS IIN x vbp vbd sith_ggi
-xcore VDD VSS x y vcna vcnb ga gan xa xan ya yan gb gbn xb xbn yb ybn gate_a gate_a gate_b gate_b sith_core
+xcore VDD VSS x y vcna vcnb ga gan xa xan ya yan gb gbn xb xbn yb ybn gate_a gate_b sith_core
 xdac VDD VSS y D5 D4 D3 D2 D1 D0 vbp vbd sith_dac
 xcmp VDD VSS y IOUT TRIM win CRST CLK CMP IREF vbp vbd vcn sum sum sith_cmp
 xclk VDD VSS CLK PH win ga gan xa xan ya yan gb gbn xb xbn yb ybn sith_clk

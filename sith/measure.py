@@ -360,8 +360,55 @@ def clamp(table):
     return figures
 
 
+def altstep(table):
+    """Error of each sample held while the other cell tracks a full-scale step, from settled.
+
+    Each sample is taken against its own cell's error at the same input over the
+    last two periods of the static 0 and 100 uA stretches, so the untrimmed
+    offset and the gain error cancel. shift_a and shift_b are the largest of
+    each cell, shift_worst the largest of both, all with their sign.
+    """
+    records = samples(table)
+    period = clock_period(records)
+    high = constant(table, "high_start")
+    alternate = constant(table, "alternate_start")
+    references = []
+    for stop in (high, alternate):
+        for record in select(records, stop - 2 * period, stop):
+            references.append((record[1], record[4], record[3] - record[4]))
+    if abs(references[0][1] - references[-1][1]) < 50e-6:
+        raise MeasureError("the static stretches do not differ by full scale")
+
+    shifts = {cell: [] for cell in CELLS}
+    last = {}
+    for record in records:
+        if record[0] < alternate:
+            continue
+        cell, stimulus = record[1], record[4]
+        if cell in last and abs(stimulus - last[cell]) < 50e-6:
+            raise MeasureError(f"cell {cell}: successive samples at {last[cell] * 1e6:.3g} and {stimulus * 1e6:.3g} uA do not alternate")
+        last[cell] = stimulus
+        matches = [error for owner, level, error in references if owner == cell and abs(level - stimulus) < 1e-6]
+        if not matches:
+            raise MeasureError(f"cell {cell}: no settled sample at {stimulus * 1e6:.3g} uA")
+        shifts[cell].append(record[3] - record[4] - matches[0])
+    if any(len(values) < 3 for values in shifts.values()):
+        raise MeasureError("fewer than three alternating samples of a cell")
+
+    def worst(values):
+        return float(max(values, key=abs))
+
+    return {
+        "shift_a": worst(shifts["a"]) * 1e6,
+        "shift_b": worst(shifts["b"]) * 1e6,
+        "shift_worst": worst(shifts["a"] + shifts["b"]) * 1e6,
+        "samples": sum(len(values) for values in shifts.values()),
+    }
+
+
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
+    "altstep": (altstep, RECORD + ["high_start", "alternate_start"]),
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),

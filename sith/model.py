@@ -212,10 +212,10 @@ def inline(path, cells):
     return lines
 
 
-def run_deck(deck, folder, replace=None):
+def run_deck(deck, folder, replace=None, netlist=None):
     """Run one bench deck in folder with the corner's header and netlist; returns its output."""
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     cells = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)}
     body = inline(ROOT / deck, cells)
     text = "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n"

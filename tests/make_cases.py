@@ -236,6 +236,30 @@ def clamp_case(name, frames):
     write(name, data)
 
 
+def altstep_case(name, shifts, periods=2, frames=14):
+    """Static 0 and 100 uA stretches, then levels of periods clocks each; shifts maps a sample's number to its extra error."""
+    high, alternate = 324e-9, 564e-9
+
+    def stimulus(t):
+        if t < high:
+            return 0.0
+        if t < alternate:
+            return 100e-6
+        return 100e-6 * (int((t - alternate) // (periods * PERIOD)) % 2)
+
+    # offsets and a gain error of the cells, which the measurement must cancel
+    def error(t, cell):
+        number = round((t - 0.2e-9) / PERIOD)
+        offset = 0.3e-6 if cell == "a" else -0.1e-6
+        return offset - 0.01 * stimulus(t) + shifts.get(number, 0.0)
+
+    columns = {"high_start": lambda t: high, "alternate_start": lambda t: alternate}
+    moves = [high] + [alternate + k * periods * PERIOD for k in range(2 * frames)]
+    extra = [move + shift for move in moves for shift in (-1e-12, 0.0)]
+    data, _ = table(frames, stimulus, error, columns, extra)
+    write(name, data)
+
+
 def broken_cases():
     with open(os.path.join(CASES, "channel_known.txt")) as handle:
         lines = handle.readlines()
@@ -263,4 +287,7 @@ if __name__ == "__main__":
     trim_case("trim_best_below.txt", 20, 18, [6, 6, 5, 6, 6, 6])
     clamp_case("clamp_known.txt", 19)
     clamp_case("clamp_short.txt", 17)
+    altstep_case("altstep_worst_a.txt", {17: 0.12e-6, 19: -0.35e-6, 20: 0.2e-6, 24: -0.05e-6})
+    altstep_case("altstep_worst_b.txt", {16: -0.5e-6, 21: 0.2e-6, 23: -0.1e-6, 26: 0.3e-6})
+    altstep_case("altstep_same_level.txt", {}, periods=1)
     broken_cases()

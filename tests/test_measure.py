@@ -131,3 +131,32 @@ def test_trim_judges_each_code_on_its_last_run():
     figures = measure.trim(table)
     assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
     assert figures["code_error"] == 1
+
+
+@pytest.mark.parametrize("case, shift_a, shift_b, worst", [("altstep_worst_a.txt", -0.35, 0.2, -0.35), ("altstep_worst_b.txt", 0.2, -0.5, -0.5)])
+def test_altstep_worst_shift_either_cell(case, shift_a, shift_b, worst):
+    figures = run("altstep", case)
+    assert figures["shift_a"] == pytest.approx(shift_a, abs=1e-4)
+    assert figures["shift_b"] == pytest.approx(shift_b, abs=1e-4)
+    assert figures["shift_worst"] == pytest.approx(worst, abs=1e-4)
+    assert figures["samples"] == 12
+
+
+def test_altstep_reads_stimulus_not_pin():
+    table = measure.read_table(os.path.join(CASES, "altstep_worst_a.txt"), [])
+    table["iin"] = table["iin"] + 0.5e-6
+    assert measure.altstep(table)["shift_worst"] == pytest.approx(-0.35, abs=1e-4)
+
+
+def test_altstep_needs_alternating_samples():
+    # a level per period gives each cell the same input at every sample
+    with pytest.raises(measure.MeasureError, match="do not alternate"):
+        run("altstep", "altstep_same_level.txt")
+
+
+def test_altstep_without_stretch_times_fails():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "altstep", os.path.join(CASES, "channel_known.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing columns" in result.stderr

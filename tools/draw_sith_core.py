@@ -8,26 +8,32 @@ import klayout.db as db
 MEMORY_W = 400
 MEMORY_L = 1
 MEMORY_FINGERS = 16  # 25 um fingers, a multiple of 4 for the AABBBBAA groups of the common centroid
-CASCODE_W = 100
-CASCODE_L = 0.5
-CASCODE_FINGERS = 20  # 5 um fingers, a row of 16 um that sits within the 44.5 um memory row
+CASCODE_W = 50
+CASCODE_L = 0.35
+CASCODE_FINGERS = 10  # 5 um fingers, a row of 6.8 um with six memory drain regions
 SWITCH_L = 0.15
-GATE_SWITCH_NFET_W = 8
-GATE_SWITCH_PFET_W = 8
-GATE_SWITCH_FINGERS = 2  # two 4 um fingers with the cell node shared in the middle, GS at both ends
+GATE_SWITCH_NFET_W = 4
+GATE_SWITCH_PFET_W = 4
+GATE_SWITCH_FINGERS = 2  # two 2 um fingers with the cell node shared in the middle, GS at both ends
 GATE_SWITCH_PFET_FINGERS = 2
-DUMMY_NFET_W = 4
-DUMMY_PFET_W = 4
-DUMMY_FINGERS = 1  # one 4 um finger, the same finger as the switch, so the charges scale alike
+DUMMY_NFET_W = 2
+DUMMY_PFET_W = 2
+DUMMY_FINGERS = 1  # one 2 um finger, the same finger as the switch, so the charges scale alike
 DUMMY_PFET_FINGERS = 1
 BUS_SWITCH_NFET_W = 10
 BUS_SWITCH_PFET_W = 10
 BUS_SWITCH_FINGERS = 2
+X_SWITCH_NFET_W = 20
+X_SWITCH_PFET_W = 20
+X_SWITCH_FINGERS = 4  # 5 um fingers, as high as the y switches
 
 # drawing pitches, um
 MEMORY_SOURCE_DRAIN = 0.3  # 0.5 um gave 46.2 deg of loop margin at ss and 100 uA, 0.3 um 48.5 deg (doc/layout.md)
 CASCODE_SOURCE_DRAIN = 0.3
 SWITCH_SOURCE_DRAIN = 0.5
+POLY_END = 0.15  # memory gates end this far past the diffusion on the side of the other cell's gate bar
+GATE_PAD = 0.5  # gate contacts 0.35 um clear of the other cell's poly ends, for less coupling between the memory gates
+GATE_CONTACT_END = GATE_PAD + 0.35
 DEVICE_GAP = 1.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
@@ -159,15 +165,18 @@ def draw_memory(canvas):
     finger = MEMORY_W / MEMORY_FINGERS
     width = row_length(len(owners), MEMORY_L, MEMORY_SOURCE_DRAIN)
     x0, half = -width / 2, finger / 2
-    row = Device(canvas, x0, -half, finger, MEMORY_L, nets, "nsdm", MEMORY_SOURCE_DRAIN, bottom_cap=0.65, top_cap=0.65)
+    row = Device(canvas, x0, -half, finger, MEMORY_L, nets, "nsdm", MEMORY_SOURCE_DRAIN, bottom_cap=POLY_END, top_cap=POLY_END)
 
     # gate contacts, A above and B below
+    # Each gate reaches only its own cell's bar, so that no gate of one cell
+    # runs under the other's bar and couples the two memory gates.
     for side, owner in ((1, "A"), (-1, "B")):
         canvas.sign = side
-        pad = half + 0.3
+        pad = half + GATE_PAD
         for (left, right), who in zip(row.gates, owners):
             if who not in (owner, "dummy"):
                 continue
+            canvas.box("poly", left, half, right, half + GATE_CONTACT_END)
             low, bottom, high, top = canvas.cuts("licon", left, pad - 0.08, right, pad + 0.25, margin=0.08)
             canvas.box("li", low - 0.08, bottom - 0.08, high + 0.08, top + 0.08)
             if who == owner:
@@ -182,6 +191,7 @@ def draw_memory(canvas):
             canvas.box("li", x - 0.165, half - 0.02, x + 0.165, pad + 0.25)
             canvas.box("li", min(x - 0.165, gate[0]), pad - 0.08, max(x + 0.165, gate[1]), pad + 0.25)
     canvas.sign = 1
+    memory_bar = half + GATE_PAD + 0.085
 
     # drains on met2 in each half, sources on met2 at the middle
     drain_bus = half - 2.0
@@ -190,17 +200,19 @@ def draw_memory(canvas):
         canvas.box("met2", x0, y - 0.4, x0 + width, y + 0.4)
     for x, net in zip(row.regions, nets):
         canvas.via(x - STRIP / 2, buses[net] - 0.4, x + STRIP / 2, buses[net] + 0.4)
-    return row, drain_bus
+    return row, drain_bus, memory_bar
 
 
 class Side:
     """the periphery of one cell, drawn for A above the memory and mirrored for B below it"""
 
-    def __init__(self, canvas, cell, sign, memory, drain_bus, lines):
+    def __init__(self, canvas, cell, sign, memory, buses, lines):
         self.canvas, self.cell = canvas, cell
+        drain_bus, self.memory_bar = buses
         self.vdd_line, self.x_line, self.y_line, self.ring = lines
         canvas.sign = sign
         half = memory.width / 2
+        self.tie_top = half + 1.0 + TAP
         self.draw_substrate_tie(memory.x0, memory.right, half + 1.0)
         self.draw_cascode(half + 2.5, drain_bus)
         self.draw_switches()
@@ -263,12 +275,12 @@ class Side:
         # pfets left of the middle, nfets right of it, gate switch and dummy innermost
         specs = [
             ("yp", BUS_SWITCH_PFET_W, BUS_SWITCH_FINGERS, ["Y", "N", "Y"], "PYN"),
-            ("xp", BUS_SWITCH_PFET_W, BUS_SWITCH_FINGERS, ["X", "N", "X"], "PXN"),
+            ("xp", X_SWITCH_PFET_W, X_SWITCH_FINGERS, ["X", "N"] * (X_SWITCH_FINGERS // 2) + ["X"], "PXN"),
             ("gp", GATE_SWITCH_PFET_W, GATE_SWITCH_PFET_FINGERS, ["GS", "N"] * (GATE_SWITCH_PFET_FINGERS // 2) + ["GS"], "PGN"),
             ("dp", DUMMY_PFET_W, DUMMY_PFET_FINGERS, ["GS"] * (DUMMY_PFET_FINGERS + 1), "PG"),
             ("dn", DUMMY_NFET_W, DUMMY_FINGERS, ["GS", "GS"], "PGN"),
             ("gn", GATE_SWITCH_NFET_W, GATE_SWITCH_FINGERS, ["GS", "N", "GS"], "PG"),
-            ("xn", BUS_SWITCH_NFET_W, BUS_SWITCH_FINGERS, ["X", "N", "X"], "PX"),
+            ("xn", X_SWITCH_NFET_W, X_SWITCH_FINGERS, ["X", "N"] * (X_SWITCH_FINGERS // 2) + ["X"], "PX"),
             ("yn", BUS_SWITCH_NFET_W, BUS_SWITCH_FINGERS, ["Y", "N", "Y"], "PY"),
         ]
         for name, _, fingers, nets, _ in specs:
@@ -303,13 +315,23 @@ class Side:
         for device, _ in devices.values():
             for index, net in enumerate(device.nets):
                 device.strip(index, tracks[net])
-        spans = {"N": (pfet_left, nfet_right), "GS": (devices["gp"][0].x0, devices["gn"][0].right),
+        strap = nfet_right + DEVICE_GAP
+        spans = {"N": (pfet_left, nfet_right), "GS": (devices["gp"][0].x0, strap + STRIP / 2),
                  "X": (pfet_left, self.x_line + 0.25), "Y": (pfet_left, self.y_line + 0.25)}
         for net, (left, right) in spans.items():
             canvas.box("met2", left, tracks[net] - TRACK / 2, right, tracks[net] + TRACK / 2)
         canvas.box("met2", -0.4, self.node_bus, 0.4, tracks["N"])
-        canvas.label("met2", "GS" + cell, (spans["GS"][0] + spans["GS"][1]) / 2, tracks["GS"])
         self.x_track, self.y_track = tracks["X"], tracks["Y"]
+
+        # memory gate strap, right of the nfets and clear of the cascode
+        # The strap drops on met1 across the channel and on met2 across the
+        # substrate tie, whose met1 spans the memory row.
+        crossing = self.tie_top + 0.3 + STRIP / 2
+        canvas.via(strap - STRIP / 2, tracks["GS"] - STRIP / 2, strap + STRIP / 2, tracks["GS"] + STRIP / 2)
+        canvas.box("met1", strap - STRIP / 2, crossing - STRIP / 2, strap + STRIP / 2, tracks["GS"] + STRIP / 2)
+        canvas.via(strap - STRIP / 2, crossing - STRIP / 2, strap + STRIP / 2, crossing + STRIP / 2)
+        canvas.box("met2", strap - STRIP / 2, self.memory_bar - STRIP / 2, strap + STRIP / 2, crossing + STRIP / 2)
+        canvas.via(strap - STRIP / 2, self.memory_bar - STRIP / 2, strap + STRIP / 2, self.memory_bar + STRIP / 2)
 
         # phase lines above the gates, away from the gate nodes
         phases = ("PG", "PGN", "PX", "PXN", "PY", "PYN")
@@ -359,14 +381,14 @@ def tap_ring(canvas, inner, implant, left_metal=False, metal=False):
 
 def draw(path):
     canvas = Canvas()
-    memory, drain_bus = draw_memory(canvas)
+    memory, drain_bus, memory_bar = draw_memory(canvas)
     half_width = (memory.right - memory.x0) / 2
 
     # vertical lines outside the memory row: VDD on the left, X and Y on the right
     vdd_line = -half_width - 1.2 - TAP
     x_line, y_line = half_width + 1.0, half_width + 2.0
     ring = (vdd_line - 1.5 - TAP, y_line + 1.5 + TAP)
-    sides = {cell: Side(canvas, cell, sign, memory, drain_bus, (vdd_line, x_line, y_line, ring))
+    sides = {cell: Side(canvas, cell, sign, memory, (drain_bus, memory_bar), (vdd_line, x_line, y_line, ring))
              for cell, sign in (("A", 1), ("B", -1))}
     a = sides["A"]
     canvas.box("met1", vdd_line, -a.vdd_reach, vdd_line + TAP, a.vdd_reach)

@@ -102,7 +102,7 @@ def main():
         "The figures below are an estimate from ngspice's .noise analysis, not a measurement of held samples. "
         "ngspice has no periodic noise analysis, and its devices are silent in transient, so the channel benches "
         "carry no noise at all. The bench holds cell A of sith_core in its tracking state (gate switch closed, "
-        "on X) while cell B holds on Y, as the loop bench does, with GSA and GMA tied as in sith_top. It includes "
+        "on X) while cell B holds on Y, as the loop bench does, with the memory gate closed as drawn. It includes "
         "sith_ggi, sith_bias, the input source (5 MOhm, 1 pF) and the reference source (10 uA with 10 MOhm and "
         "0.5 pF), and sith_top's estimated wire loads outside the core.",
         "",
