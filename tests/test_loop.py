@@ -54,4 +54,24 @@ def test_core_without_switch_on_a_gate_fails():
 
 def test_core_without_gate_ports_fails():
     with pytest.raises(loop.LoopError, match="no GMA or GMB port"):
-        loop.open_gates(EXTRACTED.replace(" GMA GMB\n", " GSA GMA GSB GMB\n", 1).replace(" GMA GMB", " GM GMB", 1))
+        loop.open_gates(EXTRACTED.replace(" GMA GMB\n", " GM GMB\n", 1))
+
+
+def test_charge_split_separates_switch_and_dummies():
+    import charge_split
+
+    text, counts = charge_split.split_terminals(EXTRACTED)
+    lines = text.splitlines()
+    assert lines[1].split()[-4:] == ["SW_GATE", "SW_NODE", "DUMMY_GATE", "NODE_A"]
+    assert lines[2].split()[:3] == ["X0", "xa_drain", "GMA"]
+    assert lines[3].split()[:4] == ["X1", "SW_GATE", "GA", "SW_NODE"]
+    assert lines[4].split()[:4] == ["X2", "DUMMY_GATE", "GAN", "DUMMY_GATE"]
+    assert lines[5].split()[:4] == ["X3", "xb_node", "GB", "GMB"]
+    assert counts == {"switch": 1, "dummy": 1}
+
+
+def test_charge_split_needs_the_extracted_core():
+    import charge_split
+
+    with pytest.raises(charge_split.SplitError, match="not found"):
+        charge_split.split_terminals(SCHEMATIC)
