@@ -363,10 +363,12 @@ def clamp(table):
 def altstep(table):
     """Error of each sample held while the other cell tracks a full-scale step, from settled.
 
-    Each sample is taken against its own cell's error at the same input over the
-    last two periods of the static 0 and 100 uA stretches, so the untrimmed
-    offset and the gain error cancel. shift_a and shift_b are the largest of
-    each cell, shift_worst the largest of both, all with their sign.
+    Each sample is taken against its own cell's error at the same input in the
+    static 0 and 100 uA stretches, so the untrimmed offset and the gain error
+    cancel. The reference samples are the two before the last of each stretch,
+    because the last is held while the input already steps. shift_a and shift_b
+    are the largest of each cell, shift_worst the largest of both, all with
+    their sign.
     """
     records = samples(table)
     period = clock_period(records)
@@ -374,7 +376,7 @@ def altstep(table):
     alternate = constant(table, "alternate_start")
     references = []
     for stop in (high, alternate):
-        for record in select(records, stop - 2 * period, stop):
+        for record in select(records, stop - 3 * period, stop - period):
             references.append((record[1], record[4], record[3] - record[4]))
     if abs(references[0][1] - references[-1][1]) < 50e-6:
         raise MeasureError("the static stretches do not differ by full scale")

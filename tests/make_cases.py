@@ -287,7 +287,8 @@ if __name__ == "__main__":
     trim_case("trim_best_below.txt", 20, 18, [6, 6, 5, 6, 6, 6])
     clamp_case("clamp_known.txt", 19)
     clamp_case("clamp_short.txt", 17)
-    altstep_case("altstep_worst_a.txt", {17: 0.12e-6, 19: -0.35e-6, 20: 0.2e-6, 24: -0.05e-6})
+    # the last sample of each static stretch is held while the input steps, so it is no reference
+    altstep_case("altstep_worst_a.txt", {8: 0.7e-6, 14: -0.6e-6, 17: 0.12e-6, 19: -0.35e-6, 20: 0.2e-6, 24: -0.05e-6})
     altstep_case("altstep_worst_b.txt", {16: -0.5e-6, 21: 0.2e-6, 23: -0.1e-6, 26: 0.3e-6})
     altstep_case("altstep_same_level.txt", {}, periods=1)
     broken_cases()

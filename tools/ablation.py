@@ -161,7 +161,7 @@ def write(results):
     lines = [
         "# Gate switch ablation",
         "",
-        "The memory gate of sith_cell is sampled through a complementary switch (nfet and pfet w=8 l=0.15), "
+        "The memory gate of sith_cell is sampled through a complementary switch (nfet and pfet w=4 l=0.15), "
         "each device with a half-size dummy driven in antiphase. Each variant edits the device lines of a "
         "copy of ip/sith_cell.spice, and the trimmed channel is run on the schematic with "
         f"`{' '.join(COMMAND)}` by tools/ablation.py (`make ablation`). The nfet variant keeps both pfets "

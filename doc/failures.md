@@ -112,3 +112,11 @@ The model's first default parameters mixed units (k = 6000 where the code took A
 ## Doubled clock edge at the reset release
 
 The logic bench repeats every logic clock edge 21 ps later, as ngspice was seen to do (Logic clock edges delivered twice, above). The sequencer stepped once per period, but the reset synchronizer and the TRIM register were not gated by the tick, so a repeated first edge after the release raised TRIM one clock early and could start the search a clock early, ending it after 45 clocks instead of 46 or 47 (5 failed checks in three cases). Both now advance only on a tick, and the register that holds PH for the tick follows PH through reset as well, so the first edge after the release is a tick whatever the divider's phase. The clock counts of every other case are unchanged.
+
+## Half-size gate switch and the ss loop margin
+
+With the gate switch halved (nfet and pfet w=4, dummies w=2) on the drawn core, the loop margin at ss and 100 uA fell from 52.1 to 43.9 deg (coreloop, extracted core, loop broken between the switch terminals and the memory gate), against 53.6 to 47.4 deg on the schematic. The switch's on-resistance and the 2.3 pF memory gate put a pole near the crossover, so w=6 with w=3 dummies still kept 48.9 deg. The lost margin was first sought in copies of the extracted netlist (ss, 100 uA). Every change that adds capacitance at X or on the memory drain cost margin: 100 fF more at X gave 42.6 deg, and a wider cascode (w=150) 42.5 deg. A smaller memory gate (w=320 l=0.8) gave 38.6 deg, because it raised the crossover from 130 to 161 MHz. A cascode of l=0.25 gave 47.2 deg but moved the gain error at ff from -0.78 % to -0.93 % and the dc residual from 0.061 to 0.105 uA (dcsweep, extracted core), because the cascode then holds the memory's drain less firmly. The cascode is now w=50 l=0.35, with less gate capacitance on the memory drain, and the X bus switch is w=20, so the cell node sees X through less resistance. Together they give 47.5 deg at ss.
+
+## Memory gate bars over the other cell's poly
+
+Each memory gate bar spanned the whole memory row and crossed the 16 poly ends of the other cell, which coupled GMA and GMB by 2.62 fF. The gates of each cell now end 0.15 um past the diffusion on the other cell's side, and the bars sit 0.5 um past the diffusion instead of 0.3 um. Shortening the poly alone brought the coupling to 1.50 fF and moving the bars to 1.33 fF. The rest comes through the neighbouring fingers of the interleaved row, which the common centroid needs.

@@ -11,19 +11,22 @@ The core is 52.45 um wide and 82.64 um tall (4334 um2). Cell A is drawn above th
 1. its half of the shared memory row (the row is common to both cells),
 2. a p tap row across the memory, tied to the VSS ring on met2,
 3. the cascode, 20 fingers of w = 5 um, with its gate bar (VCNA or VCNB) on the outer side,
-4. a channel of four met2 lines: cell node, Y, X and GS,
+4. a channel of four met2 lines: cell node, Y, X and GS (the switch side of the memory gate),
 5. the switch row, with the pfets left of the centre line in an n tap ring and the nfets right of it, the gate switch and its dummies innermost,
 6. the six phase lines on met2 at the outer edge.
+
+The GS line continues past the nfets to a strap that joins it to the memory gate bar. The strap drops on met1 across the channel, 1 um right of the last nfet and clear of the cascode, and on met2 across the p tap row, whose met1 spans the memory row. It is about 12 um long, and B's is its mirror image. The memory gate is therefore one net from the switch to the memory fingers, and it is extracted and checked by LVS as such.
 
 VDD runs on met1 along the left side and reaches both n wells. X and Y run on met1 along the right side and join the X and Y lines of both cells. A p tap ring tied to VSS surrounds the core, and the memory sources reach it on a met2 line through the middle of the row.
 
 | Device | Schematic | Drawn |
 |---|---|---|
 | memory (xmem) | w=400 l=1 | 16 fingers of 25 um, interleaved with the other cell |
-| cascode (xcas) | w=100 l=0.5 | 20 fingers of 5 um |
-| gate switch (xgn, xgp) | w=8 l=0.15 | 2 fingers of 4 um each |
-| dummies (xdn, xdp) | w=4 l=0.15 | 1 finger of 4 um each, source and drain both on GS |
-| bus switches (xxn, xxp, xyn, xyp) | w=10 l=0.15 | 2 fingers of 5 um each |
+| cascode (xcas) | w=50 l=0.35 | 10 fingers of 5 um |
+| gate switch (xgn, xgp) | w=4 l=0.15 | 2 fingers of 2 um each |
+| dummies (xdn, xdp) | w=2 l=0.15 | 1 finger of 2 um each, source and drain both on GS |
+| X bus switches (xxn, xxp) | w=20 l=0.15 | 4 fingers of 5 um each |
+| Y bus switches (xyn, xyp) | w=10 l=0.15 | 2 fingers of 5 um each |
 
 ## Memory finger order
 
@@ -31,27 +34,28 @@ The memory row has 34 gates of l = 1 um and w = 25 um on one diffusion, with 0.3
 
     D  AABBBBAA AABBBBAA AABBBBAA AABBBBAA  D
 
-The centroids of A and B both fall on the centre of the row. Neighbouring fingers of different cells share a source region (VSS), and the two fingers of one cell inside a group share a drain region, so no drain of A touches a gate of B. The end dummies (D) have gate, source and drain on VSS, and LVS drops them as shorted dummies. The gates of A are contacted above the row and those of B below it, each onto a met1 bar that spans the whole row, so the two gate wires are mirror images. The drains of A and B are collected on met2 lines in their own halves of the row, and each reaches its cascode through one met2 strap on the centre line.
+The centroids of A and B both fall on the centre of the row. Neighbouring fingers of different cells share a source region (VSS), and the two fingers of one cell inside a group share a drain region, so no drain of A touches a gate of B. The end dummies (D) have gate, source and drain on VSS, and LVS drops them as shorted dummies. The gates of A are contacted above the row and those of B below it, each onto a met1 bar that spans the whole row, so the two gate wires are mirror images. A gate's poly reaches only its own cell's bar, 0.5 um past the diffusion, and ends 0.15 um past the diffusion on the other side, so no bar runs over the other cell's poly. The drains of A and B are collected on met2 lines in their own halves of the row, and each reaches its cascode through one met2 strap on the centre line.
 
 ## Matching
 
 Everything outside the memory row is drawn once and mirrored, so the gate switch, its two dummies, the GS line and the phase lines of B are the mirror images of those of A. The phase lines lie beyond the switch gates, on the far side from the GS line and the memory gate bar. They reach the switches only through the gate contact stubs, and no phase line crosses a GS or GM wire. The dummies sit between the gate switches and the centre line, next to the GS line.
 
-The extraction (Magic, capacitance only, from the CI run of this release, as simulated in signoff/sith.toml) gives these wiring capacitances, in fF:
+The extraction (Magic, capacitance only, `signoff extract signoff/sith_core.toml sith_core` on this layout, the netlist that signoff/sith.toml simulates) gives these wiring capacitances, in fF. GM is the whole memory gate net, from the switch and dummies through the strap to the memory fingers.
 
 | Net or pair | Cell A | Cell B |
 |---|---|---|
-| GM, total | 64.59 | 64.37 |
-| GM to own memory drain | 24.95 | 24.93 |
-| GM to the other cell's drain | 1.51 | 1.50 |
-| GS, total | 7.80 | 7.80 |
-| GS to G phase | 0.248 | 0.248 |
-| GS to GN phase | 0.225 | 0.225 |
-| GS to own cell node | 3.20 | 3.20 |
-| cell node, total | 34.27 | 34.27 |
-| memory drain, total | 76.24 | 76.23 |
+| GM, total | 73.57 | 73.31 |
+| GM to own memory drain | 24.88 | 24.80 |
+| GM to the other cell's drain | 1.41 | 1.35 |
+| GM to G phase | 0.138 | 0.138 |
+| GM to GN phase | 0.120 | 0.120 |
+| GM to own cell node | 2.96 | 2.96 |
+| GM to X | 2.07 | 2.07 |
+| GM to Y | 0.366 | 0.366 |
+| cell node, total | 31.00 | 31.00 |
+| memory drain, total | 68.33 | 68.34 |
 
-The two memory gates couple to each other by 2.6 fF through the interleaved fingers.
+The two memory gates couple to each other by 1.33 fF (about 6e-4 of the gate capacitance), down from 2.62 fF when each gate bar crossed the 16 poly ends of the other cell. What is left comes through the neighbouring fingers of the interleaved row, which the common centroid needs. GM to X is mostly the GS line running beside the X line in the channel.
 
 ## Ports
 
@@ -65,16 +69,15 @@ Every port is labelled on metal in the top cell.
 | VCNA, VCNB | met1 | cascode gate bars |
 | GA, GAN, XA, XAN, YA, YAN | met2 | phase lines above cell A |
 | GB, GBN, XB, XBN, YB, YBN | met2 | phase lines below cell B |
-| GSA, GSB | met2 | GS line of each channel |
 | GMA, GMB | met1 | memory gate bars |
 
-GS and GM of each cell are separate ports, which sith_top joins, so that the loop bench can break each loop on the extracted core.
+GMA and GMB are probe ports. sith_top connects them to the nets gate_a and gate_b, which carry nothing else, so that benches can read each memory gate on the extracted core.
 
 ## Sign-off
 
-signoff/sith_core.toml judges the drawn core. Its one row, core_loop_pm, is read from bench/loop.spice (bench coreloop) on the extracted core, with sith_bias and sith_ggi as schematics. In signoff/sith.toml, sith_core carries its layout key and `parasitics = "c"`, so every deck that includes ip/sith_core.spice simulates the extracted netlist. bench/switch.spice instantiates sith_cell directly and includes its schematic.
+signoff/sith_core.toml judges the drawn core. Its one row, core_loop_pm, is read from bench coreloop on the extracted core, with sith_bias and sith_ggi as schematics. Because the memory gate is drawn whole, the loop cannot be opened at a port. The bench is a command, sith/loop.py, that copies the netlist signoff hands over (the run folder's cells.spice) and moves the source and drain terminals of the gate switch and dummies on GMA and GMB to two new ports, GSA and GSB. bench/loop.spice then instantiates this copy of sith_core and injects at the break for a Middlebrook measurement. The loop bench of signoff/sith.toml runs the same command. The bench chargesplit (sith/charge_split.py with bench/charge_split.spice) copies the netlist the same way to read the charge through the switch and dummy terminals of cell A as its gate switch opens; no row uses it. In signoff/sith.toml, sith_core carries its layout key and `parasitics = "c"`, so every deck that includes ip/sith_core.spice simulates the extracted netlist. bench/switch.spice instantiates sith_cell directly and includes its schematic.
 
-The planted fault tests/faults/layout_dummy_off_gate.patch routes the nfet dummy's source and drain to the cell node instead of GS. LVS catches it (GSA and GSB each lack two nfet source/drain terminals).
+The planted fault tests/faults/layout_dummy_off_gate.patch routes the nfet dummy's source and drain to the cell node instead of GS. LVS catches it (GMA and GMB each lack two nfet source/drain terminals).
 
 Results of `signoff run signoff/sith_core.toml` in the CI run of this release, all from the extracted layout:
 
