@@ -79,26 +79,24 @@ signoff/sith_core.toml judges the drawn core. Its one row, core_loop_pm, is read
 
 The planted fault tests/faults/layout_dummy_off_gate.patch routes the nfet dummy's source and drain to the cell node instead of GS. LVS catches it (GMA and GMB each lack two nfet source/drain terminals).
 
-Results of `signoff run signoff/sith_core.toml` in the CI run of this release, all from the extracted layout:
+Results of `signoff run signoff/sith_core.toml -j 2` on this layout, all from the extracted layout:
 
 | Check | Result |
 |---|---|
 | drc | 0 errors in Magic's full rules, 0 in the kit's KLayout deck |
-| lvs | match, 20 devices and 22 ports |
-| pex | 390.9 fF of wiring capacitance |
-| faults | layout_dummy_off_gate caught by lvs |
+| lvs | match, 20 devices and 20 ports |
+| pex | 383.8 fF of wiring capacitance |
+| faults | layout_dummy_off_gate caught by lvs (GMA and GMB each lack 2 nfet source/drain terminals) |
 | verdict | SIGNOFF PASS |
 
-core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level, in deg, from `signoff run signoff/sith_core.toml` in the CI run of this release (extracted core, sith_bias and sith_ggi as schematics).
+core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level, in deg, from the same run (extracted core, sith_bias and sith_ggi as schematics).
 
 | Corner | 0 uA | 50 uA | 100 uA |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 61.6 | 58.9 | 57.9 |
-| ss, 1.62 V, -20 C | 60.1 | 56.1 | 52.1 |
-| ff, 1.98 V, 100 C | 64.3 | 60.2 | 59.5 |
-| sf, 1.8 V, 27 C | 62.7 | 60.2 | 59.2 |
-| fs, 1.8 V, 27 C | 60.6 | 57.7 | 56.5 |
+| tt, 1.8 V, 27 C | 65.3 | 61.1 | 58.8 |
+| ss, 1.62 V, -20 C | 63.8 | 55.3 | 47.5 |
+| ff, 1.98 V, 100 C | 66.8 | 62.6 | 60.9 |
+| sf, 1.8 V, 27 C | 66.2 | 62.4 | 60.3 |
+| fs, 1.8 V, 27 C | 64.5 | 59.7 | 56.9 |
 
-Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA. The first draft, with 0.5 um source and drain regions in the memory and cascode rows, gave 46.2 deg there, and narrowing the regions to 0.3 um raised it to 48.5 deg. The shorter hand-over and the capacitors on the cascode gate lines then raised it to 52.1 deg.
-
-In the CI run of this release signoff reported 4.8 s for drc, 4.2 s for spec, 2.0 s for faults and 1.0 s each for lvs and pex.
+Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA, where the half-size gate switch's resistance and the memory gate put a pole near the 137 MHz crossover. With the earlier cascode (w=100 l=0.5) and X bus switch (w=10), the half-size switch gave 43.9 deg there, and the present cascode and X bus switch raise it to 47.5 deg (doc/failures.md, half-size gate switch and the ss loop margin). The first draft, with 0.5 um source and drain regions in the memory and cascode rows, had lost margin the same way, and 0.3 um regions are kept for that reason.
