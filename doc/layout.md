@@ -10,7 +10,7 @@ The core is 52.45 um wide and 82.64 um tall (4334 um2). Cell A is drawn above th
 
 1. its half of the shared memory row (the row is common to both cells),
 2. a p tap row across the memory, tied to the VSS ring on met2,
-3. the cascode, 20 fingers of w = 5 um, with its gate bar (VCNA or VCNB) on the outer side,
+3. the cascode, 10 fingers of w = 5 um, with its gate bar (VCNA or VCNB) on the outer side,
 4. a channel of four met2 lines: cell node, Y, X and GS (the switch side of the memory gate),
 5. the switch row, with the pfets left of the centre line in an n tap ring and the nfets right of it, the gate switch and its dummies innermost,
 6. the six phase lines on met2 at the outer edge.
