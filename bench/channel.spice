@@ -2,7 +2,7 @@ sith channel, trim then one period of a 500 khz sine of 50 ua on 50 ua
 
 .param fclk=25e6
 .param trelease={8.25/fclk}
-.param tsine={(ceil(8.25)+52)/fclk}
+.param tsine={(ceil(8.25)+65)/fclk}
 .param tstart={tsine+2/fclk}
 .param tstop={tstart+2u}
 .param tend={tstop+3/fclk}

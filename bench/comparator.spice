@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref vbp vbd vcn vcn_a vcn_b sith_bias
+xbias VDD 0 iref vbp vbd vcn vcn_a vcn_b ready sith_bias
 iheld y 0 10u
 bservo y 0 i = -1e-6*v(slow)
 rslow probe slow 1g

@@ -30,14 +30,14 @@ vsense_iout iout_load iout 0
 
 .include ../ip/sith_top.spice
 .include ../ip/sith_core.spice
-xdut vdd 0 clk iref iin iout ph cmp trim crst d5 d4 d3 d2 d1 d0 sith_top
+xdut vdd 0 clk iref iin iout ph cmp ready trim crst d5 d4 d3 d2 d1 d0 sith_top
 
 * trim logic, bridged like a small standard cell: 2 kohm, 150 ps edges
 * The logic is clocked from the clock source ahead of the 1 kohm. At the pin the
 * input stages' kickback can cross the bridge's narrow threshold band twice.
-aadc [ph cmp rstn clk_source] [ph_d cmp_d rstn_d clk_d] bridge_in
+aadc [ready ph cmp rstn clk_source] [ready_d ph_d cmp_d rstn_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2-5m} in_high={vdd/2+5m} rise_delay=10p fall_delay=10p
-atrim [ph_d cmp_d rstn_d clk_d] [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d] trim_logic
+atrim [ready_d ph_d cmp_d rstn_d clk_d] [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d] trim_logic
 adac [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [rail_b done_b crst_b trim_b d5_b d4_b d3_b d2_b d1_b d0_b] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
@@ -55,3 +55,4 @@ rd1 d1_b d1 2k
 rd0 d0_b d0 2k
 cph ph 0 5f
 ccmp cmp 0 5f
+cready ready 0 5f

@@ -18,7 +18,7 @@ vy y 0 0.6
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref VBP vbd vcn vcn_a vcn_b sith_bias
+xbias VDD 0 iref VBP vbd vcn vcn_a vcn_b ready sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p
@@ -32,7 +32,7 @@ rheld held vcn_b 1g
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref VBP vbd vcn vcn_a vcn_b sith_bias
+xbias VDD 0 iref VBP vbd vcn vcn_a vcn_b ready sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p

@@ -19,7 +19,7 @@ module model_channel;
   real iout;
 
   sith_model model (.clk, .trim, .crst, .code, .iin, .ph, .cmp, .iout);
-  sith_trim logic_block (.clk, .rst_n, .cmp, .ph, .code, .trim, .crst, .done, .rail);
+  sith_trim logic_block (.clk, .rst_n, .cmp, .ph, .bias_ready(1'b1), .code, .trim, .crst, .done, .rail);
 
   // stimulus in uA against time in ns; segments start at clock edges
   real sine_start, sine_stop, record_start, record_stop;
@@ -56,7 +56,7 @@ module model_channel;
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("out=%s", path));
     period = 1e9 / fclk;
-    sine_start = 61 * period;
+    sine_start = 74 * period;
     sine_stop = sine_start + 2 * period + 2000.0 + 2 * period;
     record_start = sine_stop + 4 * period;
     record_stop = record_start + record * period;

@@ -10,7 +10,7 @@ iref 0 iref_source 10u
 rref iref_source 0 10meg
 cref iref_source 0 0.5p
 vsense_iref iref_source iref 0
-xbias vdd 0 iref vbp vbd vcn vcn_a vcn_b sith_bias
+xbias vdd 0 iref vbp vbd vcn vcn_a vcn_b ready sith_bias
 
 * held current sunk from y in trim, window open, integrator held in reset
 iheld y 0 10u

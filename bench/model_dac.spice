@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref vbp vbd vcn vcn_a vcn_b sith_bias
+xbias VDD 0 iref vbp vbd vcn vcn_a vcn_b ready sith_bias
 xdac VDD 0 Y D5 D4 D3 D2 D1 D0 vbp vbd sith_dac
 .ends
 

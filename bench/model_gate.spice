@@ -17,7 +17,7 @@ vy y 0 {vdd/2}
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref vbp vbd vcn vcn_a vcn_b sith_bias
+xbias VDD 0 iref vbp vbd vcn vcn_a vcn_b ready sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p

@@ -15,7 +15,7 @@ module model_sweep;
   real iout;
 
   sith_model model (.clk, .trim, .crst, .code, .iin, .ph, .cmp, .iout);
-  sith_trim logic_block (.clk, .rst_n, .cmp, .ph, .code, .trim, .crst, .done, .rail);
+  sith_trim logic_block (.clk, .rst_n, .cmp, .ph, .bias_ready(1'b1), .code, .trim, .crst, .done, .rail);
 
   // each level for three clocks, read from both cells in its last two
   int file;

@@ -16,7 +16,7 @@ module model_trim;
   real iout;
 
   sith_model model (.clk, .trim, .crst, .code, .iin, .ph, .cmp, .iout);
-  sith_trim logic_block (.clk, .rst_n, .cmp, .ph, .code, .trim, .crst, .done, .rail);
+  sith_trim logic_block (.clk, .rst_n, .cmp, .ph, .bias_ready(1'b1), .code, .trim, .crst, .done, .rail);
 
   // offsets drawn evenly over the dac's reach, a cell-to-cell spread of up to 1 ua
   int file;

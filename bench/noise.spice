@@ -15,7 +15,7 @@ rin pin 0 5meg
 cin pin 0 1p
 
 * cell a tracking on x, cell b holding on y
-xbias vdd 0 iref vbp vbd vcn vcna vcnb sith_bias
+xbias vdd 0 iref vbp vbd vcn vcna vcnb ready sith_bias
 xggi vdd 0 pin ggi_out vbp vbd sith_ggi
 vbus ggi_out x 0
 vy y 0 0.6
@@ -35,7 +35,7 @@ cvcnb vcnb 0 20f
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias VDD 0 iref vbp vbd vcn vcna vcnb sith_bias
+xbias VDD 0 iref vbp vbd vcn vcna vcnb ready sith_bias
 xcore VDD 0 Y Y vcna vcnb 0 VDD 0 VDD VDD 0 0 VDD 0 VDD VDD 0 GATE GATE 0 0 sith_core
 .ends
 xcopy vdd gate_copy y_copy held_copy

@@ -3,7 +3,7 @@
 // The trim logic as cosimulated, with every rising edge of its clock written
 // to edges.txt in the run folder, as the logic sees it.
 module sith_trim_edges (
-  input  logic [3:0] din,
+  input  logic [4:0] din,
   output logic [9:0] dout
 );
 

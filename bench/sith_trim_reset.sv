@@ -8,11 +8,12 @@ module sith_trim_reset;
   logic rst_n = 1'b1;
   logic cmp = 1'bx;
   logic ph = 1'bx;
+  logic bias_ready = 1'bx;
   logic ph_running = 1'b0;
   logic [5:0] code;
   logic trim, crst, done, rail;
 
-  sith_trim dut (.clk, .rst_n, .cmp, .ph, .code, .trim, .crst, .done, .rail);
+  sith_trim dut (.clk, .rst_n, .cmp, .ph, .bias_ready, .code, .trim, .crst, .done, .rail);
 
   initial forever begin
     clk = 1'b1;
@@ -67,6 +68,7 @@ module sith_trim_reset;
     @(posedge clk);
     #(0.25 * Period) rst_n = 1'b1;
     ph_running = 1'b1;
+    bias_ready = 1'b1;
     #0.1 check_point("released");
     clocks_after(12, "after release");
     repeat (20) @(posedge clk);

@@ -4,7 +4,7 @@
 // settles from the trim, and then stepped through final-2 to final+2, four
 // clocks each, so the bench can find the best code.
 module sith_trim_sweep (
-  input  logic [3:0] din,
+  input  logic [4:0] din,
   output logic [9:0] dout
 );
 
@@ -19,15 +19,16 @@ module sith_trim_sweep (
   logic       ph_q;
 
   sith_trim search (
-    .clk  (din[0]),
-    .rst_n(din[1]),
-    .cmp  (din[2]),
-    .ph   (din[3]),
-    .code (code),
-    .trim (trim),
-    .crst (crst),
-    .done (done),
-    .rail (rail)
+    .clk       (din[0]),
+    .rst_n     (din[1]),
+    .cmp       (din[2]),
+    .ph        (din[3]),
+    .bias_ready(din[4]),
+    .code      (code),
+    .trim      (trim),
+    .crst      (crst),
+    .done      (done),
+    .rail      (rail)
   );
 
   // steps advance on a change of ph, as the search does, so a clock edge

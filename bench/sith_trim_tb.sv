@@ -10,15 +10,18 @@ module sith_trim_tb;
   // on the neighbour that is up to 0.002 uA worse. At an exact code boundary both neighbours pass. RAIL must
   // be high when the final code is 0 or 63 and low otherwise.
   localparam real Tolerance = 0.01;
-  localparam int SearchClocks = 36;
   localparam int MaxClocks = 64;
-  localparam int Timeout = 100;
+
+  // timing taken from the design, so a change of bit length needs no edit here
+  int bit_clocks, settle_clocks, ready_clocks, wait_clocks, search_clocks;
+  int timeout = 100;
 
   typedef enum {MODEL, UNKNOWN, FLOATING} source_t;
 
   real period = 40.0;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
+  logic bias_ready = 1'b1;
   logic ph, model_cmp, trim, crst, done, rail;
   logic [5:0] code;
   real iin = 0.0;
@@ -42,7 +45,7 @@ module sith_trim_tb;
     end
 
   sith_model model (.clk, .trim, .crst, .code, .iin, .ph, .cmp(model_cmp), .iout);
-  sith_trim logic_block (.clk(logic_clk), .rst_n, .cmp, .ph, .code, .trim, .crst, .done, .rail);
+  sith_trim logic_block (.clk(logic_clk), .rst_n, .cmp, .ph, .bias_ready, .code, .trim, .crst, .done, .rail);
 
   initial forever begin
     clk = 1'b1;
@@ -69,6 +72,11 @@ module sith_trim_tb;
   logic [5:0] interrupted_code;
   logic trim_ok, code_ok;
   int trim_bad_edge, code_bad_edge;
+
+  // bias_ready timing, in clocks from release: raised after ready_edge, and
+  // dropped after drop_edge when that is above 0
+  int ready_edge = 0;
+  int drop_edge = 0;
 
   // cmp override, in bits of the search counted from 0. A first bit of -1
   // starts it in reset, and a last bit of -1 ends it at the search start.
@@ -153,30 +161,35 @@ module sith_trim_tb;
     code_ok = 1'b1;
     window_from = 0;
     window_to = 0;
-    while (done_edge == 0 && edge_count < Timeout && !(interrupt > 0 && edge_count == interrupt)) begin
+    while (done_edge == 0 && edge_count < timeout && !(interrupt > 0 && edge_count == interrupt)) begin
       @(posedge clk);
       edge_count++;
 
-      // the search starts at the first edge from the tenth at which ph falls
-      if (edge_count == 10) begin
-        start_edge = (ph === 1'b1) ? 10 : 11;
-        window_from = override_first < 0 ? 0 : start_edge + 6 * override_first;
-        window_to = override_last < 0 ? start_edge : start_edge + 6 * (override_last + 1);
+      // The search starts at the first edge at which ph falls once the
+      // settling count has run out and bias_ready has passed its two-flop
+      // synchronizer and ready_clocks ticks.
+      if (edge_count == ((ready_edge + ready_clocks + 3 > settle_clocks + 2) ? ready_edge + ready_clocks + 3
+                                                                             : settle_clocks + 2)) begin
+        start_edge = (ph === 1'b1) ? edge_count : edge_count + 1;
+        window_from = override_first < 0 ? 0 : start_edge + bit_clocks * override_first;
+        window_to = override_last < 0 ? start_edge : start_edge + bit_clocks * (override_last + 1);
       end
 
       #0.1;
+      if (edge_count == ready_edge) bias_ready = 1'b1;
+      if (drop_edge > 0 && edge_count == drop_edge) bias_ready = 1'b0;
       if (done === 1'b1) done_edge = edge_count;
       if (trim_ok && trim !== ((edge_count >= 2) && done !== 1'b1)) begin
         trim_ok = 1'b0;
         trim_bad_edge = edge_count;
       end
-      if (code_ok && (start_edge == 0 || edge_count < start_edge + 6) && code !== 6'd32) begin
+      if (code_ok && (start_edge == 0 || edge_count < start_edge + bit_clocks) && code !== 6'd32) begin
         code_ok = 1'b0;
         code_bad_edge = edge_count;
       end
 
       if (override_source != MODEL) begin
-        if (edge_count < 10) cmp_source = (override_first < 0) ? override_source : MODEL;
+        if (start_edge == 0) cmp_source = (override_first < 0) ? override_source : MODEL;
         else if (edge_count >= window_from && edge_count < window_to && done_edge == 0) cmp_source = override_source;
         else cmp_source = MODEL;
       end
@@ -191,14 +204,14 @@ module sith_trim_tb;
     check(code_ok, $sformatf("code %0d at clock %0d, before the first decision", code, code_bad_edge));
     check(!unknown_seen, "an output of sith_trim went x or z");
     if (done_edge == 0) begin
-      check(1'b0, $sformatf("done did not rise within %0d clocks", Timeout));
+      check(1'b0, $sformatf("done did not rise within %0d clocks", timeout));
       return;
     end
     check((code & mask) == value && magnitude(residual(code)) <= magnitude(residual(best)) + Tolerance,
           $sformatf("code %0d, residual %+.4f uA, best %0d at %+.4f uA", code, residual(code), best, residual(best)));
-    check(done_edge == start_edge + SearchClocks,
-          $sformatf("done after %0d clocks, expected %0d", done_edge, start_edge + SearchClocks));
-    check(done_edge <= MaxClocks, $sformatf("done after %0d clocks, above %0d", done_edge, MaxClocks));
+    check(done_edge == start_edge + search_clocks,
+          $sformatf("done after %0d clocks, expected %0d", done_edge, start_edge + search_clocks));
+    check(done_edge <= MaxClocks + ready_edge, $sformatf("done after %0d clocks, above %0d", done_edge, MaxClocks + ready_edge));
     check(rail === (code == 6'd0 || code == 6'd63), $sformatf("rail %b at code %0d", rail, code));
   endtask
 
@@ -223,6 +236,7 @@ module sith_trim_tb;
     real fractions [4] = '{0.1, 0.3, 0.6, 0.9};
     assert_reset(0.3);
     period = 1e9 / fclk;
+    bias_ready = (ready_edge == 0);
     if (override_first < 0) cmp_source = override_source;
     place(cell_a, cell_b);
     release_reset(serial % 2, fractions[serial % 4]);
@@ -318,6 +332,34 @@ module sith_trim_tb;
     $display("%-44s reset at code %2d  %s  %s", label, interrupted_code, summary(), verdict());
   endtask
 
+  // bias_ready late, or lost during the search or for good
+  // A lost_edge of 0 expects a normal trim, otherwise done and rail at that
+  // clock.
+  task automatic bias_case(input string name, input real fclk, input real held, input int late, input int drop,
+                           input int lost_edge);
+    ready_edge = late;
+    drop_edge = drop;
+    label = $sformatf("%s %0.0f MHz a %+.2f b %+.2f", name, fclk / 1e6, held, held);
+    case_failures = 0;
+    unknown_seen = 1'b0;
+    timeout = 100 + ((lost_edge > late) ? lost_edge : late);
+    search_once(fclk, held, held, 0);
+    if (lost_edge == 0) begin
+      judge(0, 0);
+    end else begin
+      check(trim_ok, $sformatf("trim wrong at clock %0d (high from clock 2 until done)", trim_bad_edge));
+      check(!unknown_seen, "an output of sith_trim went x or z");
+      check(done_edge == lost_edge, $sformatf("done after %0d clocks, expected %0d", done_edge, lost_edge));
+      check(rail === 1'b1, "rail low after the bias was lost");
+      check(crst === 1'b1, "crst low after the bias was lost");
+    end
+    $display("%-44s %s  %s", label, summary(), verdict());
+    ready_edge = 0;
+    drop_edge = 0;
+    timeout = 100;
+    bias_ready = 1'b1;
+  endtask
+
   // held values at zero input, uA
   real equal [15] = '{-2.60, -2.30, -1.60, -0.90, -0.40, -0.10, 0.00, 0.10, 0.45, 1.20, 2.00, 2.90, 3.60, 4.20, 4.70};
   real unequal_a [8] = '{-2.2, 0.6, -3.5, 1.0, 4.0, 6.5, 2.9, -4.0};
@@ -327,6 +369,11 @@ module sith_trim_tb;
     override_source = MODEL;
     override_first = 0;
     override_last = 0;
+    bit_clocks = logic_block.BitClocks;
+    settle_clocks = logic_block.SettleClocks;
+    ready_clocks = logic_block.ReadyClocks;
+    wait_clocks = logic_block.WaitClocks;
+    search_clocks = 6 * bit_clocks;
     #1;
     offset_default_a = model.offset_a;
     offset_default_b = model.offset_b;
@@ -401,6 +448,24 @@ module sith_trim_tb;
     plain_case("edges twice", 50e6, 3.6, 3.6);
     repeat_edges = 1'b0;
     restart_case("reset in bit 2", 50e6, -0.9, 3.6, 32, 1'b0);
+
+    // bias_ready late, lost in the search, lost in settling, never there
+    // Lost in the search, done rises on the third edge after the drop, one
+    // through each synchronizer stage and one to decide. Never there, it
+    // rises when the wait of WaitClocks from the second edge runs out.
+    begin
+      int first;
+      first = (ready_clocks + 3 > settle_clocks + 2) ? ready_clocks + 3 : settle_clocks + 2;
+      bias_case("bias late 1 us", 25e6, 1.2, 25, 0, 0);
+      bias_case("bias late 3 clocks", 25e6, -1.6, 3, 0, 0);
+      bias_case("bias late 2 us", 50e6, 3.0, 100, 0, 0);
+      bias_case("bias lost in bit 5", 25e6, 2.0, 0, first + 3, first + 6);
+      bias_case("bias lost in bit 2", 25e6, -0.9, 0, first + 3 * bit_clocks + 4, first + 3 * bit_clocks + 7);
+      bias_case("bias lost in bit 0", 25e6, 0.4, 0, first + 6 * bit_clocks - 3, first + 6 * bit_clocks);
+      bias_case("bias lost in settling", 25e6, 1.2, 0, 4, wait_clocks + 2);
+      bias_case("bias never ready", 25e6, 1.2, 1000, 0, wait_clocks + 2);
+      bias_case("bias too late", 25e6, -0.4, wait_clocks - ready_clocks, 0, wait_clocks + 2);
+    end
 
     $display("failures = %0d", failures);
     $finish;

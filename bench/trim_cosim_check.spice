@@ -5,21 +5,24 @@ sith trim search through d_cosim and Icarus Verilog
 
 * clock, phase and reset
 * Case 2 is released one clock later than the others, so its settling needs
-* no extension. Case 5 gets a second reset pulse 25 clocks after its first
-* release, in the middle of the search.
+* no extension. Case 5 gets a second reset pulse about 40 clocks after its
+* first release, in the middle of the search.
 vclk clk 0 pulse(0 {vdd} 20n 200p 200p {tclk/2-200p} {tclk})
 vph ph 0 pulse(0 {vdd} 40n 200p 200p {tclk-200p} {2*tclk})
 vrst rst_n 0 pwl(0 0 200n 0 200.2n {vdd}
-+ 2.4u {vdd} 2.4002u 0 2.64u 0 2.6402u {vdd}
-+ 4.8u {vdd} 4.8002u 0 5.0u 0 5.0002u {vdd}
-+ 7.2u {vdd} 7.2002u 0 7.4u 0 7.4002u {vdd}
++ 3.2u {vdd} 3.2002u 0 3.44u 0 3.4402u {vdd}
++ 6.4u {vdd} 6.4002u 0 6.6u 0 6.6002u {vdd}
 + 9.6u {vdd} 9.6002u 0 9.8u 0 9.8002u {vdd}
-+ 10.82u {vdd} 10.8202u 0 10.92u 0 10.9202u {vdd})
++ 12.8u {vdd} 12.8002u 0 13.0u 0 13.0002u {vdd}
++ 14.62u {vdd} 14.6202u 0 14.72u 0 14.7202u {vdd})
+
+* bias ready from the start
+vready ready 0 {vdd}
 
 * comparator stand-in, target in code units
-vtarget target 0 pwl(0 20.3 2.4u 20.3 2.41u 63.9 4.8u 63.9 4.81u 0.2
-+ 7.2u 0.2 7.21u 20.3 9.6u 20.3 9.61u 41.6)
-vhold hold 0 pwl(0 0 7.2u 0 7.21u 1 9.6u 1 9.61u 0)
+vtarget target 0 pwl(0 20.3 3.2u 20.3 3.21u 63.9 6.4u 63.9 6.41u 0.2
++ 9.6u 0.2 9.61u 20.3 12.8u 20.3 12.81u 41.6)
+vhold hold 0 pwl(0 0 9.6u 0 9.61u 1 12.8u 1 12.81u 0)
 * With hold high, cmp sits at vdd/2 between the bridge thresholds, so the
 * logic sees x.
 bvalue value 0 v = (32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / {vdd}
@@ -27,10 +30,10 @@ bcmp cmp 0 v = v(hold) > 0.5 ? {vdd/2} : {vdd/2} * (1 + tanh(20 * (v(value) - v(
 
 * search logic
 * Bridge delays are set explicitly because the XSPICE defaults are 1 ns.
-aadc [ph cmp rst_n clk] [ph_d cmp_d rst_n_d clk_d] bridge_in
+aadc [ready ph cmp rst_n clk] [ready_d ph_d cmp_d rst_n_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2-5m} in_high={vdd/2+5m} rise_delay=10p fall_delay=10p
 
-atrim [ph_d cmp_d rst_n_d clk_d]
+atrim [ready_d ph_d cmp_d rst_n_d clk_d]
 + [rail_d done_d crst_d trim_d c5_d c4_d c3_d c2_d c1_d c0_d] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["build/rtl/sith_trim.vvp"]
 
@@ -58,10 +61,10 @@ xc0 c0_b c0 load
 
 .control
 set num_threads=1
-tran 0.1n 13.2u
+tran 0.1n 17.6u
 
-compose release values 200.2n 2.6402u 5.0002u 7.4002u 10.9202u
-compose finish values 2.3u 4.7u 7.1u 9.5u 13.1u
+compose release values 200.2n 3.4402u 6.6002u 9.8002u 14.7202u
+compose finish values 3.1u 6.3u 9.5u 12.7u 17.5u
 let supply = 1.8
 let tclk = 40n
 let tedge = 20n

@@ -1,4 +1,4 @@
-.subckt sith_bias VDD VSS IREF VBP VBD VCN VCNA VCNB
+.subckt sith_bias VDD VSS IREF VBP VBD VCN VCNA VCNB READY
 
 * reference diode
 * The diode is cascoded at vcn like the comparator's copy of it, so both sit at
@@ -37,4 +37,20 @@ xmvcnb vcnb_base vcnb_base VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5
 * 1.8 pf, or a quarter of the line resistance, added to the held error.
 xcvcna VCNA VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %, line time constant near 10 ns
 xcvcnb VCNB VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %, line time constant near 10 ns
+
+* bias-ready detector
+* A quarter-unit copy of VBP's current against an eighth-unit copy of IREF's
+* and a fixed leak, so the sense node sits low with no reference and rises once
+* VBP carries more than half of what IREF asks for. The leak sets the threshold
+* at a few ua of IREF. Two inverters square the slow edge for the logic.
+xrdp sense VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
+xrdn sense IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth unit, 1.25 ua
+xrdl1 sense VDD leak1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series, about 0.4 ua, the kit has no longer bin at this width
+xrdl2 leak1 VDD leak2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdl3 leak2 VDD leak3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdl4 leak3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrbn ready_n sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long enough to starve the crossing current
+xrbp ready_n sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xron READY ready_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the logic pin and its bridge
+xrop READY ready_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -1,5 +1,5 @@
-.subckt sith_top VDD VSS CLK IREF IIN IOUT PH CMP TRIM CRST D5 D4 D3 D2 D1 D0
-xbias VDD VSS IREF vbp vbd vcn vcna vcnb sith_bias
+.subckt sith_top VDD VSS CLK IREF IIN IOUT PH CMP READY TRIM CRST D5 D4 D3 D2 D1 D0
+xbias VDD VSS IREF vbp vbd vcn vcna vcnb READY sith_bias
 xggi VDD VSS IIN x vbp vbd sith_ggi
 xcore VDD VSS x y vcna vcnb ga gan xa xan ya yan gb gbn xb xbn yb ybn gate_a gate_a gate_b gate_b sith_core
 xdac VDD VSS y D5 D4 D3 D2 D1 D0 vbp vbd sith_dac

@@ -3,6 +3,7 @@ module sith_trim (
   input  logic       rst_n,
   input  logic       cmp,
   input  logic       ph,
+  input  logic       bias_ready,
   output logic [5:0] code,
   output logic       trim,
   output logic       crst,
@@ -14,9 +15,18 @@ module sith_trim (
 
   localparam int SettleClocks = 8;
   localparam int BitClocks = 6;
+  localparam int ReadyClocks = 20;
+  localparam int WaitClocks = 128;
 
   logic       sync_first;
   logic       run;
+  logic       ready_first;
+  logic       ready_sync;
+  logic [4:0] ready_count;
+  logic       biased;
+  logic [6:0] wait_count;
+  logic       wait_over;
+  logic       bias_lost;
   logic       ph_q;
   logic       tick;
   logic       cmp_q;
@@ -48,6 +58,38 @@ module sith_trim (
     end
   end
 
+  // bias-ready synchronizer and hold-off
+  // The bias lines keep settling for about 20 clocks after bias_ready rises
+  // (ss, -20 C, 25 MHz), so the search waits ReadyClocks ticks of it. The
+  // wait runs beside the settling count to keep the trim within 64 clocks.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ready_first <= 1'b0;
+      ready_sync <= 1'b0;
+    end else if (tick) begin
+      // an x or z bias_ready reads as 0, as cmp does
+      if (bias_ready == 1'b1) ready_first <= 1'b1;
+      else ready_first <= 1'b0;
+      ready_sync <= ready_first;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ready_count <= 5'd0;
+    else if (!ready_sync) ready_count <= 5'd0;
+    else if (tick && !biased) ready_count <= ready_count + 5'd1;
+  end
+
+  assign biased = ready_count == 5'(ReadyClocks);
+
+  // A reference that never arrives ends the wait with rail after WaitClocks.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) wait_count <= 7'd0;
+    else if (run && tick && state == SETTLE && !biased && !wait_over) wait_count <= wait_count + 7'd1;
+  end
+
+  assign wait_over = wait_count == 7'(WaitClocks - 1);
+
   // The comparator latch decides at the rising edge, so it is read at the
   // falling edge. Comparing against 1 makes an x or z input read as 0.
   always_ff @(negedge clk or negedge rst_n) begin
@@ -60,6 +102,7 @@ module sith_trim (
   assign trial = 6'b000001 << bit_index;
   assign bit_end = tick && (state == SEARCH) && (count == 4'(BitClocks - 1));
   assign finish = bit_end && (bit_index == 3'd0);
+  assign bias_lost = run && tick && ((state == SEARCH && !ready_sync) || (state == SETTLE && wait_over));
 
   always_comb begin
     code_next = code & ~trial;
@@ -82,7 +125,11 @@ module sith_trim (
         SETTLE: begin
           // hold the last settling clock until ph reads 0, so every bit
           // starts in the same cell phase
-          if (count >= 4'(SettleClocks - 1) && !ph_q) begin
+          if (bias_lost) begin
+            state <= FINISHED;
+            done <= 1'b1;
+            rail <= 1'b1;
+          end else if (count >= 4'(SettleClocks - 1) && biased && !ph_q) begin
             state <= SEARCH;
             count <= 4'd0;
           end else if (count < 4'(SettleClocks)) begin
@@ -93,7 +140,13 @@ module sith_trim (
         SEARCH: begin
           crst <= 1'b0;
           count <= count + 4'd1;
-          if (bit_end) begin
+          if (bias_lost) begin
+            // bias lost during the search, the code is left where it is
+            state <= FINISHED;
+            crst <= 1'b1;
+            done <= 1'b1;
+            rail <= 1'b1;
+          end else if (bit_end) begin
             code <= code_next;
             count <= 4'd0;
             crst <= 1'b1;
@@ -114,7 +167,7 @@ module sith_trim (
   // Trim is a second stage beside run, so it rises on the same edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) trim <= 1'b0;
-    else if (tick) trim <= sync_first && !done && !finish;
+    else if (tick) trim <= sync_first && !done && !finish && !bias_lost;
   end
 
 endmodule

@@ -9,8 +9,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "bench", "trim_cosim_check.spice")
 VVP = os.path.join(ROOT, "build", "rtl", "sith_trim.vvp")
 
+RTL = os.path.join(ROOT, "rtl", "sith_trim.sv")
+
 # target, cmp held mid-rail, expected code and rail
 CASES = {1: (20, 0), 2: (63, 1), 3: (0, 1), 4: (63, 1), 5: (41, 0)}
+
+
+def timing():
+    """Integer localparams of sith_trim, so a change of timing needs no edit here."""
+    with open(RTL) as handle:
+        found = dict(re.findall(r"^\s*localparam int (\w+) = (\d+);", handle.read(), re.MULTILINE))
+    missing = {"SettleClocks", "BitClocks", "ReadyClocks"} - set(found)
+    assert not missing, f"{RTL} lacks {sorted(missing)}"
+    return {name: int(value) for name, value in found.items()}
 
 
 @pytest.fixture(scope="module")
@@ -36,4 +47,8 @@ def test_search_result(results, case):
     code, rail = CASES[case]
     assert results[case]["code"] == code
     assert results[case]["rail"] == rail
-    assert 46 <= results[case]["settle_clocks"] <= 47
+    # two synchronizer ticks, the bias hold-off, settling and six bits, and
+    # one more when ph holds the last settling clock
+    clocks = timing()
+    shortest = 2 + clocks["ReadyClocks"] + clocks["SettleClocks"] + 6 * clocks["BitClocks"]
+    assert shortest <= results[case]["settle_clocks"] <= shortest + 1

@@ -28,6 +28,11 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# bias ready
+# asynchronous and slow, taken through a two-flop synchronizer on ph ticks
+set_input_delay -clock clk 0 [get_ports bias_ready]
+set_false_path -from [get_ports bias_ready]
+
 # analog controls
 # the analog side takes these as changing at the edge, so they must settle
 # within 4 ns, a fifth of the period
