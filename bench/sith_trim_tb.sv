@@ -151,6 +151,15 @@ module sith_trim_tb;
     #(fraction * period) rst_n = 1'b1;
   endtask
 
+  // The search starts at the first edge at which ph falls once the settling
+  // count has run out and bias_ready, raised after clock ready, has passed
+  // its two-flop synchronizer and ready_clocks ticks.
+  function automatic int first_search_edge(input int ready);
+    int biased;
+    biased = ready + 3 + ready_clocks;
+    return (biased > settle_clocks + 2) ? biased : settle_clocks + 2;
+  endfunction
+
   // clocks from release, up to done, a time-out or the interrupt edge
   task automatic run_search(input int interrupt);
     int window_from, window_to;
@@ -165,11 +174,7 @@ module sith_trim_tb;
       @(posedge clk);
       edge_count++;
 
-      // The search starts at the first edge at which ph falls once the
-      // settling count has run out and bias_ready has passed its two-flop
-      // synchronizer and ready_clocks ticks.
-      if (edge_count == ((ready_edge + ready_clocks + 3 > settle_clocks + 2) ? ready_edge + ready_clocks + 3
-                                                                             : settle_clocks + 2)) begin
+      if (edge_count == first_search_edge(ready_edge)) begin
         start_edge = (ph === 1'b1) ? edge_count : edge_count + 1;
         window_from = override_first < 0 ? 0 : start_edge + bit_clocks * override_first;
         window_to = override_last < 0 ? start_edge : start_edge + bit_clocks * (override_last + 1);
@@ -455,7 +460,7 @@ module sith_trim_tb;
     // rises when the wait of WaitClocks from the second edge runs out.
     begin
       int first;
-      first = (ready_clocks + 3 > settle_clocks + 2) ? ready_clocks + 3 : settle_clocks + 2;
+      first = first_search_edge(0);
       bias_case("bias late 1 us", 25e6, 1.2, 25, 0, 0);
       bias_case("bias late 3 clocks", 25e6, -1.6, 3, 0, 0);
       bias_case("bias late 2 us", 50e6, 3.0, 100, 0, 0);

@@ -59,9 +59,11 @@ module sith_trim (
   end
 
   // bias-ready synchronizer and hold-off
-  // The bias lines keep settling for about 20 clocks after bias_ready rises
-  // (ss, -20 C, 25 MHz), so the search waits ReadyClocks ticks of it. The
-  // wait runs beside the settling count to keep the trim within 64 clocks.
+  // At ss, -20 C and 25 MHz the bias lines settle within 0.25 mV 22 clocks
+  // after bias_ready rises. The search starts three clocks after the hold-off
+  // runs out, so it waits ReadyClocks ticks of a synchronized bias_ready. The
+  // hold-off runs beside the settling count, because in series the trim would
+  // take more than 64 clocks.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ready_first <= 1'b0;

@@ -14,6 +14,8 @@ CELLS = ("a", "b")
 WINDOW = 2e-9
 GUARD = 1e-9
 VALID_BAND = 0.25e-6
+BIAS_BAND = 0.25e-3
+BIAS_LINES = ("pin", "vbp", "vbd", "vcn", "vcna", "vcnb")
 
 
 class MeasureError(Exception):
@@ -278,11 +280,24 @@ def trim(table):
     settle = math.ceil((dones[0] - releases[0]) / period - 0.25)
     bits = bit_clocks(table, releases[0], dones[0], period)
     final = code_at(table, dones[0] + 0.25 * period)
+    offsets = swept_offsets(table, records, dones[0], final)
+    best = min(offsets, key=lambda code: (abs(offsets[code]), code))
+    return {
+        "offset": offsets[final] * 1e6,
+        "offset_pretrim": pretrim * 1e6,
+        "settle_clocks": settle,
+        "shortest_bit": min(bits),
+        "code_error": abs(final - best),
+        "code": final,
+    }
 
+
+def swept_offsets(table, records, done, final):
+    """Offset of each code that the logic steps through after DONE, final-2 to final+2, in A."""
     # runs of one code after the trim, less the first sample of each; a sample
     # whose end-of-hold window sees the code change belongs to neither run
     runs = []
-    for record in (r for r in records if r[0] > dones[0]):
+    for record in (r for r in records if r[0] > done):
         code = code_at(table, record[2] - GUARD - WINDOW)
         if code != code_at(table, record[2] - GUARD):
             runs.append((None, []))
@@ -303,15 +318,91 @@ def trim(table):
     expected = {code for code in range(final - 2, final + 3) if 0 <= code <= 63}
     if set(offsets) != expected:
         raise MeasureError(f"codes after the trim {sorted(offsets)} are not {sorted(expected)}")
-    best = min(offsets, key=lambda code: (abs(offsets[code]), code))
-    return {
-        "offset": offsets[final] * 1e6,
-        "offset_pretrim": pretrim * 1e6,
-        "settle_clocks": settle,
-        "shortest_bit": min(bits),
-        "code_error": abs(final - best),
+    return offsets
+
+
+def bias_settled(table, start, stop, period):
+    """Start of the first window from which every bias line stays within BIAS_BAND of its
+    value in the last window before stop.
+
+    A window is two clock periods, one of each cell, because the cascode lines
+    alternate by about 0.5 mV from one period to the next. The search's code
+    steps kick the lines by up to 0.6 mV, so stop is taken at the search start.
+    """
+    time = table["time"]
+    frame = 2 * period
+    count = int((stop - start) // frame)
+    if count < 2:
+        raise MeasureError("fewer than two frames between the reference's arrival and DONE")
+    starts = stop - frame * np.arange(count, 0, -1)
+    settled = float(starts[0])
+    for line in BIAS_LINES:
+        means = np.array([window_mean(time, table[line], first, first + frame) for first in starts])
+        outside = np.nonzero(np.abs(means - means[-1]) > BIAS_BAND)[0]
+        if outside.size:
+            settled = max(settled, float(starts[outside[-1]] + frame))
+    return settled
+
+
+def iref_late(table):
+    """Trim with the reference arriving after release, or never.
+
+    Times are taken from the stimulus: the reference's arrival is the moment the
+    bench lets its current through, and clocks are counted from there or from
+    READY. The supply current is the mean over the last ten clock periods.
+    """
+    release = constant(table, "release")
+    arrival = constant(table, "arrival")
+    time = table["time"]
+    records = samples(table)
+    period = clock_period(records)
+    half = 0.5 * float(np.max(table["vdd"]))
+
+    dones = crossings(time, table["done"], half, "rise")
+    if dones.size != 1 or dones[0] < release or np.any(crossings(time, table["done"], half, "fall") > dones[0]):
+        raise MeasureError("expected DONE to rise once after the reset release and stay high")
+    done = dones[0]
+    flagged = int(np.interp(done + 0.25 * period, time, table["rail"]) > half)
+    final = code_at(table, done + 0.25 * period)
+    figures = {
+        "done_clocks": (done - release) / period,
+        "rail": flagged,
         "code": final,
     }
+
+    rises = crossings(time, table["ready"], half, "rise")
+    if np.any(rises < arrival) or np.interp(arrival, time, table["ready"]) > half:
+        raise MeasureError("READY was high before the reference arrived")
+    if arrival < time[-1]:
+        if rises.size == 0:
+            raise MeasureError("READY never rose after the reference arrived")
+        crst_falls = crossings(time, table["crst"], half, "fall")
+        crst_falls = crst_falls[crst_falls > rises[-1]]
+        if crst_falls.size == 0:
+            raise MeasureError("no search began after READY rose")
+        start = crst_falls[0]
+        settled = bias_settled(table, arrival, start, period)
+        # the lines' level before the search against their level before DONE
+        frame = 2 * period
+        drift = max(abs(window_mean(time, table[line], start - frame, start) - window_mean(time, table[line], done - frame, done))
+                    for line in BIAS_LINES)
+        figures["ready_delay"] = (rises[0] - arrival) * 1e9
+        figures["ready_rises"] = int(rises.size)
+        figures["bias_settle_clocks"] = (settled - rises[0]) / period
+        figures["search_after_ready"] = (start - rises[-1]) / period
+        figures["search_margin"] = (start - settled) / period
+        figures["bias_drift"] = drift * 1e3
+        if not flagged:
+            offsets = swept_offsets(table, records, done, final)
+            best = min(offsets, key=lambda code: (abs(offsets[code]), code))
+            figures["code_error"] = abs(final - best)
+            figures["offset"] = offsets[final] * 1e6
+    else:
+        figures["ready_rises"] = int(rises.size)
+
+    last = time[-1] - 10 * period
+    figures["supply_end"] = window_mean(time, table["supply"], last, time[-1]) * 1e6
+    return figures
 
 
 def edges(table):
@@ -366,6 +457,8 @@ BENCHES = {
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
     "edges": (edges, ["time"]),
+    "iref_late": (iref_late, RECORD + ["release", "arrival", "supply", "done", "rail", "crst", "vdd", "ready", *BIAS_LINES]
+                  + [f"d{bit}" for bit in range(6)]),
     "trim": (trim, RECORD + ["pre_start", "pre_stop", "rstn", "done", "crst", "vdd"] + [f"d{bit}" for bit in range(6)]),
 }
 

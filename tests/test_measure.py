@@ -131,3 +131,79 @@ def test_trim_judges_each_code_on_its_last_run():
     figures = measure.trim(table)
     assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
     assert figures["code_error"] == 1
+
+
+def late_table(arrival=0.30e-6, ready_edges=(0.50e-6,), settle=0.60e-6):
+    """The trim case with the reference arriving at 0.30 us, READY rising at 0.50 us,
+    every bias line stepping by 10 mV to its final value at 0.60 us, and the
+    supply at 100 uA until 1 us and 120 uA after."""
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    time = table["time"]
+    vdd = float(np.max(table["vdd"]))
+    table["release"] = np.full_like(time, 0.24e-6)
+    table["arrival"] = np.full_like(time, arrival)
+    ready = np.zeros_like(time)
+    for number, edge in enumerate(ready_edges):
+        ready = np.where(time >= edge, vdd if number % 2 == 0 else 0.0, ready)
+    table["ready"] = ready
+    table["rail"] = np.zeros_like(time)
+    table["supply"] = np.where(time < 1e-6, 100e-6, 120e-6)
+    for number, line in enumerate(measure.BIAS_LINES):
+        final = 0.4 + 0.1 * number
+        table[line] = np.where(time < settle, final + 0.01 * (-1) ** number, final)
+    return table
+
+
+def test_iref_late_known_answer():
+    figures = measure.iref_late(late_table())
+    assert figures["ready_delay"] == pytest.approx(200.0, abs=5.0)
+    assert figures["ready_rises"] == 1
+    # the search starts at 0.6803 us, and the two-period windows counted back
+    # from there put the step inside the one that ends at 0.6003 us
+    assert figures["bias_settle_clocks"] == pytest.approx(2.51, abs=0.15)
+    assert figures["search_after_ready"] == pytest.approx(4.51, abs=0.15)
+    assert figures["search_margin"] == pytest.approx(2.0, abs=0.15)
+    assert figures["bias_drift"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["supply_end"] == pytest.approx(120.0, abs=1e-3)
+    assert figures["code"] == 20
+    assert figures["code_error"] == 1
+    assert figures["rail"] == 0
+    assert figures["done_clocks"] == pytest.approx((2.0805 - 0.24) / 0.04, abs=0.01)
+
+
+def test_iref_late_counts_from_the_last_ready_rise():
+    figures = measure.iref_late(late_table(ready_edges=(0.50e-6, 0.54e-6, 0.58e-6)))
+    assert figures["ready_rises"] == 2
+    assert figures["ready_delay"] == pytest.approx(200.0, abs=5.0)
+    assert figures["search_after_ready"] == pytest.approx(2.51, abs=0.15)
+    assert figures["bias_settle_clocks"] == pytest.approx(2.51, abs=0.15)
+
+
+@pytest.mark.parametrize("settle", [0.70e-6, 1.5e-6])
+def test_iref_late_lines_moving_in_the_search_drift(settle):
+    # lines 4 and 5 step by 10 mV, up and down
+    figures = measure.iref_late(late_table(settle=settle))
+    assert figures["bias_drift"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_iref_absent_reports_the_flag():
+    table = late_table(arrival=10.0, ready_edges=())
+    table["rail"] = np.where(table["done"] > 0.9, 1.8, 0.0)
+    figures = measure.iref_late(table)
+    assert figures["rail"] == 1
+    assert figures["ready_rises"] == 0
+    assert "code_error" not in figures and "ready_delay" not in figures
+
+
+@pytest.mark.parametrize("ready_edges, message", [((), "never rose"), ((0.2e-6,), "before the reference")])
+def test_iref_late_bad_ready_fails(ready_edges, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.iref_late(late_table(ready_edges=ready_edges))
+
+
+def test_iref_late_without_ready_column_fails():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "iref_late",
+                             os.path.join(CASES, "trim_best_above.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing columns" in result.stderr

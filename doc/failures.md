@@ -112,3 +112,11 @@ The model's first default parameters mixed units (k = 6000 where the code took A
 ## Doubled clock edge at the reset release
 
 The logic bench repeats every logic clock edge 21 ps later, as ngspice was seen to do (Logic clock edges delivered twice, above). The sequencer stepped once per period, but the reset synchronizer and the TRIM register were not gated by the tick, so a repeated first edge after the release raised TRIM one clock early and could start the search a clock early, ending it after 45 clocks instead of 46 or 47 (5 failed checks in three cases). Both now advance only on a tick, and the register that holds PH for the tick follows PH through reset as well, so the first edge after the release is a tick whatever the divider's phase. The clock counts of every other case are unchanged.
+
+## Bias-ready leak device
+
+The leak that holds the bias-ready sense node low without a reference was first drawn as one nfet of w=0.42 with its gate at VDD. At l=20 it drew 1.98 uA at tt, more than the 1.25 uA margin between the two copies, so READY stayed low at 10 uA (bias_ready bench, schematic). Longer single devices (l=60 and l=100 at w=0.42 and w=0.5) have no model bin in the kit and stopped ngspice. The leak is now four w=0.5 l=20 nfets in series, 0.67 uA (ss) to 0.95 uA (ff), which puts the threshold between 2.4 and 3.4 uA of IREF.
+
+## Bias hold-off ahead of the settling count
+
+The hold-off was first placed in series with the settling count, so that the settling clocks started only after READY had been high for ReadyClocks ticks. At ss the bias lines need about 20 clocks after READY rises (iref_late bench, schematic), and a trim with the reference present from the start then took 2 + 20 + 8 + 36 = 66 clocks, above the 64 of the trim_clocks row. The hold-off cannot run during reset, because its counter must be cleared by RSTN to stay free of unknown states. It now runs beside the settling count, and the search starts when both have run out, 59 or 60 clocks after the release.
