@@ -45,7 +45,7 @@ xcvcnb VCNB VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf, kick down to 60 %,
 * at a few ua of IREF. Two inverters square the slow edge for the logic.
 xrdp sense VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
 xrdn sense IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth unit, 1.25 ua
-xrdl1 sense VDD leak1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series, about 0.4 ua, the kit has no longer bin at this width
+xrdl1 sense VDD leak1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series, 0.7 to 0.95 ua; no single nfet this long has a model bin
 xrdl2 leak1 VDD leak2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrdl3 leak2 VDD leak3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrdl4 leak3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
