@@ -60,10 +60,10 @@ module sith_trim (
 
   // bias-ready synchronizer and hold-off
   // At ss, -20 C and 25 MHz the bias lines settle within 0.25 mV 22 clocks
-  // after bias_ready rises. The search starts three clocks after the hold-off
-  // runs out, so it waits ReadyClocks ticks of a synchronized bias_ready. The
-  // hold-off runs beside the settling count, because in series the trim would
-  // take more than 64 clocks.
+  // after bias_ready rises. The search can start ReadyClocks + 3 clocks after
+  // that rise, two for the synchronizer and one to decide. The hold-off runs
+  // beside the settling count, because in series the trim would take more
+  // than 64 clocks.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ready_first <= 1'b0;
