@@ -123,4 +123,4 @@ The hold-off was first placed in series with the settling count, so that the set
 
 ## Trim code error at ss after the bias-ready devices
 
-With the bias-ready detector in sith_bias, the trim bench at ss ended 2 codes from the best code in 3 of 5 mismatch samples (seed 1) and in 2 of 5 (seed 2), with offsets after trim of -0.06 to -0.20 uA (schematic blocks, extracted core). The release before it gave 1 in all 5 samples of seed 2. Without mismatch both read code 50, offset -0.078 uA and code error 1, and the bias lines of the two sith_bias versions agree within 1 pV at every corner at 10 uA. The hold-off is not the cause, because the same netlist with ReadyClocks set to 0 gives the same codes to 0.1 nA. The same devices placed as a separate subcircuit after every other block of sith_top gave code errors of 0 and 1 (seed 1). The circuit is the same in both places and only the order of the mismatch draws differs, so the row holds at ss only for some draws. It is left as it is here; the comparator's threshold at ss decides it.
+With the bias-ready detector in sith_bias, the trim bench at ss ended 2 codes from the best code in 3 of 5 mismatch samples (seed 1) and in 2 of 5 (seed 2), with offsets after trim of -0.06 to -0.20 uA (schematic blocks, extracted core). The release before it gave 1 in all 5 samples of seed 2. Without mismatch both read code 50, offset -0.078 uA and code error 1, and the bias lines of the two sith_bias versions agree within 3 pV at every corner at 10 uA. The hold-off is not the cause, because the same netlist with ReadyClocks set to 0 gives the same codes, and offsets within 0.01 nA. The same devices placed as a separate subcircuit after every other block of sith_top gave code errors of 0 and 1 (seed 1). The circuit is the same in both places and only the order of the mismatch draws differs, so the row holds at ss only for some draws. It is left as it is here; the comparator's threshold at ss decides it.
