@@ -47,8 +47,10 @@ def test_search_result(results, case):
     code, rail = CASES[case]
     assert results[case]["code"] == code
     assert results[case]["rail"] == rail
-    # two synchronizer ticks, the bias hold-off, settling and six bits, and
-    # one more when ph holds the last settling clock
+    # two synchronizer ticks, the longer of settling and the bias hold-off
+    # with its deciding clock, six bits, and one more when ph holds the last
+    # settling clock
     clocks = timing()
-    shortest = 2 + clocks["ReadyClocks"] + clocks["SettleClocks"] + 6 * clocks["BitClocks"]
+    start = max(clocks["SettleClocks"], clocks["ReadyClocks"] + 1)
+    shortest = 2 + start + 6 * clocks["BitClocks"]
     assert shortest <= results[case]["settle_clocks"] <= shortest + 1
