@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 0.5p
-xbias vdd 0 iref vbp vbd vcn vcna vcnb sith_bias
+xbias vdd 0 iref vbp vbd vcn vcna vcnb ready sith_bias
 iin 0 pin {iin}
 rin pin 0 5meg
 cin pin 0 1p

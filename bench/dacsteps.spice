@@ -8,7 +8,7 @@ rref iref_source 0 10meg
 cref iref_source 0 0.5p
 vsense_iref iref_source iref 0
 
-xbias vdd 0 iref vbp vbd vcn vcna vcnb sith_bias
+xbias vdd 0 iref vbp vbd vcn vcna vcnb ready sith_bias
 
 * comparator in reset, its integrator input at the trip point
 xcmp vdd 0 y_cmp iout_cmp vdd vdd vdd 0 cmp iref vbp vbd vcn sum sum sith_cmp

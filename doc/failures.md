@@ -120,3 +120,15 @@ With the gate switch halved (nfet and pfet w=4, dummies w=2) on the drawn core, 
 ## Memory gate bars over the other cell's poly
 
 Each memory gate bar spanned the whole memory row and crossed the 16 poly ends of the other cell, which coupled GMA and GMB by 2.62 fF. The gates of each cell now end 0.15 um past the diffusion on the other cell's side, and the bars sit 0.5 um past the diffusion instead of 0.3 um. Shortening the poly alone brought the coupling to 1.50 fF and moving the bars to 1.33 fF. The rest comes through the neighbouring fingers of the interleaved row, which the common centroid needs.
+
+## Bias-ready leak device
+
+The leak that holds the bias-ready sense node low without a reference was first drawn as one nfet of w=0.42 with its gate at VDD. At l=20 it drew 1.98 uA at tt, more than the 1.25 uA margin between the two copies, so READY stayed low at 10 uA (bias_ready bench, schematic). Longer single devices (l=60 and l=100 at w=0.42 and w=0.5) have no model bin in the kit and stopped ngspice. The leak is now four w=0.5 l=20 nfets in series, 0.67 uA (ss) to 0.95 uA (ff), which puts the threshold between 2.4 and 3.4 uA of IREF.
+
+## Bias hold-off ahead of the settling count
+
+The hold-off was first placed in series with the settling count, so that the settling clocks started only after READY had been high for ReadyClocks ticks. At ss the bias lines need about 20 clocks after READY rises (iref_late bench, schematic), and a trim with the reference present from the start then took 2 + 20 + 8 + 36 = 66 clocks, above the 64 of the trim_clocks row. The hold-off cannot run during reset, because its counter must be cleared by RSTN to stay free of unknown states. It now runs beside the settling count, and the search starts when both have run out, 59 or 60 clocks after the release.
+
+## Trim code error at ss after the bias-ready devices
+
+With the bias-ready detector in sith_bias, the trim bench at ss ended 2 codes from the best code in 3 of 5 mismatch samples (seed 1) and in 2 of 5 (seed 2), with offsets after trim of -0.06 to -0.20 uA (schematic blocks, extracted core). The release before it gave 1 in all 5 samples of seed 2. Without mismatch both read code 50, offset -0.078 uA and code error 1, and the bias lines of the two sith_bias versions agree within 3 pV at every corner at 10 uA. The hold-off is not the cause, because the same netlist with ReadyClocks set to 0 gives the same codes, and offsets within 0.01 nA. The same devices placed as a separate subcircuit after every other block of sith_top gave code errors of 0 and 1 (seed 1). The circuit is the same in both places and only the order of the mismatch draws differs, so the row holds at ss only for some draws. It is left as it is here; the comparator's threshold at ss decides it.
