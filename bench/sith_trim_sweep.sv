@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-// After the search, the code is held for twelve clocks, while the output path
-// settles from the trim, and then stepped through final-2 to final+2, four
-// clocks each, so the bench can find the best code.
+// After the search, the final code is held for four clocks and then stepped
+// through final-2 to final+2, four clocks each, so the bench can find the best
+// code and see how soon after DONE the output is settled.
 module sith_trim_sweep (
   input  logic [3:0] din,
   output logic [9:0] dout
@@ -42,7 +42,7 @@ module sith_trim_sweep (
       step_clocks <= '0;
       step <= '0;
     end else if (done && step < 3'd6 && (din[3] ^ ph_q)) begin
-      if (step_clocks == ((step == 3'd0) ? 6'd11 : 6'd3)) begin
+      if (step_clocks == 6'd3) begin
         step_clocks <= '0;
         step <= step + 3'd1;
       end else begin

@@ -2,7 +2,7 @@ sith trim at zero input, code 32 before it and final-2 to final+2 after it
 
 .param fclk=25e6
 .param trelease={8.25/fclk}
-.param tend={trelease + 84/fclk}
+.param tend={trelease + 76/fclk}
 
 .csparam pre_start_time={2/fclk}
 .csparam pre_stop_time={8/fclk}

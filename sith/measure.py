@@ -304,8 +304,18 @@ def trim(table):
     if set(offsets) != expected:
         raise MeasureError(f"codes after the trim {sorted(offsets)} are not {sorted(expected)}")
     best = min(offsets, key=lambda code: (abs(offsets[code]), code))
+
+    # the second sample after DONE against its own cell's error on the final
+    # code's last run
+    after = [r for r in records if r[0] > dones[0]][:2]
+    if len(after) < 2 or any(code_at(table, r[2] - GUARD) != final for r in after):
+        raise MeasureError("the first two samples after DONE are not at the final code")
+    settled = groups[final]
+    reference = {cell: float(np.mean([r[3] - r[4] for r in settled if r[1] == cell])) for cell in CELLS}
+    second = after[1][3] - after[1][4] - reference[after[1][1]]
     return {
         "offset": offsets[final] * 1e6,
+        "after_done_2": second * 1e6,
         "offset_pretrim": pretrim * 1e6,
         "settle_clocks": settle,
         "shortest_bit": min(bits),
@@ -360,9 +370,29 @@ def clamp(table):
     return figures
 
 
+def cmpthreshold(table):
+    """Dynamic threshold of the comparator against its dc threshold, in held current above zero scale.
+
+    The bench's search ends on the input at which the comparator's decision
+    turns, and then holds that input with trim low. The held value there, mean
+    of both cells, is the threshold that the trim sees.
+    """
+    start = constant(table, "samples_start")
+    static = constant(table, "static_threshold")
+    level = constant(table, "stimulus")
+    chosen = select(samples(table), start, table["time"][-1])
+    dynamic = (level + both_cells(chosen)) * 1e6
+    return {
+        "static_threshold": static,
+        "dynamic_threshold": dynamic,
+        "threshold_difference": dynamic - static,
+    }
+
+
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
+    "cmpthreshold": (cmpthreshold, RECORD + ["static_threshold", "samples_start"]),
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
     "edges": (edges, ["time"]),

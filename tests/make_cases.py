@@ -236,6 +236,13 @@ def clamp_case(name, frames):
     write(name, data)
 
 
+def threshold_case(name):
+    error = lambda t, cell: -1.0e-6 if cell == "a" else -1.3e-6
+    columns = {"static_threshold": lambda t: 0.02, "samples_start": lambda t: 4 * PERIOD}
+    data, _ = table(8, lambda t: 1.2e-6, error, columns)
+    write(name, data)
+
+
 def broken_cases():
     with open(os.path.join(CASES, "channel_known.txt")) as handle:
         lines = handle.readlines()
@@ -262,5 +269,6 @@ if __name__ == "__main__":
     trim_case("trim_best_above.txt", 20, 21, [6, 6, 6, 6, 6, 6])
     trim_case("trim_best_below.txt", 20, 18, [6, 6, 5, 6, 6, 6])
     clamp_case("clamp_known.txt", 19)
+    threshold_case("threshold_known.txt")
     clamp_case("clamp_short.txt", 17)
     broken_cases()

@@ -131,3 +131,34 @@ def test_trim_judges_each_code_on_its_last_run():
     figures = measure.trim(table)
     assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
     assert figures["code_error"] == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.8e-6, 0.3e-6), (-0.2e-6, -0.6e-6)])
+def test_trim_second_sample_after_done(first, second):
+    # each of the first two samples after DONE carries its own settling error
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    half = 0.5 * float(np.max(table["vdd"]))
+    done = measure.crossings(table["time"], table["done"], half, "rise")[0]
+    after = [r for r in measure.samples(table) if r[0] > done][:2]
+    for record, extra in zip(after, (first, second)):
+        inside = (table["time"] > record[0]) & (table["time"] < record[2] + 0.1e-9)
+        table["iout"] = table["iout"] + np.where(inside, extra, 0.0)
+    figures = measure.trim(table)
+    assert figures["after_done_2"] == pytest.approx(second * 1e6, abs=1e-4)
+    assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
+
+
+def test_cmpthreshold_known_answer():
+    # stimulus 1.2 uA, cells -1.0 and -1.3 uA, so 0.05 uA above zero scale
+    figures = run("cmpthreshold", "threshold_known.txt")
+    assert figures["dynamic_threshold"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["static_threshold"] == pytest.approx(0.02, abs=1e-9)
+    assert figures["threshold_difference"] == pytest.approx(0.03, abs=1e-4)
+
+
+def test_cmpthreshold_without_static_fails():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "cmpthreshold", os.path.join(CASES, "channel_known.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing columns" in result.stderr

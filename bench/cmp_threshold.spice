@@ -1,0 +1,135 @@
+sith comparator threshold in the channel's trim mode, against its dc threshold
+
+.param fclk=25e6
+.param bit_clocks=6
+.param settle_clocks=6
+
+* crst falls where sith_trim releases it, at a falling clock edge, and the
+* decision is read where the logic samples cmp for the end of the bit
+.param edge=110p
+.param release={(settle_clocks + 0.5)/fclk + edge}
+.param read={(settle_clocks + bit_clocks - 1.5)/fclk + edge}
+.param bit_end={read + 2n}
+.param held_end={10/fclk}
+.csparam bit_end={bit_end}
+.csparam held_end={held_end}
+.csparam read={read}
+.csparam half_vdd={vdd/2}
+.csparam full_vdd={vdd}
+.csparam samples_from={4/fclk}
+
+vdd vdd 0 {vdd}
+
+* clock, reference, input and output as in the channel's fixture
+vclk clk_source 0 pulse(0 {vdd} 0 200p 200p {0.5/fclk-200p} {1/fclk})
+rclk clk_source clk 1k
+
+iref 0 iref_source 10u
+rref iref_source 0 10meg
+cref iref_source 0 0.5p
+vsense_iref iref_source iref 0
+
+iin 0 iin_stimulus 0
+vsense_stimulus iin_stimulus iin_source 0
+rin iin_source 0 5meg
+cin iin_source 0 1p
+vsense_iin iin_source iin 0
+
+vhalf half 0 {vdd/2}
+rload half iout_load 1k
+cload iout_load 0 0.5p
+vsense_iout iout_load iout 0
+
+.include ../ip/sith_top.spice
+.include ../ip/sith_core.spice
+xdut vdd 0 clk iref iin iout ph cmp trim crst d5 d4 d3 d2 d1 d0 sith_top
+
+* logic pins as the bridges drive them: code 32, trim and crst from sources
+vtrim trim_b 0 {vdd}
+rtrim trim_b trim 2k
+vcrst crst_b 0 pwl(0 {vdd} {release} {vdd} {release+150p} 0)
+rcrst crst_b crst 2k
+vd5 d5 0 {vdd}
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+cph ph 0 5f
+ccmp cmp 0 5f
+
+* A second sith_cmp with its own bias, at dc, as the model's fit finds its
+* threshold: window open, integrator in reset, the held current sunk from y.
+iref_dc 0 iref_dc_source 10u
+rref_dc iref_dc_source 0 10meg
+vsense_iref_dc iref_dc_source iref_dc 0
+xbias_dc vdd 0 iref_dc vbp_dc vbd_dc vcn_dc vcna_dc vcnb_dc sith_bias
+iheld_dc y_dc 0 10u
+xcmp_dc vdd 0 y_dc iout_dc full full full 0 cmp_dc iref_dc vbp_dc vbd_dc vcn_dc sum_dc sum_dc sith_cmp
+vfull full 0 {vdd}
+rload_dc half iout_dc 1k
+ccmp_dc cmp_dc 0 5f
+
+.options method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* static threshold, where the reset switch carries nothing
+dc iheld_dc 9.8u 10.3u 0.005u
+let across = v(sum_dc) - v(xcmp_dc.out)
+meas dc held when across=0
+meas dc zero find i(vsense_iref_dc) when across=0
+let static = (held - zero)*1e6
+set static = "$&static"
+
+* The channel's held value at zero input, with trim low, puts the search's
+* first level near the threshold.
+alter vtrim dc = 0
+tran 50p $&held_end 0 200p
+meas tran iout_mean avg i(vsense_iout) from=$&samples_from to=$&held_end
+meas tran zero_mean avg i(vsense_iref) from=$&samples_from to=$&held_end
+let first = $static*1e-6 - (iout_mean - zero_mean)
+set level = "$&first"
+
+* bisection over six input levels, with trim high and the real bit timing; a
+* high decision means the held current reads above the reference
+alter vtrim dc = $&full_vdd
+set step = 0.16e-6
+set trial = 0
+while $trial < 6
+  alter iin dc = $level
+  tran 50p $&bit_end 0 200p
+  meas tran decision find v(cmp) at=$&read
+  if decision > half_vdd
+    let next = $level - $step
+  else
+    let next = $level + $step
+  end
+  let half_step = $step/2
+  let count = $trial + 1
+  set level = "$&next"
+  set step = "$&half_step"
+  set trial = "$&count"
+end
+
+* the held value at the threshold's input, with trim low, for the measurement
+alter vtrim dc = 0
+alter iin dc = $level
+tran 50p $&held_end 0 200p
+let ga = v(xdut.ga)
+let gb = v(xdut.gb)
+let ya = v(xdut.ya)
+let yb = v(xdut.yb)
+let iout = i(vsense_iout)
+let stimulus = i(vsense_stimulus)
+let iin = i(vsense_iin)
+let iref = i(vsense_iref)
+let static_threshold = ga*0 + $static
+let samples_start = ga*0 + samples_from
+wrdata cmpthreshold.txt ga gb ya yb iout stimulus iin iref static_threshold samples_start
+.endc
+.end
