@@ -4,10 +4,10 @@ sith comparator threshold in the channel's trim mode, against its dc threshold
 .param bit_clocks=6
 .param settle_clocks=6
 
-* crst falls where sith_trim releases it, at a falling clock edge, and the
-* decision is read where the logic samples cmp for the end of the bit
+* crst falls where sith_trim releases it, and the decision is read where the
+* logic samples cmp for the end of the bit
 .param edge=110p
-.param release={(settle_clocks + 0.5)/fclk + edge}
+.param release={settle_clocks/fclk + edge}
 .param read={(settle_clocks + bit_clocks - 1.5)/fclk + edge}
 .param bit_end={read + 2n}
 .param held_end={10/fclk}

@@ -27,7 +27,6 @@ module sith_trim (
   logic [5:0] code_next;
   logic       bit_end;
   logic       finish;
-  logic       reset_bit;
 
   // ph toggles once per clock period, shortly after the edge. Every register
   // that counts clocks advances only on a tick, where ph differs from its
@@ -75,7 +74,7 @@ module sith_trim (
       count <= 4'd0;
       bit_index <= 3'd5;
       code <= 6'b100000;
-      reset_bit <= 1'b1;
+      crst <= 1'b1;
       done <= 1'b0;
       rail <= 1'b0;
     end else if (run && tick) begin
@@ -92,12 +91,12 @@ module sith_trim (
         end
 
         SEARCH: begin
-          reset_bit <= 1'b0;
+          crst <= 1'b0;
           count <= count + 4'd1;
           if (bit_end) begin
             code <= code_next;
             count <= 4'd0;
-            reset_bit <= 1'b1;
+            crst <= 1'b1;
             bit_index <= bit_index - 3'd1;
             if (finish) begin
               state <= FINISHED;
@@ -110,15 +109,6 @@ module sith_trim (
         default: ;
       endcase
     end
-  end
-
-  // CRST follows the sequencer half a clock late, so the integrator is closed
-  // at a window opening and released at the next one. Released at the rising
-  // edge, it let go while the window switch was still turning off, and kept
-  // that switch's charge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) crst <= 1'b1;
-    else crst <= reset_bit;
   end
 
   // Trim is a second stage beside run, so it rises on the same edge.
