@@ -10,13 +10,17 @@ sith comparator threshold in the channel's trim mode, against its dc threshold
 .param release={settle_clocks/fclk + edge}
 .param read={(settle_clocks + bit_clocks - 1.5)/fclk + edge}
 .param bit_end={read + 2n}
-.param held_end={10/fclk}
+.param held_end={10.5/fclk}
 .csparam bit_end={bit_end}
 .csparam held_end={held_end}
 .csparam read={read}
 .csparam half_vdd={vdd/2}
 .csparam full_vdd={vdd}
 .csparam samples_from={4/fclk}
+.csparam held_a_from={9/fclk - 2.5n}
+.csparam held_a_to={9/fclk - 0.5n}
+.csparam held_b_from={10/fclk - 2.5n}
+.csparam held_b_to={10/fclk - 0.5n}
 
 vdd vdd 0 {vdd}
 
@@ -90,9 +94,10 @@ set static = "$&static"
 * first level near the threshold.
 alter vtrim dc = 0
 tran 50p $&held_end 0 200p
-meas tran iout_mean avg i(vsense_iout) from=$&samples_from to=$&held_end
-meas tran zero_mean avg i(vsense_iref) from=$&samples_from to=$&held_end
-let first = $static*1e-6 - (iout_mean - zero_mean)
+meas tran held_a avg i(vsense_iout) from=$&held_a_from to=$&held_a_to
+meas tran held_b avg i(vsense_iout) from=$&held_b_from to=$&held_b_to
+meas tran zero_mean avg i(vsense_iref) from=$&held_a_from to=$&held_b_to
+let first = $static*1e-6 - (0.5*(held_a + held_b) - zero_mean)
 set level = "$&first"
 
 * bisection over six input levels, with trim high and the real bit timing; a
@@ -100,12 +105,15 @@ set level = "$&first"
 alter vtrim dc = $&full_vdd
 set step = 0.16e-6
 set trial = 0
+set highs = 0
 while $trial < 6
   alter iin dc = $level
   tran 50p $&bit_end 0 200p
   meas tran decision find v(cmp) at=$&read
   if decision > half_vdd
     let next = $level - $step
+    let high_count = $highs + 1
+    set highs = "$&high_count"
   else
     let next = $level + $step
   end
@@ -130,6 +138,7 @@ let iin = i(vsense_iin)
 let iref = i(vsense_iref)
 let static_threshold = ga*0 + $static
 let samples_start = ga*0 + samples_from
-wrdata cmpthreshold.txt ga gb ya yb iout stimulus iin iref static_threshold samples_start
+let decisions_high = ga*0 + $highs
+wrdata cmpthreshold.txt ga gb ya yb iout stimulus iin iref static_threshold samples_start decisions_high
 .endc
 .end

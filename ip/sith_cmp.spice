@@ -32,7 +32,7 @@ xsgp steer_gate trim_on steer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 * steering gate level, trip point plus the output nfet's vgs at 10 ua
 xsrc steer VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
 xsd steer steer steer_base VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ xout at 30 ua, mid-scale, so y sits near the trip point
-xsb steer_base steer_base VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ amplifier replica
+xsb steer_base steer_base VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ amplifier replica, same current density
 
 * keep-alive, into the input node while trim is low
 * The copy's current is steered to the supply during the trim rather than cut
@@ -54,24 +54,34 @@ xrefsc input VBP input_top VDD sky130_fd_pr__pfet_01v8 w=512 l=2 ad=148.5 as=148
 
 * window
 xws input window SUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwsd SUM window_n SUM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy, takes back the charge xws leaves on sum
 xwd input window_n dump VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator
-xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ area so the dump replica matches within a few mv
-xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
+xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four times the gm on a quarter of the gate, see below
+xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit, 10 ua
 xcf SUM out sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, 0.02 ua over four windows gives 40 mv
 xrst SUM reset out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsd SUM reset_n SUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy for the charge that xrst leaves on sum as it opens
 
 * replicas of the amplifier at its trip point
-xdn dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xdp dump VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn trip trip VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ quiet reference for the latch
-xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdp dump VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xtn trip trip VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ quiet reference for the latch
+xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* preamplifier
+* The latch sits behind a stage of its own, because its precharge at every
+* window opening kicked out and sum by 35 mv while sum joined the input node.
+xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ amplifier's w/l at a tenth of its gate load
+xqb pre_b trip VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm, 0.4 v at 2.5 ua, so the latch inputs sit near 1.2 v even at ss
+xqlb pre_b VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125
 
 * clocked latch, out above trip reads high
 xlt tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla side_a out tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long enough for a few mv of offset
-xlb side_b trip tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla side_a pre_b tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long enough for a few mv of offset
+xlb side_b pre_a tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna lat_a lat_b side_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb lat_b lat_a side_b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa lat_a lat_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

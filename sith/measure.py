@@ -14,6 +14,7 @@ CELLS = ("a", "b")
 WINDOW = 2e-9
 GUARD = 1e-9
 VALID_BAND = 0.25e-6
+THRESHOLD_LEVELS = 6
 
 
 class MeasureError(Exception):
@@ -379,6 +380,9 @@ def cmpthreshold(table):
     """
     start = constant(table, "samples_start")
     static = constant(table, "static_threshold")
+    highs = constant(table, "decisions_high")
+    if highs < 0.5 or highs > THRESHOLD_LEVELS - 0.5:
+        raise MeasureError(f"the search read the same decision at all {THRESHOLD_LEVELS} levels, so it did not bracket the threshold")
     level = constant(table, "stimulus")
     chosen = select(samples(table), start, table["time"][-1])
     dynamic = (level + both_cells(chosen)) * 1e6
@@ -392,7 +396,7 @@ def cmpthreshold(table):
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
-    "cmpthreshold": (cmpthreshold, RECORD + ["static_threshold", "samples_start"]),
+    "cmpthreshold": (cmpthreshold, RECORD + ["static_threshold", "samples_start", "decisions_high"]),
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
     "edges": (edges, ["time"]),

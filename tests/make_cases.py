@@ -238,7 +238,7 @@ def clamp_case(name, frames):
 
 def threshold_case(name):
     error = lambda t, cell: -1.0e-6 if cell == "a" else -1.3e-6
-    columns = {"static_threshold": lambda t: 0.02, "samples_start": lambda t: 4 * PERIOD}
+    columns = {"static_threshold": lambda t: 0.02, "samples_start": lambda t: 4 * PERIOD, "decisions_high": lambda t: 3}
     data, _ = table(8, lambda t: 1.2e-6, error, columns)
     write(name, data)
 

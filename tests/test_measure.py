@@ -162,3 +162,11 @@ def test_cmpthreshold_without_static_fails():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "missing columns" in result.stderr
+
+
+@pytest.mark.parametrize("highs", [0, 6])
+def test_cmpthreshold_unbracketed_fails(highs):
+    table = measure.read_table(os.path.join(CASES, "threshold_known.txt"), measure.BENCHES["cmpthreshold"][1])
+    table["decisions_high"] = np.full_like(table["time"], highs)
+    with pytest.raises(measure.MeasureError, match="did not bracket"):
+        measure.cmpthreshold(table)

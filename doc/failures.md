@@ -112,3 +112,22 @@ The model's first default parameters mixed units (k = 6000 where the code took A
 ## Doubled clock edge at the reset release
 
 The logic bench repeats every logic clock edge 21 ps later, as ngspice was seen to do (Logic clock edges delivered twice, above). The sequencer stepped once per period, but the reset synchronizer and the TRIM register were not gated by the tick, so a repeated first edge after the release raised TRIM one clock early and could start the search a clock early, ending it after 45 clocks instead of 46 or 47 (5 failed checks in three cases). Both now advance only on a tick, and the register that holds PH for the tick follows PH through reset as well, so the first edge after the release is a tick whatever the divider's phase. The clock counts of every other case are unchanged.
+
+## Keep-alive copy switched off in its drain
+
+sith_cmp keeps an IREF copy (xkeep, w=16 l=8, gate on the IREF line) sinking from the input node while TRIM is low. It was switched off during the trim by an nfet in its drain, so its drain fell to 0 V and the device left saturation. When TRIM fell, the drain stepped back by about 0.6 V and the channel charge of the l=8 gate kicked the IREF line, which carries about 14 pF of l=16 gates on one 10 uA diode. VBP, VBD and the cascode lines followed, and the held error at the final code relaxed from 0.83 uA to the settled -0.029 uA over about ten clocks after DONE (trim bench, tt). The trim bench held the final code for twelve clocks after DONE, which hid this from the sweep.
+
+The copy's current is now steered to VDD through a second nfet while TRIM is high, so its drain stays in saturation in both states. The twelve-clock hold is gone, and the trim bench reports the second sample after DONE against its cell's settled error (trim_after_done).
+
+## Comparator threshold in the trim
+
+The cmpthreshold bench holds code 32 in trim mode and finds, by bisection over six input levels, where the comparator's decision turns with the channel's clock, windows and bit timing. At tt the threshold sat 0.031 uA below the dc threshold (0.2 LSB), so the comparator read the held current high.
+
+Four changes were tried one at a time first, none of which helped on its own:
+
+- A preamplifier stage ahead of the latch with pmos diode loads, and half-size dummies on the window and reset switches, with the old integrator. The threshold moved to -0.027 uA (preamplifier and window dummy) and -0.035 uA (both dummies, no preamplifier) below the dc one.
+- CRST released half a clock later, at a falling clock edge, so the reset opens as a window opens rather than as one closes. With the old comparator this gave -0.025 uA, and -0.045 uA with the preamplifier and dummies.
+- The dump switch closed only after the window switch opened (a NOR of WIN and the window), and the dummy driven one inverter after the switch. The step on the integrator output at the window's close changed sign (+22 to -19 mV at ff) and out drifted 25 mV per period at the threshold.
+- Window and dump switches at w=1 instead of w=4. The threshold moved to +0.034 uA at ff.
+
+The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. The pmos diode loads of the preamplifier left the latch inputs near 0.5 V at ss, where the latch's input pair hardly conducts, and the search read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
