@@ -1,26 +1,26 @@
 sith comparator threshold in the channel's trim mode, against its dc threshold
 
 .param fclk=25e6
-.param bit_clocks=6
-.param settle_clocks=6
-
-* crst falls where sith_trim releases it, and the decision is read where the
-* logic samples cmp for the end of the bit
 .param edge=110p
-.param release={settle_clocks/fclk + edge}
-.param read={(settle_clocks + bit_clocks - 1.5)/fclk + edge}
-.param bit_end={read + 2n}
-.param held_end={10.5/fclk}
-.csparam bit_end={bit_end}
-.csparam held_end={held_end}
-.csparam read={read}
+
+* One run: trim low for six clocks, trim high from there with crst at the bit
+* timing of sith_trim, four settling clocks and then six bits of six clocks,
+* each released at a rising edge and read at the falling edge where the logic
+* samples cmp. Trim falls again with the last bit for the held value.
+.param trim_on={6/fclk + edge}
+.param first_release={10/fclk}
+.param trim_off={(10 + 35)/fclk + edge}
+.param tend={(10 + 35 + 8)/fclk}
+.csparam tend={tend}
+.csparam first_read={(10 + 4.5)/fclk + edge}
+.csparam bit_period={6/fclk}
+.csparam rough_stop={6/fclk - 0.4n}
+.csparam held_a_from={5/fclk - 2.5n}
+.csparam held_a_to={5/fclk - 0.5n}
+.csparam held_b_from={6/fclk - 2.5n}
+.csparam held_b_to={6/fclk - 0.5n}
+.csparam samples_from={(10 + 35 + 2)/fclk}
 .csparam half_vdd={vdd/2}
-.csparam full_vdd={vdd}
-.csparam samples_from={4/fclk}
-.csparam held_a_from={9/fclk - 2.5n}
-.csparam held_a_to={9/fclk - 0.5n}
-.csparam held_b_from={10/fclk - 2.5n}
-.csparam held_b_to={10/fclk - 0.5n}
 
 vdd vdd 0 {vdd}
 
@@ -49,9 +49,15 @@ vsense_iout iout_load iout 0
 xdut vdd 0 clk iref iin iout ph cmp trim crst d5 d4 d3 d2 d1 d0 sith_top
 
 * logic pins as the bridges drive them: code 32, trim and crst from sources
-vtrim trim_b 0 {vdd}
+vtrim trim_b 0 pwl(0 0 {trim_on} 0 {trim_on+150p} {vdd} {trim_off} {vdd} {trim_off+150p} 0)
 rtrim trim_b trim 2k
-vcrst crst_b 0 pwl(0 {vdd} {release} {vdd} {release+150p} 0)
+vcrst crst_b 0 pwl(0 {vdd}
++ {first_release+edge} {vdd} {first_release+edge+150p} 0 {first_release+5/fclk+edge} 0 {first_release+5/fclk+edge+150p} {vdd}
++ {first_release+6/fclk+edge} {vdd} {first_release+6/fclk+edge+150p} 0 {first_release+11/fclk+edge} 0 {first_release+11/fclk+edge+150p} {vdd}
++ {first_release+12/fclk+edge} {vdd} {first_release+12/fclk+edge+150p} 0 {first_release+17/fclk+edge} 0 {first_release+17/fclk+edge+150p} {vdd}
++ {first_release+18/fclk+edge} {vdd} {first_release+18/fclk+edge+150p} 0 {first_release+23/fclk+edge} 0 {first_release+23/fclk+edge+150p} {vdd}
++ {first_release+24/fclk+edge} {vdd} {first_release+24/fclk+edge+150p} 0 {first_release+29/fclk+edge} 0 {first_release+29/fclk+edge+150p} {vdd}
++ {first_release+30/fclk+edge} {vdd} {first_release+30/fclk+edge+150p} 0 {first_release+35/fclk+edge} 0 {first_release+35/fclk+edge+150p} {vdd})
 rcrst crst_b crst 2k
 vd5 d5 0 {vdd}
 vd4 d4 0 0
@@ -83,33 +89,35 @@ set wr_vecnames
 option numdgt=9
 
 * static threshold, where the reset switch carries nothing
-dc iheld_dc 9.8u 10.3u 0.005u
+dc iheld_dc 9.9u 10.05u 0.005u
 let across = v(sum_dc) - v(xcmp_dc.out)
 meas dc held when across=0
 meas dc zero find i(vsense_iref_dc) when across=0
 let static = (held - zero)*1e6
 set static = "$&static"
 
-* The channel's held value at zero input, with trim low, puts the search's
-* first level near the threshold.
-alter vtrim dc = 0
-tran 50p $&held_end 0 200p
+* The held value at zero input with trim low, at the end of two holds, puts
+* the search's first level near the threshold. The run stops there and at every
+* read, so each bit's level follows the decisions before it.
+stop when time = $&rough_stop
+tran 50p $&tend 0 500p
 meas tran held_a avg i(vsense_iout) from=$&held_a_from to=$&held_a_to
 meas tran held_b avg i(vsense_iout) from=$&held_b_from to=$&held_b_to
 meas tran zero_mean avg i(vsense_iref) from=$&held_a_from to=$&held_b_to
 let first = $static*1e-6 - (0.5*(held_a + held_b) - zero_mean)
 set level = "$&first"
+alter iin dc = $level
 
-* bisection over six input levels, with trim high and the real bit timing; a
-* high decision means the held current reads above the reference
-alter vtrim dc = $&full_vdd
+* bisection over six input levels; a high decision means the held current
+* reads above the reference
 set step = 0.16e-6
 set trial = 0
 set highs = 0
 while $trial < 6
-  alter iin dc = $level
-  tran 50p $&bit_end 0 200p
-  meas tran decision find v(cmp) at=$&read
+  let moment = first_read + $trial*bit_period
+  stop when time = $&moment
+  resume
+  let decision = v(cmp)[length(v(cmp)) - 1]
   if decision > half_vdd
     let next = $level - $step
     let high_count = $highs + 1
@@ -122,12 +130,11 @@ while $trial < 6
   set level = "$&next"
   set step = "$&half_step"
   set trial = "$&count"
+  alter iin dc = $level
 end
 
-* the held value at the threshold's input, with trim low, for the measurement
-alter vtrim dc = 0
-alter iin dc = $level
-tran 50p $&held_end 0 200p
+* the held value at the last level, with trim low again, for the measurement
+resume
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
 let ya = v(xdut.ya)

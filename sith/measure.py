@@ -375,17 +375,19 @@ def cmpthreshold(table):
     """Dynamic threshold of the comparator against its dc threshold, in held current above zero scale.
 
     The bench's search ends on the input at which the comparator's decision
-    turns, and then holds that input with trim low. The held value there, mean
-    of both cells, is the threshold that the trim sees.
+    turns, and then holds that input with trim low. The held value there less
+    zero scale, mean of both cells, is the threshold that the trim sees.
     """
     start = constant(table, "samples_start")
     static = constant(table, "static_threshold")
     highs = constant(table, "decisions_high")
     if highs < 0.5 or highs > THRESHOLD_LEVELS - 0.5:
         raise MeasureError(f"the search read the same decision at all {THRESHOLD_LEVELS} levels, so it did not bracket the threshold")
-    level = constant(table, "stimulus")
     chosen = select(samples(table), start, table["time"][-1])
-    dynamic = (level + both_cells(chosen)) * 1e6
+    inputs = [r[4] for r in chosen]
+    if max(inputs) - min(inputs) > 1e-12:
+        raise MeasureError("the input moves during the held-value samples")
+    dynamic = (inputs[0] + both_cells(chosen)) * 1e6
     return {
         "static_threshold": static,
         "dynamic_threshold": dynamic,

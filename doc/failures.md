@@ -121,9 +121,11 @@ The copy's current is now steered to VDD through a second nfet while TRIM is hig
 
 ## Comparator threshold in the trim
 
-The cmpthreshold bench holds code 32 in trim mode and finds, by bisection over six input levels, where the comparator's decision turns with the channel's clock, windows and bit timing. At tt the threshold sat 0.031 uA below the dc threshold (0.2 LSB), so the comparator read the held current high.
+The cmpthreshold bench holds code 32 in trim mode and finds, by bisection over six input levels, where the comparator's decision turns with the channel's clock, windows and bit timing. With the comparator of the previous release the threshold sat 0.057 uA below the dc threshold at tt (0.37 LSB), so the comparator read the held current high.
 
-Four changes were tried one at a time first, none of which helped on its own:
+The first form of the bench restarted the channel from its operating point for every level and ran it for six clocks before the bit. Its result still moved with that settling time (at tt, -0.015 uA after four clocks and -0.031 uA after six with the old comparator, and +0.031 and +0.003 uA after three and six clocks with the new one), because the bias lines take several clocks to settle once the clock runs. The bench now runs the search in one transient that stops at each read and sets the next level, as the trim does, so every bit but the first follows the ones before it.
+
+Four changes were tried one at a time in that first form of the bench, none of which helped on its own:
 
 - A preamplifier stage ahead of the latch with pmos diode loads, and half-size dummies on the window and reset switches, with the old integrator. The threshold moved to -0.027 uA (preamplifier and window dummy) and -0.035 uA (both dummies, no preamplifier) below the dc one.
 - CRST released half a clock later, at a falling clock edge, so the reset opens as a window opens rather than as one closes. With the old comparator this gave -0.025 uA, and -0.045 uA with the preamplifier and dummies.
