@@ -3,10 +3,9 @@ sith comparator threshold in the channel's trim mode, against its dc threshold
 .param fclk=25e6
 .param edge=110p
 
-* One run: trim low for six clocks, trim high from there with crst at the bit
-* timing of sith_trim, four settling clocks and then six bits of six clocks,
-* each released at a rising edge and read at the falling edge where the logic
-* samples cmp. Trim falls again with the last bit for the held value.
+* Trim rises after six clocks and falls with the last of six bits. Each bit is
+* released at a rising edge and read at the falling edge where sith_trim
+* samples cmp.
 .param trim_on={6/fclk + edge}
 .param first_release={10/fclk}
 .param trim_off={(10 + 35)/fclk + edge}
