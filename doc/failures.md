@@ -134,4 +134,4 @@ Four changes were tried one at a time in that first form of the bench, none of w
 
 The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. The pmos diode loads of the preamplifier left the latch inputs near 0.5 V at ss, where the latch's input pair hardly conducts, and the search read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
 
-With both changes the threshold in trim mode is -0.002 uA from the dc one at tt, +0.011 at ss, -0.021 at ff, -0.014 at sf and +0.011 at fs (cmpthreshold, extracted core), against -0.057 at tt and -0.092 at ff with the comparator of the previous release. The rest comes from the window switch: each period it leaves a step of about 20 mV on out as it opens, which a half-size dummy moves between the opening and closing edges but does not remove, because the share of its channel charge that goes to the input node is taken by the dump node. The half-clock CRST release was not kept, and sith_trim's bit timing is unchanged. Its count already gives four windows per bit, two per cell, in the model and in the transistor waveforms; the fifth window seen before was the reset clock's, which the switch's step reached as CRST opened.
+With both changes the threshold in trim mode is -0.002 uA from the dc one at tt, +0.011 at ss, -0.021 at ff, -0.014 at sf and +0.011 at fs (cmpthreshold, extracted core), against -0.057 at tt and -0.092 at ff with the comparator of the previous release. The rest comes from the window switch: each period it leaves a step of about 20 mV on out as it opens, which a half-size dummy moves between the opening and closing edges but does not remove, because the share of its channel charge that goes to the input node is taken by the dump node. The half-clock CRST release was not kept, and sith_trim's bit timing is unchanged. Its count already gives four integrated windows per bit, two per cell, in the model and in the transistor waveforms. The reset clock's window ends as CRST opens (10 ps apart at tt), so only the step of its closing edge is kept, not its current.
