@@ -58,7 +58,11 @@ xwsd SUM window_n SUM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xwd input window_n dump VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator
-xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four times the gm on a quarter of the gate, see below
+* With the window open, sum carries the input node and the output bus, a few
+* hundred ff. At 2.5 ua through w=8 l=2 the loop settled with a time constant
+* near 11 ns, so out was still moving after each window had closed and the
+* latch read it mid-settling.
+xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 ua at the old current density, four times the gm on a quarter of the gate
 xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit, 10 ua
 xcf SUM out sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, 0.02 ua over four windows gives 40 mv
 xrst SUM reset out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,9 +77,9 @@ xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps
 * preamplifier
 * The latch sits behind a stage of its own, because its precharge at every
 * window opening kicked out and sum by 35 mv while sum joined the input node.
-xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ amplifier's w/l at a tenth of its gate load
+xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the amplifier's current density, small gate on out
 xqb pre_b trip VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm, 0.4 v at 2.5 ua, so the latch inputs sit near 1.2 v even at ss
+xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm; pmos diode loads left the latch inputs near 0.5 v at ss, where its pair hardly conducts
 xqlb pre_b VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125
 
 * clocked latch, out above trip reads high
