@@ -79,7 +79,7 @@ xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps
 * window opening kicked out and sum by 35 mv while sum joined the input node.
 xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the amplifier's current density, small gate on out
 xqb pre_b trip VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm; pmos diode loads left the latch inputs near 0.5 v at ss, where its pair hardly conducts
+xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm; with pmos diode loads the latch inputs sat a pmos vgs below vdd and the latch read one way at every level at ss
 xqlb pre_b VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125
 
 * clocked latch, out above trip reads high

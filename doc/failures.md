@@ -132,6 +132,6 @@ Four changes were tried one at a time in that first form of the bench, none of w
 - The dump switch closed only after the window switch opened (a NOR of WIN and the window), and the dummy driven one inverter after the switch. The step on the integrator output at the window's close changed sign (+22 to -19 mV at ff) and out drifted 25 mV per period at the threshold.
 - Window and dump switches at w=1 instead of w=4. The threshold moved to +0.034 uA at ff.
 
-The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. The pmos diode loads of the preamplifier left the latch inputs near 0.5 V at ss, where the latch's input pair hardly conducts, and the search read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
+The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. With pmos diode loads on the preamplifier, whose outputs then sit a pmos vgs below VDD, the search at ss read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
 
 With both changes the threshold in trim mode is -0.002 uA from the dc one at tt, +0.011 at ss, -0.021 at ff, -0.014 at sf and +0.011 at fs (cmpthreshold, extracted core), against -0.057 at tt and -0.092 at ff with the comparator of the previous release. The rest comes from the window switch: each period it leaves a step of about 20 mV on out as it opens, which a half-size dummy moves between the opening and closing edges but does not remove, because the share of its channel charge that goes to the input node is taken by the dump node. The half-clock CRST release was not kept, and sith_trim's bit timing is unchanged. Its count already gives four integrated windows per bit, two per cell, in the model and in the transistor waveforms. The reset clock's window ends as CRST opens (10 ps apart at tt), so only the step of its closing edge is kept, not its current.
