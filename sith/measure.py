@@ -14,6 +14,7 @@ CELLS = ("a", "b")
 WINDOW = 2e-9
 GUARD = 1e-9
 VALID_BAND = 0.25e-6
+THRESHOLD_LEVELS = 6
 BIAS_BAND = 0.25e-3
 BIAS_LINES = ("pin", "vbp", "vbd", "vcn", "vcna", "vcnb")
 
@@ -280,10 +281,20 @@ def trim(table):
     settle = math.ceil((dones[0] - releases[0]) / period - 0.25)
     bits = bit_clocks(table, releases[0], dones[0], period)
     final = code_at(table, dones[0] + 0.25 * period)
-    offsets = swept_offsets(table, records, dones[0], final)
+    offsets, groups = swept_offsets(table, records, dones[0], final)
     best = min(offsets, key=lambda code: (abs(offsets[code]), code))
+
+    # the second sample after DONE against its own cell's error on the final
+    # code's last run
+    after = [r for r in records if r[0] > dones[0]][:2]
+    if len(after) < 2 or any(code_at(table, r[2] - GUARD) != final for r in after):
+        raise MeasureError("the first two samples after DONE are not at the final code")
+    settled = groups[final]
+    reference = {cell: float(np.mean([r[3] - r[4] for r in settled if r[1] == cell])) for cell in CELLS}
+    second = after[1][3] - after[1][4] - reference[after[1][1]]
     return {
         "offset": offsets[final] * 1e6,
+        "after_done_2": second * 1e6,
         "offset_pretrim": pretrim * 1e6,
         "settle_clocks": settle,
         "shortest_bit": min(bits),
@@ -293,7 +304,7 @@ def trim(table):
 
 
 def swept_offsets(table, records, done, final):
-    """Offset of each code that the logic steps through after DONE, final-2 to final+2, in A."""
+    """Offset of each code that the logic steps through after DONE, final-2 to final+2, in A, and the samples of each."""
     # runs of one code after the trim, less the first sample of each; a sample
     # whose end-of-hold window sees the code change belongs to neither run
     runs = []
@@ -318,7 +329,7 @@ def swept_offsets(table, records, done, final):
     expected = {code for code in range(final - 2, final + 3) if 0 <= code <= 63}
     if set(offsets) != expected:
         raise MeasureError(f"codes after the trim {sorted(offsets)} are not {sorted(expected)}")
-    return offsets
+    return offsets, groups
 
 
 def bias_settled(table, start, stop, period):
@@ -393,7 +404,7 @@ def iref_late(table):
         figures["search_margin"] = (start - settled) / period
         figures["bias_drift"] = drift * 1e3
         if not flagged:
-            offsets = swept_offsets(table, records, done, final)
+            offsets, _ = swept_offsets(table, records, done, final)
             best = min(offsets, key=lambda code: (abs(offsets[code]), code))
             figures["code_error"] = abs(final - best)
             figures["offset"] = offsets[final] * 1e6
@@ -521,11 +532,36 @@ def altstep(table):
     }
 
 
+def cmpthreshold(table):
+    """Dynamic threshold of the comparator against its dc threshold, in held current above zero scale.
+
+    The bench's search ends on the input at which the comparator's decision
+    turns, and then holds that input with trim low. The held value there less
+    zero scale, mean of both cells, is the threshold that the trim sees.
+    """
+    start = constant(table, "samples_start")
+    static = constant(table, "static_threshold")
+    highs = constant(table, "decisions_high")
+    if highs < 0.5 or highs > THRESHOLD_LEVELS - 0.5:
+        raise MeasureError(f"the search read the same decision at all {THRESHOLD_LEVELS} levels, so it did not bracket the threshold")
+    chosen = select(samples(table), start, table["time"][-1])
+    inputs = [r[4] for r in chosen]
+    if max(inputs) - min(inputs) > 1e-12:
+        raise MeasureError("the input moves during the held-value samples")
+    dynamic = (inputs[0] + both_cells(chosen)) * 1e6
+    return {
+        "static_threshold": static,
+        "dynamic_threshold": dynamic,
+        "threshold_difference": dynamic - static,
+    }
+
+
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
     "altstep": (altstep, RECORD + ["high_start", "alternate_start"]),
     "dacsteps": (dacsteps, ["current", "y"]),
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
+    "cmpthreshold": (cmpthreshold, RECORD + ["static_threshold", "samples_start", "decisions_high"]),
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
     "edges": (edges, ["time"]),

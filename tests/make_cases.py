@@ -257,6 +257,12 @@ def altstep_case(name, shifts, periods=2, frames=14):
     moves = [high] + [alternate + k * periods * PERIOD for k in range(2 * frames)]
     extra = [move + shift for move in moves for shift in (-1e-12, 0.0)]
     data, _ = table(frames, stimulus, error, columns, extra)
+
+
+def threshold_case(name):
+    error = lambda t, cell: -1.0e-6 if cell == "a" else -1.3e-6
+    columns = {"static_threshold": lambda t: 0.02, "samples_start": lambda t: 4 * PERIOD, "decisions_high": lambda t: 3}
+    data, _ = table(8, lambda t: 1.2e-6, error, columns)
     write(name, data)
 
 
@@ -286,6 +292,7 @@ if __name__ == "__main__":
     trim_case("trim_best_above.txt", 20, 21, [6, 6, 6, 6, 6, 6])
     trim_case("trim_best_below.txt", 20, 18, [6, 6, 5, 6, 6, 6])
     clamp_case("clamp_known.txt", 19)
+    threshold_case("threshold_known.txt")
     clamp_case("clamp_short.txt", 17)
     # the last sample of each static stretch is held while the input steps, so it is no reference
     altstep_case("altstep_worst_a.txt", {8: 0.7e-6, 14: -0.6e-6, 17: 0.12e-6, 19: -0.35e-6, 20: 0.2e-6, 24: -0.05e-6})

@@ -132,3 +132,26 @@ The hold-off was first placed in series with the settling count, so that the set
 ## Trim code error at ss after the bias-ready devices
 
 With the bias-ready detector in sith_bias, the trim bench at ss ended 2 codes from the best code in 3 of 5 mismatch samples (seed 1) and in 2 of 5 (seed 2), with offsets after trim of -0.06 to -0.20 uA (schematic blocks, extracted core). The release before it gave 1 in all 5 samples of seed 2. Without mismatch both read code 50, offset -0.078 uA and code error 1, and the bias lines of the two sith_bias versions agree within 3 pV at every corner at 10 uA. The hold-off is not the cause, because the same netlist with ReadyClocks set to 0 gives the same codes, and offsets within 0.01 nA. The same devices placed as a separate subcircuit after every other block of sith_top gave code errors of 0 and 1 (seed 1). The circuit is the same in both places and only the order of the mismatch draws differs, so the row holds at ss only for some draws. It is left as it is here; the comparator's threshold at ss decides it.
+
+## Keep-alive copy switched off in its drain
+
+sith_cmp keeps an IREF copy (xkeep, w=16 l=8, gate on the IREF line) sinking from the input node while TRIM is low. It was switched off during the trim by an nfet in its drain, so its drain fell to 0 V and the device left saturation. When TRIM fell, the drain stepped back by about 0.6 V and the channel charge of the l=8 gate kicked the IREF line, which carries about 14 pF of l=16 gates on one 10 uA diode. VBP, VBD and the cascode lines followed, and the held error at the final code relaxed from 0.83 uA to the settled -0.029 uA over about ten clocks after DONE (trim bench, tt). The trim bench held the final code for twelve clocks after DONE, which hid this from the sweep.
+
+The copy's current is now steered to VDD through a second nfet while TRIM is high, so its drain stays in saturation in both states. The twelve-clock hold is gone, and the trim bench reports the second sample after DONE against its cell's settled error (trim_after_done).
+
+## Comparator threshold in the trim
+
+The cmpthreshold bench holds code 32 in trim mode and finds, by bisection over six input levels, where the comparator's decision turns with the channel's clock, windows and bit timing. With the comparator of the previous release the threshold sat 0.057 uA below the dc threshold at tt (0.37 LSB), so the comparator read the held current high.
+
+The first form of the bench restarted the channel from its operating point for every level and ran it for six clocks before the bit. Its result still moved with that settling time (at tt, -0.015 uA after four clocks and -0.031 uA after six with the old comparator, and +0.031 and +0.003 uA after three and six clocks with the new one), because the bias lines take several clocks to settle once the clock runs. The bench now runs the search in one transient that stops at each read and sets the next level, as the trim does, so every bit but the first follows the ones before it.
+
+Four changes were tried one at a time in that first form of the bench, none of which helped on its own:
+
+- A preamplifier stage ahead of the latch with pmos diode loads, and half-size dummies on the window and reset switches, with the old integrator. The threshold moved to -0.027 uA (preamplifier and window dummy) and -0.035 uA (both dummies, no preamplifier) below the dc one.
+- CRST released half a clock later, at a falling clock edge, so the reset opens as a window opens rather than as one closes. With the old comparator this gave -0.025 uA, and -0.045 uA with the preamplifier and dummies.
+- The dump switch closed only after the window switch opened (a NOR of WIN and the window), and the dummy driven one inverter after the switch. The step on the integrator output at the window's close changed sign (+22 to -19 mV at ff) and out drifted 25 mV per period at the threshold.
+- Window and dump switches at w=1 instead of w=4. The threshold moved to +0.034 uA at ff.
+
+The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. With pmos diode loads on the preamplifier, whose outputs then sit a pmos vgs below VDD, the search at ss read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
+
+With both changes the threshold in trim mode is -0.002 uA from the dc one at tt, +0.011 at ss, -0.021 at ff, -0.014 at sf and +0.011 at fs (cmpthreshold, extracted core), against -0.057 at tt and -0.092 at ff with the comparator of the previous release. The rest comes from the window switch: each period it leaves a step of about 20 mV on out as it opens, which a half-size dummy moves between the opening and closing edges but does not remove, because the share of its channel charge that goes to the input node is taken by the dump node. The half-clock CRST release was not kept, and sith_trim's bit timing is unchanged. Its count already gives four integrated windows per bit, two per cell, in the model and in the transistor waveforms. The reset clock's window ends as CRST opens (10 ps apart at tt), so only the step of its closing edge is kept, not its current.
