@@ -23,7 +23,7 @@ vrstn rstn 0 0
 bin 0 iin_stimulus i = time < thigh ? 0 : time < talternate ? 100u :
 + 100u*(floor((time - talternate)*fclk/2) - 2*floor((time - talternate)*fclk/4))
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

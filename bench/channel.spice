@@ -20,7 +20,7 @@ vrstn rstn 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})
 * 50 - 50 cos from zero at a clock edge after done
 bin 0 iin_stimulus i = time > tsine ? 50u*(1 - cos(2*pi*500k*(time - tsine))) : 0
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

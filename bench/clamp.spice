@@ -25,7 +25,7 @@ iin 0 iin_stimulus pwl(0 50u
 + {tlow} 50u {tlow+tedge} -20u {tlow+tout} -20u {tlow+tout+tedge} 50u
 + {thigh} 50u {thigh+tedge} 150u {thigh+tout} 150u {thigh+tout+tedge} 50u)
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

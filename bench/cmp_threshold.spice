@@ -79,7 +79,7 @@ vfull full 0 {vdd}
 rload_dc half iout_dc 1k
 ccmp_dc cmp_dc 0 5f
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

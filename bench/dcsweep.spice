@@ -18,7 +18,7 @@ vrstn rstn 0 0
 * steps between clock edges
 bin 0 iin_stimulus i = time < tfirst ? 0 : 5u*min(20, floor((time - tfirst)/tstep))
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ sith trim at zero input, code 32 before it and final-2 to final+2 after it
 vrstn rstn 0 pwl(0 0 {trelease} 0 {trelease+150p} {vdd})
 iin 0 iin_stimulus 0
 
-.options method=gear
+.options method=gear klu
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ xsgp steer_gate trim_on steer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 * steering gate level, trip point plus the output nfet's vgs at 10 ua
 xsrc steer VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
 xsd steer steer steer_base VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ xout at 30 ua, mid-scale, so y sits near the trip point
-xsb steer_base steer_base VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ amplifier replica, same current density
+xsb steer_base steer_base VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ amplifier replica, same current density
 
 * keep-alive, into the input node while trim is low
 * The copy's current is steered to the supply during the trim rather than cut
@@ -62,17 +62,17 @@ xwd input window_n dump VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * hundred ff. At 2.5 ua through w=8 l=2 the loop settled with a time constant
 * near 11 ns, so out was still moving after each window had closed and the
 * latch read it mid-settling.
-xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 ua at the old current density, four times the gm on a quarter of the gate
-xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ unit, 10 ua
+xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 16 um2, so the dump and trip replicas match it within about 2 mv; four times that area slowed the integrator
+xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ unit w/l on four times its area, so the replicas carry the same current
 xcf SUM out sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, 0.02 ua over four windows gives 40 mv
 xrst SUM reset out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsd SUM reset_n SUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy for the charge that xrst leaves on sum as it opens
 
 * replicas of the amplifier at its trip point
-xdn dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xdp dump VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xtn trip trip VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ quiet reference for the latch
-xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xdn dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xdp dump VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
+xtn trip trip VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ quiet reference for the latch
+xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * preamplifier
 * The latch sits behind a stage of its own, because its precharge at every

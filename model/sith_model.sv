@@ -41,6 +41,7 @@ module sith_model (
 
   // comparator: iref plus half an lsb, and its own offset
   real cmp_offset = 0.0;
+  real cmp_dynamic = 0.0;
 
   real track_a, track_b;
   real input_last;
@@ -107,6 +108,7 @@ module sith_model (
       else if (name == "dac_bit4") dac_bit[4] = value;
       else if (name == "dac_bit5") dac_bit[5] = value;
       else if (name == "cmp_offset") cmp_offset = value;
+      else if (name == "cmp_dynamic") cmp_dynamic = value;
       else $fatal(1, "sith_model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
@@ -184,10 +186,11 @@ module sith_model (
   // output less zero scale
   always @* iout = (holding_a ? held_a : held_b) + dac(code);
 
-  // comparator: the difference from iref plus half an lsb is integrated while
-  // WIN (clk low) is high in trim, reset by CRST and latched at the rising edge
+  // comparator: the difference from iref plus half an lsb, its static offset
+  // and what the windows add is integrated while WIN (clk low) is high in trim,
+  // reset by CRST and latched at the rising edge
   always @(negedge clk) begin
-    window_value = iout - (0.5 * dac_bit[0] + cmp_offset);
+    window_value = iout - (0.5 * dac_bit[0] + cmp_offset + cmp_dynamic);
     window_start = $realtime;
   end
 

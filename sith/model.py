@@ -132,12 +132,13 @@ def static_held(level, zero, cell):
     return (1 + cell["gain"]) * np.asarray(level) + cell["offset"] + injected(level, zero, cell)
 
 
-def fit(table, caps, dac, threshold, temp):
+def fit(table, caps, dac, threshold, temp, dynamic=0.0):
     """Model parameters from the core run and the block runs.
 
     caps are the held gate capacitances in fF, dac the dac's net sink in uA by
-    code, threshold the comparator's threshold above zero scale in uA, and temp
-    the temperature in C.
+    code, threshold the comparator's dc threshold above zero scale in uA,
+    dynamic what the integration windows add to it in uA, and temp the
+    temperature in C.
     """
     phit = BOLTZMANN_OVER_Q * (temp + 273.15)
     zero, static, ramped, slope = core_points(table)
@@ -171,6 +172,7 @@ def fit(table, caps, dac, threshold, temp):
     for bit in range(6):
         parameters[f"dac_bit{bit}"] = dac[1 << bit] - dac[0]
     parameters["cmp_offset"] = threshold - 0.5 * parameters["dac_bit0"]
+    parameters["cmp_dynamic"] = dynamic
     return parameters
 
 
@@ -260,10 +262,12 @@ def fit_corner(folder):
     output = run_deck("bench/model_gate.spice", folder, {r"^\.param vg_a=.*$": f".param vg_a={gates['a']:.6f}", r"^\.param vg_b=.*$": f".param vg_b={gates['b']:.6f}"})
     caps = printed(output, ["cap_a", "cap_b"])
     threshold = printed(run_deck("bench/model_cmp.spice", folder), ["threshold"])["threshold"]
+    run_deck("bench/cmp_threshold.spice", folder)
+    windows = measure.cmpthreshold(measure.read_table(folder / "cmpthreshold.txt", measure.BENCHES["cmpthreshold"][1]))
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         raise FitError("SIGNOFF_TEMP is not set")
-    parameters = fit(table, {"a": caps["cap_a"], "b": caps["cap_b"]}, dac, threshold, float(temp))
+    parameters = fit(table, {"a": caps["cap_a"], "b": caps["cap_b"]}, dac, threshold, float(temp), windows["threshold_difference"])
     write_parameters(parameters, folder / "sith_model.params")
     return parameters
 
@@ -295,6 +299,7 @@ def fit_figures(parameters):
         figures[f"lag_{cell}_50"] = parameters[f"ctrack_{cell}"] * 1e-15 / gm * 1e9
     figures["lsb"] = parameters["dac_bit0"]
     figures["cmp_offset"] = parameters["cmp_offset"]
+    figures["cmp_dynamic"] = parameters["cmp_dynamic"]
     return figures
 
 
