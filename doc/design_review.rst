@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic. M1 to M6 and L1 to L3 come from a review of the real-number model, its fit and the trim logic's bench and flow, worked through them with Icarus runs of the model and the logic, the stored block runs of the fit and two ngspice runs of the gate-capacitance deck.
+The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic. M1 to M6 and L1 to L3 come from a review of the real-number model, its fit and the trim logic's bench and flow, worked through them with Icarus runs of the model and the logic, the stored block runs of the fit and two ngspice runs of the gate-capacitance deck. D1 to D8 come from a review of the following release, run on the extracted core at tt, ff and sf; each was shown by a run except the gate-to-gate coupling in D5, which was computed from the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,43 @@ The plan was reviewed before design work began, and the cases below were worked 
      - minor
      - None. sith_trim is delivered as RTL with its flow results, and the placement padding that avoids the case was not added.
      - row flow_violations
+   * - D1
+     - A fresh clone: `make channel` stopped at once with "layout of sith_core: there is no file build/gds/sith_core.gds", because the targets that simulate depended on the logic only.
+     - serious
+     - Every make target that runs signoff on the drawn core (channel, channel-mismatch, channel-50mhz, sim, clamp, crossings, switch-table, model, model-records, noise, droop) depends on gds.
+     - tests/test_make.py: `make -n -B` of every make line of the README must draw the core before the first line that simulates, and a Makefile without the prerequisite is caught
+   * - D2
+     - tt, trim bench: after DONE the held error at the final code read 0.83, 0.32, 0.28, 0.22 uA and took about ten samples to settle. The comparator's keep-alive copy of IREF was cut off in its drain during the trim, its drain sat at 0 V and stepped 0.6 V when TRIM fell, and the channel charge of its l=8 gate kicked the IREF line, which carries about 14 pF of gates, and every bias line with it. The trim bench's twelve-clock hold after DONE hid this.
+     - serious
+     - The keep-alive current is steered to the supply by an nfet on trim_on during the trim, so its drain stays in saturation. In a run of sith_bias, sith_dac and sith_cmp at tt with the clock stopped, TRIM's edges moved the IREF line by -7.0 and +8.9 mV and VBP by +3.4 and -3.3 mV before the fix, and by at most 0.17 and 0.4 mV after it. The hold was removed from the trim bench, and a project row holds the second sample after DONE within 0.05 uA of its cell's settled error at the final code: @@AFTER@@.
+     - row trim_after_done, every corner, 5 mismatch samples
+   * - D3
+     - tt, ff and sf: the comparator's decision turned at a held offset 0.06 to 0.08 uA away from its dc threshold, so most trims ended one code low. WIN's falling edge injected onto SUM, the latch's precharge kicked out and SUM as each window opened, and the weighting of the two cells was reported as 3:2.
+     - serious
+     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. @@TRIMS@@
+     - row cmp_dynamic_threshold (within 0.1 LSB, 0.0156 uA) at every corner; rows trim_code_error and dc_offset
+   * - D4
+     - ff: about 72 % of the gate switch's channel charge landed on the memory gate while the half-size dummy took back 50 %, and the opening step of -1.14 mV at 0 uA and -0.77 mV at 100 uA gave a gain of -1.38 %, the main term of the held error at ff and sf.
+     - serious
+     - The gate switch is halved (nfet and pfet w=4, dummies w=2). The loop margin at ss and 100 uA then fell to 43.9 deg; the cascode (w=50 l=0.35) and the X bus switch (w=20) won it back to 47.5 deg, without touching the switch (doc/failures.md, half-size gate switch). The chargesplit bench measures the split on the extracted core at the opening edge: at tt 53.5 % (0 uA) and 52.2 % (100 uA) of the switch's released charge reaches the memory gate and the dummies take back 50.5 % and 50.4 %, at ff 56.7 % and 54.8 % against 50.4 %. The review's 72 % was taken on another definition, which was not reconciled. The dcsweep gain and the model's injected step at 100 uA are printed at every corner: @@GAIN@@.
+     - rows held_error, loop_pm_a, loop_pm_b, core_loop_pm, dc_residual, model_injection; chargesplit bench in signoff/sith_core.toml
+   * - D5
+     - GS and GM were separate pins of sith_core that sith_top joined by name, so the strap from the switch side to the memory gate was neither drawn nor extracted, and LVS matched a core whose memory gate was open. Each GM bar also crossed the other cell's 16 poly ends, which coupled GMA and GMB by 2.62 fF.
+     - serious
+     - The strap is drawn inside sith_core, mirrored for B, and the core's ports are GMA and GMB. The loop benches run on a copy of the netlist that sith/loop.py makes, in which the switch and dummy terminals on each memory gate are moved to a port of their own, so the loop is broken at the strap on the extracted core. Each cell's gates now end 0.15 um past the diffusion on the other cell's side and the bars sit 0.5 um out, which brings the coupling to 1.33 fF. The altstep bench alternates the input between 0 and 100 uA at code 32, so that each cell holds while the other tracks a full-scale step, and a project row holds the change of the held error within 0.4 uA: @@ALT@@.
+     - LVS in signoff/sith_core.toml; rows loop_pm_a, loop_pm_b, core_loop_pm and altstep_shift
+   * - D6
+     - doc/crossings.md came from an earlier comparator.
+     - minor
+     - `make crossings` was rerun on this release's circuits, with the DAC step bench added.
+     - make crossings (doc/crossings.md)
+   * - D7
+     - A reference that comes up after RSTN rises left the first bits decided on an unbiased comparator, and the search ended inside the range with RAIL low. In the iref_late bench at ss with IREF 1 us late, the previous logic ended on code 62 with an offset of +1.12 uA and no flag.
+     - serious
+     - sith_bias drives READY from a quarter-unit copy of VBP's current against an eighth-unit copy of IREF's plus a fixed leak, high from 2.4 to 3.4 uA of IREF over the corners. sith_trim starts the search only when READY has been high for 20 ticks and the 8 settling clocks have run; 20 comes from the iref_late bench at ss, where the bias lines settle within 0.25 mV 22 clocks after READY rises, less the 3 clocks of its synchronizer and decision. A READY that falls during the search, or that has not held long enough 128 ticks after the release, ends the trim with DONE and RAIL. At ss with IREF 1 us late the trim ends on code 50, one from the best, with RAIL low; with IREF absent it ends after 130 clocks on code 32 with RAIL high; the supply current after the late reference is the same as with it present (119.3 uA). At ff the lines took 27 clocks, and the search started after them only because READY rose twice as the bias rang up. A normal trim takes 59 or 60 clocks.
+     - logic bench (late READY, READY lost in bits 5, 2 and 0 and in the settling, never ready); iref_late bench at ss (`make sim BENCH=iref_late CORNER=ss`, outside CI); flow rows with the new input; row trim_clocks
+   * - D8
+     - The datasheet blamed the error after DONE on the output path (it was the bias line), said that each bit integrates over two holds of each cell, and said that the dummies take back most of the charge.
+     - minor
+     - The datasheet and README state the cause of D2 and its fix, the four windows of each bit, and the measured charge split of D4.
+     - doc/datasheet.md, README.md

@@ -23,6 +23,10 @@ ROWS = [
     ("Offset before trim", "trim", "offset_pretrim", "uA", "samples", "zero input, code 32", "extracted layout"),
     ("Trim time", "trim", "settle_clocks", "clocks", "samples", "reset release to DONE", "extracted layout"),
     ("Trim code error", "trim", "code_error", "LSB", "samples", "final code against the best code", "extracted layout"),
+    ("Second sample after DONE", "trim", "after_done_2", "uA", "samples", "held error less its cell's settled error at the final code", "extracted layout"),
+    ("Comparator threshold, windows against dc", "cmpthreshold", "threshold_difference", "uA", "nominal", "trim mode with the channel's clock, code 32", "extracted layout"),
+    ("DAC step, largest", "dacsteps", "step_max", "uA", "samples", "any of the 63 transitions, 5 samples per corner", "schematic"),
+    ("Held sample while the other cell moves full scale", "altstep", "shift_worst", "uA", "nominal", "input alternating 0 and 100 uA, code 32, against settled", "extracted layout"),
     ("Loop phase margin, cell A", "loop", "pm_a", "deg", "nominal", "0, 50 and 100 uA", "extracted layout"),
     ("Loop unity-gain frequency, cell A", "loop", "ugf_a", "MHz", "nominal", "0, 50 and 100 uA", "extracted layout"),
     ("Comparator phase margin", "comparator", "pm", "deg", "nominal", "transimpedance stage, reset open", "schematic"),
@@ -36,6 +40,7 @@ ROWS = [
     ("Model against transistors, before trim", "model", "pretrim_difference", "uA", "nominal", "held value at zero input and code 32", "model, extracted layout"),
     ("Model SNDR", "model", "sndr", "dB", "nominal", "4096-point spectrum, 83 cycles", "model"),
     ("Model SFDR", "model", "sfdr", "dB", "nominal", "4096-point spectrum, 83 cycles", "model"),
+    ("Model injected step at 100 uA, cell A", "model", "injection_a_100", "uA", "nominal", "from the fit at each corner", "model"),
     ("Residual injection", "modelfit", "injection_rms", "uA", "nominal", "rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only)", "model"),
 ]
 

@@ -58,7 +58,7 @@ def write_config():
 
 def read_figures(folder):
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if not os.path.isfile(path):
             continue

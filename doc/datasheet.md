@@ -25,14 +25,14 @@ The input stage passes the input current, with a 10 uA pedestal copied from IREF
 | Block | Function |
 |---|---|
 | sith_ggi | PMOS grounded-gate input stage with its pedestal, and a clamp that conducts only below the input range |
-| sith_core | Cells A and B: memory nfet (w=400 l=1) and cascode, complementary gate switch (8/0.15) with half-size antiphase dummies, X and Y bus switches. Drawn by tools/draw_sith_core.py |
-| sith_bias | Copies IREF into every bias, with a cascode gate line of its own for each cell |
+| sith_core | Cells A and B: memory nfet (w=400 l=1) and cascode, complementary gate switch (4/0.15) with half-size antiphase dummies, X and Y bus switches, the memory gate strapped inside the block. Drawn by tools/draw_sith_core.py |
+| sith_bias | Copies IREF into every bias, with a cascode gate line of its own for each cell, and raises READY once IREF flows |
 | sith_dac | Fixed source of 32 LSB into Y and six binary sinks of repeated unit devices, IREF/64 each |
-| sith_cmp | Output steering, a windowed integrator against IREF plus half an LSB, a clocked latch |
+| sith_cmp | Output steering, a windowed integrator against IREF plus half an LSB, a preamplifier and a clocked latch |
 | sith_clk | Divide-by-two, non-overlap network and drivers for the twelve switch phases, WIN and PH |
 | sith_trim | Start-up successive-approximation search (SystemVerilog, rtl/sith_trim.sv) |
 
-The distinguishing part is the gate switch. Its nfet does the sampling, because the memory gate sits at 0.40 to 0.64 V over the corners. The dummies take back the channel charge and clock feedthrough that each device leaves on the memory gate as it opens. The pfet hardly conducts at the gate's level and changes little on its own; it stays because the technique is specified with it.
+The distinguishing part is the gate switch. Its nfet does the sampling, because the memory gate sits at 0.40 to 0.64 V over the corners. As the switch opens, 52 to 57 % of the charge that it releases reaches the memory gate, and the dummies take back 50 % of it, so 2 to 6 % is left (chargesplit bench, extracted layout, tt and ff, 0 and 100 uA). The pfet hardly conducts at the gate's level and changes little on its own; it stays because the technique is specified with it.
 
 ## Pins
 
@@ -47,7 +47,7 @@ The distinguishing part is the gate switch. Its nfet does the sampling, because 
 | DONE | out | trim finished (sith_trim) | logic |
 | RAIL | out | the trim ended on code 0 or 63 (sith_trim) | logic |
 
-Between the analog blocks and sith_trim the channel exposes PH (cell phase), CMP (comparator decision), TRIM (steers Y into the comparator), CRST (integrator reset) and D5 to D0 (DAC code). Each enters its block through that block's own inverters.
+Between the analog blocks and sith_trim the channel exposes PH (cell phase), CMP (comparator decision), READY (the bias is up), TRIM (steers Y into the comparator), CRST (integrator reset) and D5 to D0 (DAC code). Each logic input enters its block through that block's own inverters.
 
 ## Operation
 
@@ -67,11 +67,11 @@ IOUT carries a sample from the valid window after the opening edge until the nex
 
 ### Trim
 
-RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp, and waits 8 clocks for the comparator to settle. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) over two holds of each cell, and the latch decides at the sixth rising edge. The search ends 46 or 47 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63.
+RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp. The search starts when the comparator has had 8 clocks to settle and READY has been high for 20 clocks, which with the reference present from the start is 23 or 24 clocks after the release. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) in four windows, two holds of each cell, and the latch decides at the sixth rising edge. The search ends 59 or 60 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63, or when the bias was missing or lost (special cases).
 
-The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below). The offsets before trim of the release run, -2.00 to +0.04 uA, leave 1.1 uA to spare at ss.
+The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below).
 
-In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.168 to +0.083 uA, from -2.00 to +0.04 uA before it. The final code was the best code in 7 of the 25 runs and one code from it in 18, within the specification's limit of one code. In 17 of those 18 the code is one below the best and the offset negative, so the transistor comparator reads about 0.05 to 0.1 uA more than its static threshold (the model's, below) in the integration windows.
+@@TRIMRESULT@@
 
 ## Electrical characteristics
 
@@ -146,7 +146,7 @@ model/sith_model.sv is a real-number SystemVerilog model of the channel. It runs
 | Held value | (1 + gain) track + offset + dI, at the opening edge, per cell |
 | Output | held value of the holding cell plus the DAC's net sink at the code |
 | DAC | net sink at code 0 plus the step of each set bit |
-| Comparator | integrates the output less (half of bit 0 plus its offset) while CLK is low in trim, resets on CRST, latches at the rising edge |
+| Comparator | integrates the output less (half of bit 0 plus its dc offset and the windows' offset) while CLK is low in trim, resets on CRST, latches at the rising edge |
 
 The model bench (`signoff run`, bench model, a command in sith/model.py) fits these parameters at each corner from four block runs of the extracted core and its neighbours, made through signoff's header and netlist:
 
@@ -154,6 +154,7 @@ The model bench (`signoff run`, bench model, a command in sith/model.py) fits th
 - bench/model_gate.spice: the gate capacitance of each cell while it holds, from its AC impedance at 1 MHz with the gate set at its 50 uA level.
 - bench/model_dac.spice: the DAC's sink into Y at code 0 and at each bit alone.
 - bench/model_cmp.spice: the comparator's threshold, the held current at which its integrator's reset switch carries nothing, less the zero scale.
+- bench/cmp_threshold.spice: what the integration windows add to that threshold in trim mode (the cmpthreshold bench, below).
 
 Fitted parameters at each corner (`make model-records`, this release):
 
@@ -204,11 +205,12 @@ sith_trim (rtl/sith_trim.sv) is synthesisable SystemVerilog. Every register that
 | rst_n | in | RSTN, asynchronous, active low |
 | cmp | in | comparator decision, 1 when the held current is above IREF plus half an LSB |
 | ph | in | cell phase from sith_clk |
+| bias_ready | in | READY from sith_bias; an unknown or floating value reads as 0 |
 | code[5:0] | out | DAC code, 32 in reset |
 | trim | out | steers Y into the comparator |
 | crst | out | integrator reset, the first clock of each bit |
 | done | out | the search has ended |
-| rail | out | the search ended on code 0 or 63 |
+| rail | out | the search ended on code 0 or 63, or the bias was missing or lost |
 
 The self-checking bench (bench/sith_trim_tb.sv, around the model with its default tt parameters) and the reset test (bench/sith_trim_reset.sv) run in Icarus as the logic bench (tools/logic_bench.sh). The bench checks the final code against the model's best code, the clocks to DONE against the exact count, TRIM, the code before the first decision, RAIL and unknown outputs in every case: cell offsets across the trim range in both signs, both sides of all 63 code boundaries, searches that rail at both ends, CMP at x or z over the whole search or single bits, a reset asserted in the settling time, in the search and after DONE, every clock edge repeated 21 ps later, and cases at 50 MHz.
 
@@ -230,11 +232,13 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 | Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.14 uA of its settled value (-0.096 to -0.137 uA over the corners). | clamp bench, extracted layout, release run |
 | Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.005 uA of its settled value; the first two are off by 0.21 to 0.68 uA and 0.13 to 0.19 uA. | clamp bench, extracted layout, release run |
 | CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moves by -0.003, -0.018 and -0.034 uA in 1 us at 0, 50 and 100 uA (0.018 uA is 0.04 % of 50 uA). | `make droop` on this release, extracted layout |
-| First samples after DONE | The output path settles from the trim mode for about ten clocks, and the first samples carry up to about 1 uA of extra error (0.93, 0.36, 0.18 and 0.08 uA in the first four at tt, trim bench, sample 1, in the release run of the previous release). | trim bench |
+| First samples after DONE | The bias lines no longer move when TRIM falls, and the second sample after DONE is within @@AFTERMAX@@ uA of its settled value at the final code. | trim bench, extracted layout, release run |
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
-| IREF missing | Every bias is a copy of IREF, so all currents are zero. This case was not simulated. | none |
+| IREF arriving after RSTN rises | READY rises about 0.7 us after the reference arrives, and the search waits for it. At ss, -20 C, 1.62 V with IREF 1 us late, the trim ends 110 clocks after the release on code 50, one from the best, with RAIL low, and the supply current afterwards is 119.3 uA as with the reference present. With the previous logic the same case ended on code 62 with +1.12 uA of offset and no flag. At ff the bias lines settle 27 clocks after READY's first rise, 4 more than the hold-off covers alone; in the run the search started after them because READY rose a second time as the bias rang up. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release |
+| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, at 17.1 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss |
+| READY falls during the search | The search ends within three clocks with DONE and RAIL high and CRST high, and the code is left where it was. | logic bench |
 
 ## Plots
 

@@ -155,3 +155,7 @@ Four changes were tried one at a time in that first form of the bench, none of w
 The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. With pmos diode loads on the preamplifier, whose outputs then sit a pmos vgs below VDD, the search at ss read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
 
 With both changes the threshold in trim mode is -0.002 uA from the dc one at tt, +0.011 at ss, -0.021 at ff, -0.014 at sf and +0.011 at fs (cmpthreshold, extracted core), against -0.057 at tt and -0.092 at ff with the comparator of the previous release. The rest comes from the window switch: each period it leaves a step of about 20 mV on out as it opens, which a half-size dummy moves between the opening and closing edges but does not remove, because the share of its channel charge that goes to the input node is taken by the dump node. The half-clock CRST release was not kept, and sith_trim's bit timing is unchanged. Its count already gives four integrated windows per bit, two per cell, in the model and in the transistor waveforms. The reset clock's window ends as CRST opens (10 ps apart at tt), so only the step of its closing edge is kept, not its current.
+
+## Comparator threshold under mismatch
+
+With the integrator input at w=8 l=0.5 (4 um2) and its dump replica the same size, the merged channel ended two codes from the best in one of five ss mismatch samples (ss sample 1, code 47, offset -0.177 uA; trim bench, extracted core), and the offset after trim spread with a sigma of 0.084 uA at ss. When the window closes, the input node and the output bus (about 1 pF with the reference cascode's drain and the steering device) move from SUM's level to the dump replica's, which differ by the mismatch of two 4 um2 devices, about 3 mV. Every window then carries a charge of about 3 fC that is not the held current's, worth up to 0.15 uA over a 20 ns window. The integrator input and both replicas are now w=16 l=1 and their pmos loads w=64 l=4. The five ss samples then end within one code (sigma 0.047 uA), and all 25 runs of the five corners do. At w=32 l=2 the trim spread the same, but the extra gate on SUM slowed the integrator and the threshold in trim mode sat 0.073 uA above the dc one at tt; w=16 l=1 with the steering replica at the same current density gives -0.001 to +0.013 uA over the corners (cmpthreshold, extracted core).
