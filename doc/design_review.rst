@@ -200,7 +200,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - D7
      - A reference that comes up after RSTN rises left the first bits decided on an unbiased comparator, and the search ended inside the range with RAIL low. In the iref_late bench at ss with IREF 1 us late, the previous logic ended on code 62 with an offset of +1.12 uA and no flag.
      - serious
-     - sith_bias drives READY from a quarter-unit copy of VBP's current against an eighth-unit copy of IREF's plus a fixed leak, high from 2.4 to 3.4 uA of IREF over the corners. sith_trim starts the search only when READY has been high for 20 ticks and the 8 settling clocks have run; 20 comes from the iref_late bench at ss, where the bias lines settle within 0.25 mV 22 clocks after READY rises, less the 3 clocks of its synchronizer and decision. A READY that falls during the search, or that has not held long enough 128 ticks after the release, ends the trim with DONE and RAIL. At ss with IREF 1 us late the trim ends on code 50, one from the best, with RAIL low; with IREF absent it ends after 130 clocks on code 32 with RAIL high; the supply current after the late reference is the same as with it present (119.3 uA). At ff the lines took 27 clocks, and the search started after them only because READY rose twice as the bias rang up. A normal trim takes 59 or 60 clocks.
+     - sith_bias drives READY from a quarter-unit copy of VBP's current against an eighth-unit copy of IREF's plus a fixed leak, high from 2.4 to 3.4 uA of IREF over the corners. sith_trim starts the search only when READY has been high for 20 ticks and the 8 settling clocks have run; 20 comes from the iref_late bench at ss, where the bias lines settle within 0.25 mV 22 clocks after READY rises, less the 3 clocks of its synchronizer and decision. A READY that falls during the search, or that has not held long enough 128 ticks after the release, ends the trim with DONE and RAIL. In the iref_late bench at ss on this release, with IREF 1 us late the search starts 4 clocks after the bias lines have settled and the trim ends on code 50, the best code, with RAIL low and the same supply current afterwards as with the reference present (132.4 uA); with IREF absent it ends after 130 clocks on code 32 with RAIL high. At ff, 100 C, 1.98 V the lines settle 21.6 clocks after READY rises and the search starts 2 clocks after them, ending on the best code (33). A normal trim takes 59 or 60 clocks.
      - logic bench (late READY, READY lost in bits 5, 2 and 0 and in the settling, never ready); iref_late bench at ss (`make sim BENCH=iref_late CORNER=ss`, outside CI); flow rows with the new input; row trim_clocks
    * - D8
      - The datasheet blamed the error after DONE on the output path (it was the bias line), said that each bit integrates over two holds of each cell, and said that the dummies take back most of the charge.

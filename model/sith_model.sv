@@ -28,8 +28,10 @@ module sith_model (
   real vref = 0.561;
   real cgate_a = 2275.0, cgate_b = 2275.0;
 
-  // tracking lag, the gate charged through gm: tau = ctrack / gm, in fF
+  // tracking lag, the gate charged through gm behind a fixed delay:
+  // tau = ctrack / gm + tdelay, in fF and ns
   real ctrack_a = 2780.0, ctrack_b = 2780.0;
+  real tdelay_a = 0.0, tdelay_b = 0.0;
 
   // what injection leaves out: gain and offset of each cell
   real gain_a = -0.0014, gain_b = -0.0014;
@@ -82,6 +84,8 @@ module sith_model (
       if (name == "izs") izs = value;
       else if (name == "ctrack_a") ctrack_a = value;
       else if (name == "ctrack_b") ctrack_b = value;
+      else if (name == "tdelay_a") tdelay_a = value;
+      else if (name == "tdelay_b") tdelay_b = value;
       else if (name == "phit") phit = value;
       else if (name == "is_a") is_a = value;
       else if (name == "is_b") is_b = value;
@@ -116,16 +120,16 @@ module sith_model (
 
   // tracking: the tracking cell follows d(track)/dt = (iin - track) / tau, with
   // iin held between its updates, so the bench must update it often
-  function automatic real followed(real state, real input_value, real span, real ctrack, real specific, real n);
+  function automatic real followed(real state, real input_value, real span, real ctrack, real tdelay, real specific, real n);
     real tau;
-    tau = ctrack / transconductance(izs + state, specific, n);
+    tau = ctrack / transconductance(izs + state, specific, n) + tdelay;
     return input_value + (state - input_value) * $exp(-span / tau);
   endfunction
 
   task automatic advance(real now);
     if (now <= last_time) return;
-    if (holding_a) track_b = followed(track_b, input_last, now - last_time, ctrack_b, is_b, n_b);
-    else track_a = followed(track_a, input_last, now - last_time, ctrack_a, is_a, n_a);
+    if (holding_a) track_b = followed(track_b, input_last, now - last_time, ctrack_b, tdelay_b, is_b, n_b);
+    else track_a = followed(track_a, input_last, now - last_time, ctrack_a, tdelay_a, is_a, n_a);
     last_time = now;
   endtask
 

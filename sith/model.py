@@ -148,15 +148,16 @@ def fit(table, caps, dac, threshold, temp, dynamic=0.0):
         mine = [p for p in static if p["cell"] == cell]
         values = fit_cell(mine, zero, caps[cell], vref, phit)
         # the ramp falls, so a lag of tau leaves the held value tau * slope high;
-        # the gate is charged through gm, so tau * gm is a capacitance
-        lags = [(p["held"] - static_held(p["input"], zero, values)) / (slope * (1 + values["gain"]))
-                for p in ramped if p["cell"] == cell]
-        gm = [transconductance(zero + p["input"], values) for p in ramped if p["cell"] == cell]
-        charged = np.array(lags) * np.array(gm) * 1e15
-        ctrack = float(np.mean(charged))
-        spread = float(np.sqrt(np.mean((charged / ctrack - 1) ** 2)))
-        if not 0 < ctrack < 20000 or spread > LAG_SPREAD:
-            raise FitError(f"cell {cell}: tau gm of {ctrack:.4g} fF with a spread of {spread:.0%} does not fit the ramp")
+        # tau = ctrack / gm + delay, the gate charged through gm behind a fixed
+        # delay of the loop's faster poles
+        lags = np.array([(p["held"] - static_held(p["input"], zero, values)) / (slope * (1 + values["gain"]))
+                         for p in ramped if p["cell"] == cell])
+        gm = np.array([transconductance(zero + p["input"], values) for p in ramped if p["cell"] == cell])
+        charge, delay = np.polyfit(1 / gm, lags, 1)
+        ctrack = float(charge) * 1e15
+        spread = float(np.sqrt(np.mean(((charge / gm + delay) / lags - 1) ** 2)))
+        if not 0 < ctrack < 20000 or not -1e-9 < delay < 5e-9 or spread > LAG_SPREAD:
+            raise FitError(f"cell {cell}: tau of {ctrack:.4g} fF / gm + {delay * 1e9:.3g} ns with a spread of {spread:.0%} does not fit the ramp")
         parameters.update({
             f"is_{cell}": values["is"],
             f"n_{cell}": values["n"],
@@ -165,6 +166,7 @@ def fit(table, caps, dac, threshold, temp, dynamic=0.0):
             f"q1_{cell}": values["q1"],
             f"cgate_{cell}": values["cgate"],
             f"ctrack_{cell}": ctrack,
+            f"tdelay_{cell}": float(delay) * 1e9,
             f"gain_{cell}": values["gain"],
             f"offset_{cell}": values["offset"] * 1e6 - dac[32],
         })
@@ -296,7 +298,7 @@ def fit_figures(parameters):
         memory = {name: parameters[f"{name}_{cell}"] for name in ("is", "n")}
         memory["phit"] = parameters["phit"]
         gm = transconductance(parameters["izs"] * 1e-6 + 50e-6, memory)
-        figures[f"lag_{cell}_50"] = parameters[f"ctrack_{cell}"] * 1e-15 / gm * 1e9
+        figures[f"lag_{cell}_50"] = parameters[f"ctrack_{cell}"] * 1e-15 / gm * 1e9 + parameters[f"tdelay_{cell}"]
     figures["lsb"] = parameters["dac_bit0"]
     figures["cmp_offset"] = parameters["cmp_offset"]
     figures["cmp_dynamic"] = parameters["cmp_dynamic"]

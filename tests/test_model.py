@@ -63,7 +63,7 @@ def parameters(q1_a, q1_b):
     values = {"izs": 10.0, "vref": 0.56, "phit": PHIT, "dac_bit0": 0.12, "cmp_offset": 0.0, "cmp_dynamic": 0.0}
     for cell, q1 in (("a", q1_a), ("b", q1_b)):
         values.update({f"is_{cell}": MEMORY["is"], f"n_{cell}": MEMORY["n"], f"vt_{cell}": MEMORY["vt"],
-                       f"q0_{cell}": -0.9, f"q1_{cell}": q1, f"cgate_{cell}": 3300.0, f"ctrack_{cell}": 2800.0,
+                       f"q0_{cell}": -0.9, f"q1_{cell}": q1, f"cgate_{cell}": 3300.0, f"ctrack_{cell}": 2800.0, f"tdelay_{cell}": 0.0,
                        f"gain_{cell}": 0.0})
     return values
 
@@ -148,7 +148,8 @@ def core_table(truth, dac_32):
     def lagged(t, cell):
         value = stimulus(t)
         if ramp < t < ramp + 100e-6 / slope:
-            value += truth[cell]["ctrack"] * 1e-15 / model.transconductance(make_cases.ZERO_SCALE + value, truth[cell]) * slope
+            value += (truth[cell]["ctrack"] * 1e-15 / model.transconductance(make_cases.ZERO_SCALE + value, truth[cell])
+                      + truth[cell]["tdelay"]) * slope
         return value
 
     def held_error(t_open, cell):
@@ -180,8 +181,8 @@ def core_table(truth, dac_32):
 
 def test_fit_recovers_a_known_core():
     truth = {}
-    for cell, offset, q1, ctrack in (("a", -0.3e-6, -7.0, 2800.0), ("b", -0.1e-6, -9.0, 2600.0)):
-        truth[cell] = dict(MEMORY, q0=-0.6, q1=q1, cgate=2300.0, vref=0.56, gain=-0.002, offset=offset, ctrack=ctrack)
+    for cell, offset, q1, ctrack, tdelay in (("a", -0.3e-6, -7.0, 2800.0, 0.8e-9), ("b", -0.1e-6, -9.0, 2600.0, 1.2e-9)):
+        truth[cell] = dict(MEMORY, q0=-0.6, q1=q1, cgate=2300.0, vref=0.56, gain=-0.002, offset=offset, ctrack=ctrack, tdelay=tdelay)
     dac = {0: -4.8, 1: -4.68, 2: -4.56, 4: -4.32, 8: -3.84, 16: -2.88, 32: -0.96}
     fitted = model.fit(core_table(truth, dac[32]), {"a": 2300.0, "b": 2300.0}, dac, 0.07, 27.0, 0.025)
     for cell in ("a", "b"):
@@ -189,6 +190,7 @@ def test_fit_recovers_a_known_core():
         assert fitted[f"offset_{cell}"] == pytest.approx(truth[cell]["offset"] * 1e6, abs=0.03)
         assert fitted[f"q1_{cell}"] == pytest.approx(truth[cell]["q1"], rel=0.1)
         assert fitted[f"ctrack_{cell}"] == pytest.approx(truth[cell]["ctrack"], rel=0.1)
+        assert fitted[f"tdelay_{cell}"] == pytest.approx(truth[cell]["tdelay"] * 1e9, abs=0.2)
     assert fitted["dac_bit5"] == pytest.approx(3.84)
     assert fitted["cmp_offset"] == pytest.approx(0.07 - 0.06)
     assert fitted["cmp_dynamic"] == pytest.approx(0.025)

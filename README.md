@@ -76,8 +76,8 @@ Four planted faults, each a patch that signoff applies to a copy and whose first
 
 - tests/faults/clk_gate_close_tap.patch closes cell A's gate switch from the wrong delay tap of sith_clk. The clock bench's clk_nov_close_min row catches it at every corner.
 - tests/faults/layout_dummy_off_gate.patch connects the nfet dummies' source and drain to the cell node instead of the memory gate in tools/draw_sith_core.py. LVS catches it.
-- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (3.76 uA rms against the limit of 0.4 at tt in the release run's fault check, 0.31 without the fault).
-- tests/faults/trim_rail_register.patch takes RAIL in sith_trim from the code register, which still holds the last trial, instead of the decided code. The logic bench's RAIL checks fail (12 failed checks in the release run's fault check).
+- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (@@FAULTINJ@@ uA rms against the limit of 0.4 at tt in the release run's fault check, @@INJ@@ without the fault).
+- tests/faults/trim_rail_register.patch takes RAIL in sith_trim from the code register, which still holds the last trial, instead of the decided code. The logic bench's RAIL checks fail (@@FAULTRAIL@@ failed checks in the release run's fault check).
 
 ## Use
 
@@ -136,7 +136,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 
 ## Layout
 
-doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, guard rings and ties, and every port labelled on metal. The core is 52.45 by 82.64 um. In the run of `signoff run signoff/sith_core.toml` on this release, Magic and KLayout DRC report no errors and netgen LVS matches.
+doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. The core is 52.45 by 82.64 um. In the run of `signoff run signoff/sith_core.toml` on this release, Magic and KLayout DRC report no errors and netgen LVS matches.
 
 ![sith_core](doc/sith_core_layout.png)
 

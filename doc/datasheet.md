@@ -115,12 +115,12 @@ A figure of a row with several levels or samples has no single typical value (-)
 
 | Variant | Held error, tt (uA rms) | Held error, ff (uA rms) |
 |---|---|---|
-| full technique | 0.679 | 0.934 |
-| nfet with its dummy, pfets held off | 0.685 | 1.007 |
-| complementary switch without dummies | 3.127 | 3.618 |
-| plain nfet | 3.738 | 4.335 |
+| full technique | 0.495 | 0.649 |
+| nfet with its dummy, pfets held off | 0.493 | 0.658 |
+| complementary switch without dummies | 1.616 | 1.786 |
+| plain nfet | 1.856 | 2.162 |
 
-The dummies buy a factor of 4.6 at tt and 3.9 at ff; without them most of the error is an offset that grows with the input, which the zero-input trim cannot remove. The pfet half changes the held error by 0.007 uA rms at tt and 0.073 uA rms at ff. The schematic has none of the drawn core's wiring capacitance, so these figures differ from the release run's on the extracted core.
+The dummies buy a factor of 3.3 at tt and 2.8 at ff; without them most of the error is an offset that grows with the input, which the zero-input trim cannot remove. The pfet half changes the held error by -0.002 uA rms at tt and +0.009 uA rms at ff. The schematic has none of the drawn core's wiring capacitance, so these figures differ from the release run's on the extracted core.
 
 ## Noise
 
@@ -236,8 +236,8 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
-| IREF arriving after RSTN rises | READY rises about 0.7 us after the reference arrives, and the search waits for it. At ss, -20 C, 1.62 V with IREF 1 us late, the trim ends 110 clocks after the release on code 50, one from the best, with RAIL low, and the supply current afterwards is 119.3 uA as with the reference present. With the previous logic the same case ended on code 62 with +1.12 uA of offset and no flag. At ff the bias lines settle 27 clocks after READY's first rise, 4 more than the hold-off covers alone; in the run the search started after them because READY rose a second time as the bias rang up. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release |
-| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, at 17.1 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss |
+| IREF arriving after RSTN rises | READY rises about 0.76 us after the reference arrives (ss), and the search waits for it. At ss, -20 C, 1.62 V with IREF 1 us late, the bias lines settle within 0.25 mV 20.8 clocks after READY rises, the search starts 4 clocks later, and the trim ends 104 clocks after the release on code 50, the best code, with RAIL low. The supply current afterwards is 132.4 uA, the same as with the reference present before the release. With the logic of the previous release the same case ended on code 62 with +1.12 uA of offset and no flag. At ff, 100 C, 1.98 V the lines settle 21.6 clocks after READY rises and the search starts 2 clocks after them, ending on the best code (33). | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release |
+| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, with 19.3 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss, this release |
 | READY falls during the search | The search ends within three clocks with DONE and RAIL high and CRST high, and the code is left where it was. | logic bench |
 
 ## Plots
