@@ -175,22 +175,22 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - D2
      - tt, trim bench: after DONE the held error at the final code read 0.83, 0.32, 0.28, 0.22 uA and took about ten samples to settle. The comparator's keep-alive copy of IREF was cut off in its drain during the trim, its drain sat at 0 V and stepped 0.6 V when TRIM fell, and the channel charge of its l=8 gate kicked the IREF line, which carries about 14 pF of gates, and every bias line with it. The trim bench's twelve-clock hold after DONE hid this.
      - serious
-     - The keep-alive current is steered to the supply by an nfet on trim_on during the trim, so its drain stays in saturation. In a run of sith_bias, sith_dac and sith_cmp at tt with the clock stopped, TRIM's edges moved the IREF line by -7.0 and +8.9 mV and VBP by +3.4 and -3.3 mV before the fix, and by at most 0.17 and 0.4 mV after it. The hold was removed from the trim bench, and a project row holds the second sample after DONE within 0.05 uA of its cell's settled error at the final code: @@AFTER@@.
+     - The keep-alive current is steered to the supply by an nfet on trim_on during the trim, so its drain stays in saturation. In a run of sith_bias, sith_dac and sith_cmp at tt with the clock stopped, TRIM's edges moved the IREF line by -7.0 and +8.9 mV and VBP by +3.4 and -3.3 mV before the fix, and by at most 0.17 and 0.4 mV after it. The hold was removed from the trim bench, and a project row holds the second sample after DONE within 0.05 uA of its cell's settled error at the final code: +0.003 to +0.037 uA in the 25 runs of the release run.
      - row trim_after_done, every corner, 5 mismatch samples
    * - D3
      - tt, ff and sf: the comparator's decision turned at a held offset 0.06 to 0.08 uA away from its dc threshold, so most trims ended one code low. WIN's falling edge injected onto SUM, the latch's precharge kicked out and SUM as each window opened, and the weighting of the two cells was reported as 3:2.
      - serious
-     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. @@TRIMS@@
+     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. In the release run the threshold in trim mode is within -0.001 to +0.013 uA of the dc threshold over the corners, and 18 of the 25 trims end on the best code and 7 one code from it, against 7 and 18 in the previous release.
      - row cmp_dynamic_threshold (within 0.1 LSB, 0.0156 uA) at every corner; rows trim_code_error and dc_offset
    * - D4
      - ff: about 72 % of the gate switch's channel charge landed on the memory gate while the half-size dummy took back 50 %, and the opening step of -1.14 mV at 0 uA and -0.77 mV at 100 uA gave a gain of -1.38 %, the main term of the held error at ff and sf.
      - serious
-     - The gate switch is halved (nfet and pfet w=4, dummies w=2). The loop margin at ss and 100 uA then fell to 43.9 deg; the cascode (w=50 l=0.35) and the X bus switch (w=20) won it back to 47.5 deg, without touching the switch (doc/failures.md, half-size gate switch). The chargesplit bench measures the split on the extracted core at the opening edge: at tt 53.5 % (0 uA) and 52.2 % (100 uA) of the switch's released charge reaches the memory gate and the dummies take back 50.5 % and 50.4 %, at ff 56.7 % and 54.8 % against 50.4 %. The review's 72 % was taken on another definition, which was not reconciled. The dcsweep gain and the model's injected step at 100 uA are printed at every corner: @@GAIN@@.
+     - The gate switch is halved (nfet and pfet w=4, dummies w=2). The loop margin at ss and 100 uA then fell to 43.9 deg; the cascode (w=50 l=0.35) and the X bus switch (w=20) won it back to 47.5 deg, without touching the switch (doc/failures.md, half-size gate switch). The chargesplit bench measures the split on the extracted core at the opening edge: at tt 53.5 % (0 uA) and 52.2 % (100 uA) of the switch's released charge reaches the memory gate and the dummies take back 50.5 % and 50.4 %, at ff 56.7 % and 54.8 % against 50.4 %. The review's 72 % was taken on another definition, which was not reconciled. The dcsweep gain and the model's injected step at 100 uA are printed at every corner: a gain of 0.9932 to 0.9943 (release run) and a step of -0.335 to -0.405 uA for cell A and -0.296 to -0.424 uA for cell B (model bench on this release; -0.40 and -0.33 uA at ff, against -0.36 and -0.39 uA at tt, where model_injection reads 0.180 uA rms). The held error is 0.483 to 0.585 uA rms over the corners with nominal models and at most 0.665 in the mismatch samples, against 1.029 at ff before.
      - rows held_error, loop_pm_a, loop_pm_b, core_loop_pm, dc_residual, model_injection; chargesplit bench in signoff/sith_core.toml
    * - D5
      - GS and GM were separate pins of sith_core that sith_top joined by name, so the strap from the switch side to the memory gate was neither drawn nor extracted, and LVS matched a core whose memory gate was open. Each GM bar also crossed the other cell's 16 poly ends, which coupled GMA and GMB by 2.62 fF.
      - serious
-     - The strap is drawn inside sith_core, mirrored for B, and the core's ports are GMA and GMB. The loop benches run on a copy of the netlist that sith/loop.py makes, in which the switch and dummy terminals on each memory gate are moved to a port of their own, so the loop is broken at the strap on the extracted core. Each cell's gates now end 0.15 um past the diffusion on the other cell's side and the bars sit 0.5 um out, which brings the coupling to 1.33 fF. The altstep bench alternates the input between 0 and 100 uA at code 32, so that each cell holds while the other tracks a full-scale step, and a project row holds the change of the held error within 0.4 uA: @@ALT@@.
+     - The strap is drawn inside sith_core, mirrored for B, and the core's ports are GMA and GMB. The loop benches run on a copy of the netlist that sith/loop.py makes, in which the switch and dummy terminals on each memory gate are moved to a port of their own, so the loop is broken at the strap on the extracted core. Each cell's gates now end 0.15 um past the diffusion on the other cell's side and the bars sit 0.5 um out, which brings the coupling to 1.33 fF. The altstep bench alternates the input between 0 and 100 uA at code 32, so that each cell holds while the other tracks a full-scale step, and a project row holds the change of the held error within 0.4 uA: -0.189 to +0.329 uA over the corners in the release run. The shift of about 0.18 uA appears on samples held while the other cell moves from 100 down to 0 uA, with a sign that follows the held level, so it is not the coupling of the two memory gates; its cause was not found.
      - LVS in signoff/sith_core.toml; rows loop_pm_a, loop_pm_b, core_loop_pm and altstep_shift
    * - D6
      - doc/crossings.md came from an earlier comparator.

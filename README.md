@@ -11,53 +11,57 @@ sith is a switched-current track-and-hold for SKY130 (nfet_01v8 and pfet_01v8, 1
         |          sith_ggi           \--[cell B]--/      |
      [clamp]                            sith_core         +--[steer]--> sith_cmp --> CMP
                                      (own VCN per cell)                 (IREF + LSB/2)
- IREF >-- sith_bias (reference diode cascoded at VCN; VBP, VBD, VCN, VCNA, VCNB)
+ IREF >-- sith_bias (reference diode cascoded at VCN; VBP, VBD, VCN, VCNA, VCNB, READY)
  CLK  >-- sith_clk (divide by 2, non-overlap, drivers) --> 12 phases, WIN, PH
- CMP, PH, RSTN --> sith_trim (SystemVerilog, d_cosim) --> D[5:0], TRIM, CRST, DONE, RAIL
+ CMP, PH, READY, RSTN --> sith_trim (SystemVerilog, d_cosim) --> D[5:0], TRIM, CRST, DONE, RAIL
 ```
 
 The memory carries I_ZS + i_in, where I_ZS is the current delivered into IREF (10 uA nominal), so IOUT sinks 10 to 110 uA and no mirror in the path carries a negative current. Cell A tracks while cell B holds, and the roles swap at every rising CLK edge.
 
 ## Results
 
-doc/datasheet.md is the reference manual: design, pins, operation, the table of electrical characteristics, the model, the trim logic and special cases. The table below follows it. Every figure comes from one run, `signoff run signoff/sith.toml` as CI ran it on this release (the release run), unless the row names another. In that run sith_core is simulated from its drawn layout with the capacitance that Magic extracts (`parasitics = "c"`), and the other blocks from their schematics; model rows come from the real-number model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds.
+doc/datasheet.md is the reference manual: design, pins, operation, the table of electrical characteristics, the model, the trim logic and special cases. The table below follows it. Every figure comes from one run, `.ci/run` from a fresh clone of this release with ../shared beside it and an empty HOME (the release run), unless the row names another. In that run sith_core is simulated from its drawn layout with the capacitance that Magic extracts (`parasitics = "c"`), and the other blocks from their schematics; model rows come from the real-number model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds. The model's fit failed at ff in the release run (its single-term tracking lag did not fit the ramp within 15 %), so the model rows come from `signoff sim signoff/sith.toml model --corner tt,ss,ff,sf,fs` on this release after the fix, which adds a fixed delay to the lag (doc/failures.md, tracking lag at ff).
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.568 (ss), 0.694 (fs), 0.700 (tt), 0.901 (sf), 1.029 (ff) uA | five corners | met |
-| held_error_tt | at most 1.5 uA rms | 0.700 uA | tt | met |
-| held_error_mismatch | at most 1.5 uA rms | 0.678 to 0.800 uA | tt, 8 samples | met |
-| held_error_mismatch_corners | at most 1.5 uA rms | 0.511 to 0.641 uA (ss), 0.934 to 1.046 uA (ff) | ss and ff, 3 samples each | met |
-| held_error_tt_stretch | at most 0.5 uA rms | 0.700 uA | tt | missed (stretch) |
-| held_error_50mhz | at most 2 uA rms | 0.830 (ss) to 1.417 (ff) uA | five corners | met (stretch) |
-| dc_residual | at most 0.5 uA peak | 0.030 (ff) to 0.082 (ss) uA | five corners | met |
-| dc_offset, after trim | -0.5 to 0.5 uA | -0.168 to +0.083 uA | five corners, 5 samples each | met |
-| dc_offset_pretrim | reported | -2.00 to +0.044 uA | five corners, 5 samples each | reported |
-| trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 in 7 runs, 1 in 18 | five corners, 5 samples each | met |
-| power | at most 2 mW | 0.221 mW | tt | met |
-| loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
-| comparator_pm | at least 45 deg | 99.8 to 101.6 deg | five corners | met |
-| model_agreement | at most 0.3 uA | 0.016 (tt) to 0.119 (ff) uA | five corners | met |
-| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.545 (ss) to 0.912 (ff) uA | five corners, model | met |
-| model_sndr, model_sfdr | reported | 44.2 to 46.7 dB, 45.8 to 48.2 dB | five corners, model | reported |
+| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.483 (fs), 0.533 (ss), 0.545 (tt), 0.562 (sf), 0.585 (ff) uA | five corners | met |
+| held_error_tt | at most 1.5 uA rms | 0.545 uA | tt | met |
+| held_error_mismatch | at most 1.5 uA rms | 0.492 to 0.591 uA | tt, 8 samples | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.525 to 0.549 uA (ss), 0.640 to 0.665 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_tt_stretch | at most 0.5 uA rms | 0.545 uA | tt | missed (stretch) |
+| held_error_50mhz | at most 2 uA rms | 0.545 (fs) to 0.759 (ff) uA | five corners | met (stretch) |
+| dc_residual | at most 0.5 uA peak | 0.075 (tt) to 0.087 (ff) uA | five corners | met |
+| dc_offset, after trim | -0.5 to 0.5 uA | -0.166 to +0.106 uA | five corners, 5 samples each | met |
+| dc_offset_pretrim | reported | -2.25 to +0.62 uA | five corners, 5 samples each | reported |
+| trim_clocks | at most 64 | 59 to 60 | five corners, 5 samples each | met |
+| trim_code_error | at most 1 LSB | 0 in 18 runs, 1 in 7 | five corners, 5 samples each | met |
+| dac_step | at most 0.2 uA | 0.101 (ss) to 0.162 (ff) uA | five corners, 5 samples each, schematic | met |
+| power | at most 2 mW | 0.250 mW | tt | met |
+| loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 47.5 (ss, 100 uA) to 66.8 deg | five corners | met |
+| comparator_pm | at least 45 deg | 104.2 to 106.8 deg | five corners | met |
+| model_agreement | at most 0.3 uA | 0.019 (tt) to 0.048 (sf) uA | five corners | met |
+| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.514 (fs) to 0.624 (ff) uA | five corners, model | met |
+| model_sndr, model_sfdr | reported | 46.4 to 48.3 dB, 47.9 to 49.7 dB | five corners, model | reported |
 | logic_failures, logic_reset_unknowns | 0 | 0 and 0 | Icarus | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
-| setup and hold slack, slow corner, 5 % derate | at least 0 | 1.271 and 0.255 ns | 50 MHz | met |
-| setup and hold slack, fast corner, 5 % derate | at least 0 | 3.206 and 0.227 ns | 50 MHz | met |
-| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.162 (ff) uA | five corners | met |
-| model_pretrim_agreement (project) | at most 0.3 uA | 0.001 (ff) to 0.008 (fs) uA | five corners | met |
-| model_injection (project) | at most 0.4 uA rms | 0.312 uA | tt, model fit | met |
-| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.0045 to -0.0003 uA | five corners | met |
-| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.137 to -0.096 uA | five corners | met |
+| setup and hold slack, slow corner, 5 % derate | at least 0 | 1.237 and 0.927 ns | 50 MHz | met |
+| setup and hold slack, fast corner, 5 % derate | at least 0 | 3.193 and 0.302 ns | 50 MHz | met |
+| trim_after_done (project), second sample after DONE | within 0.05 uA of settled | +0.003 to +0.037 uA | five corners, 5 samples each | met |
+| cmp_dynamic_threshold (project), trim mode against dc | within 0.0156 uA (0.1 LSB) | -0.001 (ff) to +0.013 (ss) uA | five corners | met |
+| altstep_shift (project), held sample while the other cell moves full scale | within 0.4 uA | -0.189 to +0.329 (ff) uA | five corners | met |
+| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.137 (ff) uA | five corners | met |
+| model_pretrim_agreement (project) | at most 0.3 uA | 0.003 (ss) to 0.020 (ff) uA | five corners | met |
+| model_injection (project) | at most 0.4 uA rms | 0.180 uA | tt, model fit | met |
+| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.001 to +0.014 uA | five corners | met |
+| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.013 to -0.002 uA | five corners | met |
 | clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.565 (ff) to 1.138 (ss) ns | five corners | met |
 | clock switch skews (gate, X, Y) | at most 50 ps | 14 ps at most (fs) | five corners | met |
-| X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.082, 0.119, 0.284 ns at least (ff) | five corners | met |
-| core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 52.1 (ss, 100 uA) to 64.3 deg | five corners | met |
+| X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.083, 0.120, 0.284 ns at least (ff) | five corners | met |
+| core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 47.5 (ss, 100 uA) to 66.8 deg | five corners | met |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.7 % (ss) to -1.4 % (ff) from the dcsweep bench, which the zero-input trim cannot take out, so the held error grows with the swing of the sine. The aim of 0.75 uA rms or less at every corner is met at ss, fs and tt and missed at sf and ff; this is listed in signoff/pending (held-error-aim). The valid window is 8.5 (sf) to 10.9 (ss) ns with nominal models and up to 12.2 ns with mismatch, against an aim of 10 ns (signoff/pending, valid-window). The first samples after the trim's DONE carry extra error while the output path settles from the trim mode (doc/datasheet.md, special cases).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.57 % (fs) to -0.68 % (sf), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.36 and -0.39 uA at tt and -0.40 and -0.33 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 6.7 (ff) to 8.6 (ss) ns with nominal models and up to 8.9 ns with mismatch. The first samples after DONE carry no extra error now that the bias lines no longer move when TRIM falls (doc/datasheet.md, special cases).
 
-Every row of the specification is met, and the run ends in SIGNOFF PASS. The two aims above and the tool item about signoff's netlist label are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, from the previous release).
+Every row of the specification is met in the release run except that the model rows there ended in ERROR at ff, as stated above; on this release's model they are met at every corner. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on this release: no row missed and no run failed at the ten crossings).
 
 ## What the complementary gate switch does here
 
@@ -76,8 +80,8 @@ Four planted faults, each a patch that signoff applies to a copy and whose first
 
 - tests/faults/clk_gate_close_tap.patch closes cell A's gate switch from the wrong delay tap of sith_clk. The clock bench's clk_nov_close_min row catches it at every corner.
 - tests/faults/layout_dummy_off_gate.patch connects the nfet dummies' source and drain to the cell node instead of the memory gate in tools/draw_sith_core.py. LVS catches it.
-- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (@@FAULTINJ@@ uA rms against the limit of 0.4 at tt in the release run's fault check, @@INJ@@ without the fault).
-- tests/faults/trim_rail_register.patch takes RAIL in sith_trim from the code register, which still holds the last trial, instead of the decided code. The logic bench's RAIL checks fail (@@FAULTRAIL@@ failed checks in the release run's fault check).
+- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (1.84 uA rms against the limit of 0.4 at tt in the release run's fault check, 0.180 without the fault).
+- tests/faults/trim_rail_register.patch takes RAIL in sith_trim from the code register, which still holds the last trial, instead of the decided code. The logic bench's RAIL checks fail (12 failed checks in the release run's fault check).
 
 ## Use
 
@@ -87,6 +91,7 @@ On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys, Ope
     make channel-mismatch   # the same with 8 mismatch samples
     make channel-50mhz      # the same at a 50 MHz clock
     make sim BENCH=loop CORNER=ss   # any bench at one corner
+    make sim BENCH=iref_late CORNER=ss   # the reference arriving 1 us after the reset release
     make model              # the model bench at one corner: fit, the model's trim and records, the transistor channel
     make model-records      # doc/model_records.md: long records on the model at every corner, outside CI
     make logic              # the self-checking bench and reset test of sith_trim
@@ -136,7 +141,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 
 ## Layout
 
-doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. The core is 52.45 by 82.64 um. In the run of `signoff run signoff/sith_core.toml` on this release, Magic and KLayout DRC report no errors and netgen LVS matches.
+doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. The core is 52.45 by 82.64 um. In a run of `signoff run signoff/sith_core.toml` on this release, apart from the release run, which stopped before it, Magic and KLayout DRC report no errors and netgen LVS matches.
 
 ![sith_core](doc/sith_core_layout.png)
 
@@ -159,7 +164,24 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The run of signoff/sith.toml holds 24 channel simulations (5 corners, 8 mismatch samples at tt, 3 each at ss and ff, 5 corners at 50 MHz), 25 trim, 5 dcsweep, 5 clamp, 5 each of the AC and clock benches, the model bench at 5 corners (four short block runs, the model's Icarus runs and a trimmed transistor channel each), the model fit at tt, the logic bench, the OpenROAD flow (about 80 s of CPU on one thread), and three planted faults. The CI run of this release (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 5 s of wall time and 167 CPU-minutes (9925 s user, 122 s system), against the budget of 3 CPU-hours. Two earlier CI runs in the same session, with the clock bench at a 2 ps step, took 23 min 48 s and 153 CPU-minutes, and 30 min 29 s and 193 CPU-minutes; the work was nearly the same, so the CPU time of a run varies by about a quarter with the machine's load. The clock bench's step was raised to 10 ps after the second, which moves every clock row by at most 0.46 ps and takes about a fifth of its CPU time (ten runs in CI, five of them for the clock fault). Eight channel runs in parallel took 123 to 139 s of CPU each, against about 96 to 106 s for one alone. A last CI run on the review fixes after it (documents, a fault patch's comment) took 24 min 38 s and 180 CPU-minutes (10669 s user, 122 s system), just inside the budget, with the same figures. CI was not run on a 2-core machine; at 167 to 180 CPU-minutes two cores would need about 84 to 90 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 22 min 8 s of wall time and 152 CPU-minutes (9025 s user, 110 s system). It stopped after signoff/sith.toml, whose model bench failed at ff (Results), so the run of signoff/sith_core.toml (about 1 CPU-minute) and the model bench's runs after the fit at ff (about 4 CPU-minutes) are not in that figure. CI was not run on a 2-core machine; at about 160 CPU-minutes two cores would need about 80 minutes of wall time, within the 120 minutes that CI may take.
+
+The ledger below gives each bench's CPU time in the release run, read from a wrapper that timed every ngspice run by its run folder (the flow's OpenROAD steps and signoff's own work are in the remainder). The locked set (channel, trim, dcsweep, dacsteps, loop, comparator, model, logic and flow) took about 130 CPU-minutes, and the project's rows and faults about 21. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after).
+
+| Bench | Runs | CPU per run (s) | CPU (min) | Rows |
+|---|---|---|---|---|
+| channel | 24 | 139 | 55.7 | locked |
+| trim | 25 | 100 | 41.7 | locked, and trim_after_done |
+| model (block decks, channel and model runs) | 5 corners | 250 | 21.0 | locked, and two project rows |
+| dcsweep | 5 | 93 | 7.7 | locked |
+| cmpthreshold | 5 | 77 | 6.4 | project |
+| clamp | 5 | 41 | 3.4 | project |
+| altstep | 5 | 30 | 2.5 | project |
+| clk, and the clock fault | 10 | 28 | 4.7 | project |
+| modelfit, and the injection fault | 2 | 114 | 3.8 | project |
+| dacsteps | 25 | 3.9 | 1.6 | locked |
+| loop, comparator | 10 | 1.8 | 0.3 | locked |
+| logic, flow, pytest, layout checks and the rest | | | 3.4 | locked and project |
 
 ## Python
 

@@ -15,9 +15,9 @@ Every figure in this document names its source: the extracted layout (sith_core 
         |          sith_ggi           \--[cell B]--/      |
      [clamp]                            sith_core         +--[steer]--> sith_cmp --> CMP
                                                                         (IREF + LSB/2)
- IREF >-- sith_bias (every bias current is a copy of IREF)
+ IREF >-- sith_bias (every bias current is a copy of IREF, and READY)
  CLK  >-- sith_clk (divide by 2, non-overlap, drivers) --> 12 phases, WIN, PH
- CMP, PH, RSTN --> sith_trim --> D[5:0], TRIM, CRST, DONE, RAIL
+ CMP, PH, READY, RSTN --> sith_trim --> D[5:0], TRIM, CRST, DONE, RAIL
 ```
 
 The input stage passes the input current, with a 10 uA pedestal copied from IREF, into the input bus X. The tracking cell closes its loop by connecting its memory gate to the top of its own cascode, so its memory carries I_ZS + i_in, where I_ZS is the current delivered into IREF (10 uA nominal). When the gate switch opens the cell holds that current, moves to the output bus Y and sinks it from the load, so IOUT sinks 10 to 110 uA. No mirror in the signal path carries a negative current.
@@ -61,7 +61,7 @@ sith_clk divides CLK by two. At each rising CLK edge the cell that was tracking 
 | Non-overlap, sampled cell joining Y to the other cell closing its gate switch | 0.62 ns (ff) | 1.14 ns (ss) | clk bench, schematic |
 | Skew of a switch's nmos and pmos gates | | 14 ps (fs) | clk bench, schematic |
 | WIN falling ahead of the opening edge | 0.28 ns (ff) | | clk bench, schematic |
-| Valid window, opening edge to IOUT within 0.25 uA of its held value | 8.5 ns (sf) | 10.9 ns (ss), 12.2 ns with mismatch | channel bench, extracted layout |
+| Valid window, opening edge to IOUT within 0.25 uA of its held value | 6.7 ns (ff) | 8.6 ns (ss), 8.9 ns with mismatch | channel bench, extracted layout |
 
 IOUT carries a sample from the valid window after the opening edge until the next rising CLK edge. The converter should take the held value late in the period; the figures here are measured as the mean of IOUT over 2 ns ending 1 ns before the holding cell leaves Y.
 
@@ -71,43 +71,48 @@ RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks
 
 The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below).
 
-@@TRIMRESULT@@
+In the release run the trim took 59 or 60 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.166 to +0.106 uA, from -2.25 to +0.62 uA before it. The final code was the best code in 18 of the 25 runs and one code from it in 7, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.013 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
 
 ## Electrical characteristics
 
-Release run on this release (CI, `signoff run signoff/sith.toml`). Min and max are over the five corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C) and, where the conditions say so, over the mismatch samples; typ is tt with nominal models. The table is typed out by tools/characteristics.py from the run folders.
+Release run on this release (`.ci/run` from a fresh clone, running `signoff run signoff/sith.toml`). Its model bench failed its fit at ff, so the model rows come from `signoff sim signoff/sith.toml model` at the five corners on this release after the fix (doc/failures.md, tracking lag at ff). Min and max are over the five corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C) and, where the conditions say so, over the mismatch samples; typ is tt with nominal models. The table is typed out by tools/characteristics.py from the run folders.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.568 | 0.7 | 1.03 | uA | extracted layout |
-| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.511 | - | 1.05 | uA | extracted layout |
-| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.83 | - | 1.42 | uA | extracted layout |
-| Held error, peak | 25 MHz, 500 kHz sine | 0.835 | 1.05 | 1.55 | uA | extracted layout |
-| Valid output window | opening edge to within 0.25 uA of the held value | 8.47 | 9.57 | 10.9 | ns | extracted layout |
-| Valid output window, mismatch | as above, with mismatch | 7.58 | - | 12.2 | ns | extracted layout |
-| Supply power | sampling the sine | 0.19 | 0.221 | 0.267 | mW | extracted layout |
-| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0301 | 0.041 | 0.082 | uA | extracted layout |
-| Gain | 0 to 100 uA, code 32 | 0.986 | 0.99 | 0.993 |  | extracted layout |
-| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.168 | - | 0.0834 | uA | extracted layout |
-| Offset before trim | zero input, code 32 | -2 | - | 0.0441 | uA | extracted layout |
-| Trim time | reset release to DONE | 46 | - | 47 | clocks | extracted layout |
+| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.483 | 0.545 | 0.585 | uA | extracted layout |
+| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.492 | - | 0.665 | uA | extracted layout |
+| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.545 | - | 0.759 | uA | extracted layout |
+| Held error, peak | 25 MHz, 500 kHz sine | 0.65 | 0.723 | 0.763 | uA | extracted layout |
+| Valid output window | opening edge to within 0.25 uA of the held value | 6.74 | 7.05 | 8.6 | ns | extracted layout |
+| Valid output window, mismatch | as above, with mismatch | 6.81 | - | 8.85 | ns | extracted layout |
+| Supply power | sampling the sine | 0.214 | 0.25 | 0.304 | mW | extracted layout |
+| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0752 | 0.0752 | 0.0868 | uA | extracted layout |
+| Gain | 0 to 100 uA, code 32 | 0.993 | 0.994 | 0.994 |  | extracted layout |
+| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.166 | - | 0.106 | uA | extracted layout |
+| Offset before trim | zero input, code 32 | -2.25 | - | 0.617 | uA | extracted layout |
+| Trim time | reset release to DONE | 59 | - | 60 | clocks | extracted layout |
 | Trim code error | final code against the best code | 0 | - | 1 | LSB | extracted layout |
-| Loop phase margin, cell A | 0, 50 and 100 uA | 52.1 | - | 64.3 | deg | extracted layout |
-| Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 14.9 | - | 139 | MHz | extracted layout |
-| Comparator phase margin | transimpedance stage, reset open | 99.8 | 99.9 | 102 | deg | schematic |
-| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00446 | -0.00151 | -0.000293 | uA | extracted layout |
-| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.137 | -0.112 | -0.0959 | uA | extracted layout |
+| Second sample after DONE | held error less its cell's settled error at the final code | 0.00329 | - | 0.037 | uA | extracted layout |
+| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.000895 | 0.00122 | 0.0128 | uA | extracted layout |
+| DAC step, largest | any of the 63 transitions, 5 samples per corner | 0.101 | - | 0.162 | uA | schematic |
+| Held sample while the other cell moves full scale | input alternating 0 and 100 uA, code 32, against settled | -0.189 | -0.185 | 0.329 | uA | extracted layout |
+| Loop phase margin, cell A | 0, 50 and 100 uA | 47.5 | - | 66.8 | deg | extracted layout |
+| Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 15.3 | - | 137 | MHz | extracted layout |
+| Comparator phase margin | transimpedance stage, reset open | 104 | 104 | 107 | deg | schematic |
+| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00126 | -0.00126 | 0.0137 | uA | extracted layout |
+| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0132 | -0.00508 | -0.00152 | uA | extracted layout |
 | Non-overlap at the opening edge | shortest swap | 0.565 | 0.73 | 1.09 | ns | schematic |
 | Non-overlap at the closing edge | shortest swap | 0.624 | 0.781 | 1.14 | ns | schematic |
-| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.545 | 0.686 | 0.912 | uA | model |
-| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0161 | 0.0161 | 0.119 | uA | model, extracted layout |
-| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0308 | 0.0308 | 0.162 | uA | model, extracted layout |
-| Model against transistors, before trim | held value at zero input and code 32 | 0.00137 | 0.00714 | 0.00764 | uA | model, extracted layout |
-| Model SNDR | 4096-point spectrum, 83 cycles | 44.2 | 45.6 | 46.7 | dB | model |
-| Model SFDR | 4096-point spectrum, 83 cycles | 45.8 | 47.1 | 48.2 | dB | model |
-| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.312 | 0.312 | 0.312 | uA | model |
+| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.514 | 0.53 | 0.624 | uA | model |
+| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0185 | 0.0185 | 0.0481 | uA | model, extracted layout |
+| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0309 | 0.0309 | 0.137 | uA | model, extracted layout |
+| Model against transistors, before trim | held value at zero input and code 32 | 0.00279 | 0.0064 | 0.02 | uA | model, extracted layout |
+| Model SNDR | 4096-point spectrum, 83 cycles | 46.4 | 46.4 | 48.3 | dB | model |
+| Model SFDR | 4096-point spectrum, 83 cycles | 47.9 | 47.9 | 49.7 | dB | model |
+| Model injected step at 100 uA, cell A | from the fit at each corner | -0.405 | -0.359 | -0.335 | uA | model |
+| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.18 | 0.18 | 0.18 | uA | model |
 
-A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met in this run. The stretch row of 0.5 uA rms at tt is missed (0.700 uA).
+A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met. The stretch row of 0.5 uA rms at tt is missed (0.545 uA).
 
 ## What the technique buys
 
@@ -129,10 +134,10 @@ The figures in this section are an estimate from ngspice's .noise analysis. ngsp
 | Input (uA) | Held noise, all sources (uA rms) | Of it, input stage (uA rms) |
 |---|---|---|
 | 0 | 0.020 to 0.021 | 0.013 to 0.014 |
-| 50 | 0.091 to 0.097 | 0.040 to 0.042 |
-| 100 | 0.156 to 0.166 | 0.060 to 0.066 |
+| 50 | 0.090 to 0.095 | 0.039 to 0.041 |
+| 100 | 0.151 to 0.160 | 0.058 to 0.063 |
 
-The ranges are over the five corners. The largest estimate, 0.166 uA rms at fs and 100 uA, is about a ninth of the held-error limit of 1.5 uA rms. The poly resistors of sith_bias make noise in .noise (3.1 to 8.6 uV of the gate noise at every corner and level). The estimate leaves out the charge that the gate switch injects as it opens and the holding cell's own noise during the hold.
+The ranges are over the five corners (`make noise` on this release, extracted layout). The largest estimate, 0.160 uA rms at fs and 100 uA, is about a ninth of the held-error limit of 1.5 uA rms. The poly resistors of sith_bias make noise in .noise (4.1 to 10.0 uV of the gate noise at every corner and level). The estimate leaves out the charge that the gate switch injects as it opens and the holding cell's own noise during the hold.
 
 ## Model
 
@@ -140,7 +145,7 @@ model/sith_model.sv is a real-number SystemVerilog model of the channel. It runs
 
 | Part | Equation or behaviour |
 |---|---|
-| Tracking | the tracking cell follows d(track)/dt = (i_in - track) / tau, with tau = ctrack / gm(I_ZS + track) |
+| Tracking | the tracking cell follows d(track)/dt = (i_in - track) / tau, with tau = ctrack / gm(I_ZS + track) + tdelay |
 | Memory | Vg = vt + 2 n phit ln(exp(sqrt(I / Is)) - 1), gm = sqrt(I Is) (1 - exp(-sqrt(I / Is))) / (n phit), with I = I_ZS + i_in |
 | Injection | Q = q0 + q1 (Vg - vref) on the memory gate, dV = Q / C, dI = gm dV |
 | Held value | (1 + gain) track + offset + dI, at the opening edge, per cell |
@@ -150,7 +155,7 @@ model/sith_model.sv is a real-number SystemVerilog model of the channel. It runs
 
 The model bench (`signoff run`, bench model, a command in sith/model.py) fits these parameters at each corner from four block runs of the extracted core and its neighbours, made through signoff's header and netlist:
 
-- bench/model_core.spice: the channel at code 32 with the reset held, five DC levels from 0 to 100 uA and a falling ramp at the sine's peak slope (157 uA/us). The tracked and held memory gate voltages and the held currents give the memory law, dV, the gain and offset, and tau gm from the ramp.
+- bench/model_core.spice: the channel at code 32 with the reset held, five DC levels from 0 to 100 uA and a falling ramp at the sine's peak slope (157 uA/us). The tracked and held memory gate voltages and the held currents give the memory law, dV, the gain and offset, and ctrack and tdelay from the ramp's lag against 1 / gm.
 - bench/model_gate.spice: the gate capacitance of each cell while it holds, from its AC impedance at 1 MHz with the gate set at its 50 uA level.
 - bench/model_dac.spice: the DAC's sink into Y at code 0 and at each bit alone.
 - bench/model_cmp.spice: the comparator's threshold, the held current at which its integrator's reset switch carries nothing, less the zero scale.
@@ -172,13 +177,13 @@ The bench then runs the model with its own trim over the channel bench's 500 kHz
 
 | Corner | Model held error, period (uA rms) | Transistors (uA rms) | Agreement (uA) | Per sample (uA rms) | Model code | Transistor code | Before trim, model / transistors (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.684 | 0.700 | 0.016 | 0.031 | 42 | 42 | -1.207 / -1.214 |
-| ss | 0.542 | 0.568 | 0.026 | 0.050 | 50 | 50 | -1.812 / -1.815 |
-| ff | 0.910 | 1.029 | 0.119 | 0.162 | 34 | 33 | -0.276 / -0.277 |
-| sf | 0.784 | 0.901 | 0.117 | 0.153 | 38 | 37 | -0.800 / -0.805 |
-| fs | 0.605 | 0.694 | 0.089 | 0.129 | 47 | 46 | -1.586 / -1.594 |
+| tt | 0.526 | 0.545 | 0.019 | 0.031 | 41 | 41 | -1.114 / -1.121 |
+| ss | 0.565 | 0.533 | 0.032 | 0.082 | 49 | 50 | -1.749 / -1.752 |
+| ff | 0.620 | 0.585 | 0.035 | 0.137 | 32 | 33 | +0.038 / +0.058 |
+| sf | 0.610 | 0.562 | 0.048 | 0.116 | 36 | 37 | -0.573 / -0.565 |
+| fs | 0.510 | 0.483 | 0.027 | 0.089 | 46 | 47 | -1.508 / -1.516 |
 
-The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The largest differences are at ff, sf and fs, where the transistor trim ends one code below the model's (33, 37 and 46 against 34, 38 and 47), 0.10 to 0.14 uA at the LSB there. The model has no mismatch and no noise, and its comparator has only the static threshold that the fit finds, so the integration windows' own error is not in it.
+The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from `signoff sim signoff/sith.toml model --corner tt,ss,ff,sf,fs` on this release. At ss, ff, sf and fs the model's trim ends one code below the transistors', 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold run.
 
 Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner.
 
@@ -212,16 +217,16 @@ sith_trim (rtl/sith_trim.sv) is synthesisable SystemVerilog. Every register that
 | done | out | the search has ended |
 | rail | out | the search ended on code 0 or 63, or the bias was missing or lost |
 
-The self-checking bench (bench/sith_trim_tb.sv, around the model with its default tt parameters) and the reset test (bench/sith_trim_reset.sv) run in Icarus as the logic bench (tools/logic_bench.sh). The bench checks the final code against the model's best code, the clocks to DONE against the exact count, TRIM, the code before the first decision, RAIL and unknown outputs in every case: cell offsets across the trim range in both signs, both sides of all 63 code boundaries, searches that rail at both ends, CMP at x or z over the whole search or single bits, a reset asserted in the settling time, in the search and after DONE, every clock edge repeated 21 ps later, and cases at 50 MHz.
+The self-checking bench (bench/sith_trim_tb.sv, around the model with its default tt parameters) and the reset test (bench/sith_trim_reset.sv) run in Icarus as the logic bench (tools/logic_bench.sh). The bench checks the final code against the model's best code, the clocks to DONE against the exact count, TRIM, the code before the first decision, RAIL and unknown outputs in every case: cell offsets across the trim range in both signs, both sides of all 63 code boundaries, searches that rail at both ends, CMP at x or z over the whole search or single bits, a reset asserted in the settling time, in the search and after DONE, every clock edge repeated 21 ps later, cases at 50 MHz, and bias_ready late by 1 us, by 3 clocks and by 2 us at 50 MHz, lost in bits 5, 2 and 0 and in the settling, never high and high too late.
 
 | Figure | Result | Source |
 |---|---|---|
 | logic.failures, failed checks of the self-checking bench | 0 | logic bench, release run |
 | logic.reset_unknowns, output bits unknown after reset, 90 check points | 0 | logic bench, release run |
 | flow.violations, routing DRC and antenna violations | 0 | flow bench, release run |
-| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5 % derate | 1.271 and 0.255 ns | flow bench, release run |
-| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5 % derate | 3.206 and 0.227 ns | flow bench, release run |
-| Cells and core area | 181 cells, 1446 um2 of cells in a 3716 um2 core (39 %) | flow bench, release run |
+| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5 % derate | 1.237 and 0.927 ns | flow bench, release run |
+| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5 % derate | 3.193 and 0.302 ns | flow bench, release run |
+| Cell area | 2326 um2 of cells at 39 % utilization | flow bench, release run |
 
 The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow/sith_trim/config.mk) times sith_trim at 50 MHz, the channel's fastest clock, with the slow and fast Liberty in one flow and each corner alone at the end on the routed design and its parasitics. The SDC (flow/sith_trim/constraint.sdc) lets CMP arrive up to 5 ns after the rising edge, because the latch decides there and the logic reads it at the falling edge, and PH 0.25 to 1 ns after it, as sith_clk drives it.
 
@@ -229,10 +234,10 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 
 | Condition | Behaviour | Source |
 |---|---|---|
-| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.14 uA of its settled value (-0.096 to -0.137 uA over the corners). | clamp bench, extracted layout, release run |
-| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.005 uA of its settled value; the first two are off by 0.21 to 0.68 uA and 0.13 to 0.19 uA. | clamp bench, extracted layout, release run |
-| CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moves by -0.003, -0.018 and -0.034 uA in 1 us at 0, 50 and 100 uA (0.018 uA is 0.04 % of 50 uA). | `make droop` on this release, extracted layout |
-| First samples after DONE | The bias lines no longer move when TRIM falls, and the second sample after DONE is within @@AFTERMAX@@ uA of its settled value at the final code. | trim bench, extracted layout, release run |
+| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.014 uA of its settled value (-0.002 to -0.013 uA over the corners). | clamp bench, extracted layout, release run |
+| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.014 uA of its settled value; the first two are off by 0.02 to 0.15 uA and 0.06 to 0.16 uA. | clamp bench, extracted layout, release run |
+| CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moved by -0.003, -0.018 and -0.034 uA in 1 us at 0, 50 and 100 uA (0.018 uA is 0.04 % of 50 uA). | `make droop` on the previous release, extracted layout; not rerun on this one |
+| First samples after DONE | The bias lines no longer move when TRIM falls. The first sample after DONE, held as the output bus leaves the comparator, is off by about 0.75 uA (tt, mismatch sample 1, trim plot below); the second is within 0.037 uA of its settled value at the final code (+0.003 to +0.037 uA in 25 runs). | trim bench, extracted layout, release run |
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
@@ -266,4 +271,4 @@ The model's 4096-point held-output spectrum at tt after its own trim (model benc
 
 ![sith_core layout](sith_core_layout.png)
 
-The drawn core, 52.45 by 82.64 um (tools/draw_sith_core.py; doc/layout.md).
+The drawn core, 52.45 by 82.64 um, with the memory gate straps (tools/draw_sith_core.py; doc/layout.md).

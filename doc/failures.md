@@ -159,3 +159,7 @@ With both changes the threshold in trim mode is -0.002 uA from the dc one at tt,
 ## Comparator threshold under mismatch
 
 With the integrator input at w=8 l=0.5 (4 um2) and its dump replica the same size, the merged channel ended two codes from the best in one of five ss mismatch samples (ss sample 1, code 47, offset -0.177 uA; trim bench, extracted core), and the offset after trim spread with a sigma of 0.084 uA at ss. When the window closes, the input node and the output bus (about 1 pF with the reference cascode's drain and the steering device) move from SUM's level to the dump replica's, which differ by the mismatch of two 4 um2 devices, about 3 mV. Every window then carries a charge of about 3 fC that is not the held current's, worth up to 0.15 uA over a 20 ns window. The integrator input and both replicas are now w=16 l=1 and their pmos loads w=64 l=4. The five ss samples then end within one code (sigma 0.047 uA), and all 25 runs of the five corners do. At w=32 l=2 the trim spread the same, but the extra gate on SUM slowed the integrator and the threshold in trim mode sat 0.073 uA above the dc one at tt; w=16 l=1 with the steering replica at the same current density gives -0.001 to +0.013 uA over the corners (cmpthreshold, extracted core).
+
+## Tracking lag at ff
+
+With the halved gate switch, the shorter cascode and the wider X switch, the model's fit at ff failed in the release run: the lag times gm from the falling ramp rose from 2.3 pF at 2.5 uA to 3.7 pF at 84 uA (cell B, spread 15 %, the fit's limit), so a single tracking capacitance no longer described the loop. A fit of lag = ctrack / gm + delay gave 2087 fF and 0.97 ns for cell A with every point within 2 % (model_core run of the release run at ff). The model now carries that fixed delay per cell, fitted with ctrack from the ramp, and the fit passes at every corner.

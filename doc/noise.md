@@ -6,13 +6,13 @@ A memory cell takes its noise while it tracks. The gate switch and the input sta
 
 ## Estimate
 
-The figures below are an estimate from ngspice's .noise analysis, not a measurement of held samples. ngspice has no periodic noise analysis, and its devices are silent in transient, so the channel benches carry no noise at all. The bench holds cell A of sith_core in its tracking state (gate switch closed, on X) while cell B holds on Y, as the loop bench does, with GSA and GMA tied as in sith_top. It includes sith_ggi, sith_bias, the input source (5 MOhm, 1 pF) and the reference source (10 uA with 10 MOhm and 0.5 pF), and sith_top's estimated wire loads outside the core.
+The figures below are an estimate from ngspice's .noise analysis, not a measurement of held samples. ngspice has no periodic noise analysis, and its devices are silent in transient, so the channel benches carry no noise at all. The bench holds cell A of sith_core in its tracking state (gate switch closed, on X) while cell B holds on Y, as the loop bench does, with the memory gate closed as drawn. It includes sith_ggi, sith_bias, the input source (5 MOhm, 1 pF) and the reference source (10 uA with 10 MOhm and 0.5 pF), and sith_top's estimated wire loads outside the core.
 
 The gate noise is integrated from 1 kHz to 10 GHz. Below 1 kHz only flicker noise remains, and above 10 GHz only the body resistors of the transistor model and the switch channel, so both ends are listed apart and left out of the total. The extraction renumbers the core's devices, so the memory's gm is not read from the operating point. It is the small-signal current per gate volt of cell A in a second core, held on Y with its gate driven to the tracking gate's level. The held copy must carry the tracking current within 1 % at every corner and level, or the tool fails.
 
 The tables come from one run of tools/noise_table.py (`make noise`), which runs `signoff sim signoff/sith.toml noise --corner CORNER --out build/noise/CORNER` for every corner. In these runs sith_core is simulated from its drawn layout with the capacitance that Magic extracts (`parasitics = "c"`), and sith_ggi and sith_bias from their schematics. The estimate leaves out the charge that the gate switch injects as it opens and the held cell's own noise during the hold.
 
-The largest estimate of the held noise is 0.166 uA rms (fs, 100 uA input), about 9 times smaller than the specification's held-error limit of 1.5 uA rms.
+The largest estimate of the held noise is 0.160 uA rms (fs, 100 uA input), about 9 times smaller than the specification's held-error limit of 1.5 uA rms.
 
 ## Held noise
 
@@ -20,21 +20,21 @@ Tracking current is the current into cell A from X. Gate noise is in uV rms, and
 
 | Corner | Input (uA) | Tracking current (uA) | gm (uS) | Gate noise (uV) | Held noise (uA) | Input stage, gate (uV) | Input stage, held (uA) |
 |---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 0 | 9.76 | 234 | 88.1 | 0.0206 | 57.1 | 0.0134 |
-| tt (1.8 V, 27 C) | 50 | 59.69 | 1318 | 73.1 | 0.0963 | 31.8 | 0.0419 |
-| tt (1.8 V, 27 C) | 100 | 109.65 | 2293 | 72.0 | 0.1652 | 28.8 | 0.0660 |
-| ss (1.62 V, -20 C) | 0 | 9.49 | 263 | 79.3 | 0.0208 | 50.3 | 0.0132 |
-| ss (1.62 V, -20 C) | 50 | 59.40 | 1478 | 65.8 | 0.0972 | 28.1 | 0.0416 |
-| ss (1.62 V, -20 C) | 100 | 109.36 | 2559 | 62.7 | 0.1606 | 23.3 | 0.0597 |
-| ff (1.98 V, 100 C) | 0 | 10.16 | 200 | 99.0 | 0.0198 | 66.7 | 0.0133 |
-| ff (1.98 V, 100 C) | 50 | 60.09 | 1108 | 82.3 | 0.0912 | 36.5 | 0.0404 |
-| ff (1.98 V, 100 C) | 100 | 110.05 | 1938 | 80.6 | 0.1563 | 33.0 | 0.0639 |
-| sf (1.8 V, 27 C) | 0 | 9.70 | 233 | 86.7 | 0.0202 | 56.8 | 0.0132 |
-| sf (1.8 V, 27 C) | 50 | 59.63 | 1317 | 72.5 | 0.0955 | 31.9 | 0.0420 |
-| sf (1.8 V, 27 C) | 100 | 109.59 | 2293 | 71.6 | 0.1643 | 28.9 | 0.0662 |
-| fs (1.8 V, 27 C) | 0 | 9.82 | 236 | 89.6 | 0.0211 | 57.6 | 0.0136 |
-| fs (1.8 V, 27 C) | 50 | 59.75 | 1319 | 73.7 | 0.0972 | 31.7 | 0.0418 |
-| fs (1.8 V, 27 C) | 100 | 109.72 | 2293 | 72.3 | 0.1659 | 28.6 | 0.0656 |
+| tt (1.8 V, 27 C) | 0 | 9.76 | 234 | 89.0 | 0.0208 | 58.6 | 0.0137 |
+| tt (1.8 V, 27 C) | 50 | 59.69 | 1315 | 72.0 | 0.0946 | 30.9 | 0.0407 |
+| tt (1.8 V, 27 C) | 100 | 109.65 | 2278 | 70.3 | 0.1601 | 27.7 | 0.0631 |
+| ss (1.62 V, -20 C) | 0 | 9.49 | 262 | 80.1 | 0.0210 | 51.8 | 0.0136 |
+| ss (1.62 V, -20 C) | 50 | 59.40 | 1476 | 64.6 | 0.0954 | 27.0 | 0.0399 |
+| ss (1.62 V, -20 C) | 100 | 109.36 | 2548 | 61.9 | 0.1576 | 22.7 | 0.0577 |
+| ff (1.98 V, 100 C) | 0 | 10.16 | 200 | 101.2 | 0.0202 | 68.7 | 0.0137 |
+| ff (1.98 V, 100 C) | 50 | 60.09 | 1104 | 81.1 | 0.0895 | 35.5 | 0.0392 |
+| ff (1.98 V, 100 C) | 100 | 110.05 | 1915 | 78.8 | 0.1510 | 31.9 | 0.0611 |
+| sf (1.8 V, 27 C) | 0 | 9.70 | 233 | 87.2 | 0.0203 | 57.6 | 0.0134 |
+| sf (1.8 V, 27 C) | 50 | 59.63 | 1315 | 71.4 | 0.0938 | 30.9 | 0.0407 |
+| sf (1.8 V, 27 C) | 100 | 109.59 | 2280 | 70.0 | 0.1597 | 27.8 | 0.0634 |
+| fs (1.8 V, 27 C) | 0 | 9.82 | 236 | 90.9 | 0.0214 | 59.7 | 0.0141 |
+| fs (1.8 V, 27 C) | 50 | 59.75 | 1316 | 72.5 | 0.0954 | 30.9 | 0.0406 |
+| fs (1.8 V, 27 C) | 100 | 109.72 | 2276 | 70.4 | 0.1602 | 27.4 | 0.0625 |
 
 ## Contributions
 
@@ -50,20 +50,20 @@ Each group's share of the gate noise in uV rms. The groups add in quadrature to 
 
 | Corner | Input (uA) | Input stage | Cell | Cascode lines | Sources | Poly resistors | 1 Hz to 1 kHz | 10 to 100 GHz |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 0 | 57.1 | 64.8 | 17.2 | 1.21 | 7.20 | 6.8 | 15.1 |
-| tt (1.8 V, 27 C) | 50 | 31.8 | 65.0 | 10.1 | 0.46 | 4.29 | 3.1 | 12.1 |
-| tt (1.8 V, 27 C) | 100 | 28.8 | 65.5 | 8.5 | 0.33 | 3.67 | 2.9 | 11.7 |
-| ss (1.62 V, -20 C) | 0 | 50.3 | 58.8 | 17.3 | 1.05 | 6.93 | 6.2 | 12.5 |
-| ss (1.62 V, -20 C) | 50 | 28.1 | 58.7 | 9.6 | 0.40 | 3.92 | 3.0 | 9.7 |
-| ss (1.62 V, -20 C) | 100 | 23.3 | 57.7 | 8.0 | 0.29 | 3.27 | 2.8 | 9.2 |
-| ff (1.98 V, 100 C) | 0 | 66.7 | 71.8 | 14.3 | 1.46 | 6.37 | 7.6 | 18.2 |
-| ff (1.98 V, 100 C) | 50 | 36.5 | 72.9 | 11.0 | 0.56 | 4.86 | 3.4 | 14.7 |
-| ff (1.98 V, 100 C) | 100 | 33.0 | 72.9 | 9.9 | 0.40 | 4.44 | 3.2 | 14.4 |
-| sf (1.8 V, 27 C) | 0 | 56.8 | 64.2 | 13.6 | 1.20 | 5.70 | 6.8 | 15.4 |
-| sf (1.8 V, 27 C) | 50 | 31.9 | 64.6 | 8.2 | 0.45 | 3.49 | 3.1 | 12.4 |
-| sf (1.8 V, 27 C) | 100 | 28.9 | 65.2 | 7.1 | 0.32 | 3.07 | 2.9 | 12.0 |
-| fs (1.8 V, 27 C) | 0 | 57.6 | 65.4 | 20.6 | 1.21 | 8.61 | 6.8 | 14.8 |
-| fs (1.8 V, 27 C) | 50 | 31.7 | 65.4 | 12.0 | 0.46 | 5.08 | 3.2 | 11.9 |
-| fs (1.8 V, 27 C) | 100 | 28.6 | 65.7 | 10.0 | 0.33 | 4.28 | 2.9 | 11.4 |
+| tt (1.8 V, 27 C) | 0 | 58.6 | 63.9 | 20.1 | 1.18 | 8.41 | 6.8 | 15.0 |
+| tt (1.8 V, 27 C) | 50 | 30.9 | 63.7 | 12.8 | 0.45 | 5.42 | 3.1 | 12.3 |
+| tt (1.8 V, 27 C) | 100 | 27.7 | 63.6 | 11.3 | 0.32 | 4.87 | 2.9 | 12.2 |
+| ss (1.62 V, -20 C) | 0 | 51.8 | 57.8 | 20.0 | 1.02 | 8.00 | 6.2 | 12.5 |
+| ss (1.62 V, -20 C) | 50 | 27.0 | 57.4 | 12.2 | 0.40 | 4.97 | 3.0 | 10.0 |
+| ss (1.62 V, -20 C) | 100 | 22.7 | 56.5 | 10.9 | 0.30 | 4.47 | 2.8 | 9.9 |
+| ff (1.98 V, 100 C) | 0 | 68.7 | 71.8 | 19.1 | 1.44 | 8.37 | 7.6 | 18.0 |
+| ff (1.98 V, 100 C) | 50 | 35.5 | 71.5 | 14.2 | 0.55 | 6.29 | 3.4 | 15.0 |
+| ff (1.98 V, 100 C) | 100 | 31.9 | 70.7 | 14.0 | 0.40 | 6.22 | 3.2 | 15.3 |
+| sf (1.8 V, 27 C) | 0 | 57.6 | 63.5 | 16.1 | 1.17 | 6.74 | 6.8 | 15.3 |
+| sf (1.8 V, 27 C) | 50 | 30.9 | 63.5 | 10.4 | 0.44 | 4.43 | 3.1 | 12.6 |
+| sf (1.8 V, 27 C) | 100 | 27.8 | 63.6 | 9.5 | 0.32 | 4.09 | 2.9 | 12.6 |
+| fs (1.8 V, 27 C) | 0 | 59.7 | 64.2 | 23.8 | 1.18 | 9.95 | 6.8 | 14.6 |
+| fs (1.8 V, 27 C) | 50 | 30.9 | 63.9 | 15.0 | 0.45 | 6.39 | 3.1 | 12.0 |
+| fs (1.8 V, 27 C) | 100 | 27.4 | 63.5 | 13.2 | 0.33 | 5.66 | 2.9 | 12.0 |
 
 The poly resistors' share is above zero at every corner and level, so the kit's res_high_po makes noise in .noise. The tool fails if it reads zero.
