@@ -60,19 +60,13 @@ def main():
         text, counts = split_terminals(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     except SplitError as error:
         sys.exit(str(error))
-    split = folder / "cells_split.spice"
-    split.write_text(text)
     try:
-        output = model.run_deck(DECK, folder, netlist=str(split))
+        figures = model.run_on_copy(DECK, folder, text, "cells_split.spice")
     except model.FitError as error:
         sys.exit(str(error))
-    if re.search(r"(?im)^\s*(?:error: measure|\.?meas\w*\s+\w+\s+\S+.*failed)", output):
-        sys.exit(f"{DECK}: a measure failed")
     print(f"switch_devices = {counts['switch']}")
     print(f"dummy_devices = {counts['dummy']}")
-    for line in output.splitlines():
-        if re.fullmatch(r"\w+ = \S+", line.strip()):
-            print(line.strip())
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":

@@ -66,20 +66,13 @@ def main():
         sys.exit("run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST")
     folder = Path(os.environ["SIGNOFF_DIR"])
     text, moved = open_gates(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    opened = folder / "cells_open.spice"
-    opened.write_text(text)
     try:
-        output = model.run_deck(DECK, folder, netlist=str(opened))
+        figures = model.run_on_copy(DECK, folder, text, "cells_open.spice")
     except model.FitError as error:
         sys.exit(str(error))
-    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", output)
-    if failed:
-        sys.exit(f"{DECK}: a measure failed: {failed[0]}")
     print(f"terminals_moved = {moved['GMA']}")
     print(f"terminals_moved = {moved['GMB']}")
-    for line in output.splitlines():
-        if re.fullmatch(r"\w+ = \S+", line.strip()):
-            print(line.strip())
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":

@@ -305,6 +305,17 @@ def fit_figures(parameters):
     return figures
 
 
+def run_on_copy(deck, folder, text, name):
+    """Run deck on a copy of the netlist, written as name in folder; returns the figures it printed."""
+    copy = folder / name
+    copy.write_text(text)
+    output = run_deck(deck, folder, netlist=str(copy))
+    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", output)
+    if failed:
+        raise FitError(f"{deck}: a measure failed: {failed[0]}")
+    return [line.strip() for line in output.splitlines() if re.fullmatch(r"\w+ = \S+", line.strip())]
+
+
 # the model's own runs
 
 MODEL_VVP = ROOT / "build" / "rtl" / "model_channel.vvp"
