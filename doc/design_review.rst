@@ -95,7 +95,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - C3
      - Every hand-over: no cell drove Y for 1.2 to 1.6 ns, IOUT fell to 3 to 22 uA and settled within 0.25 uA only 12.9 ns after the opening edge at tt.
      - moderate
-     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner: 8.5 (sf) to 10.9 ns (ss) with nominal models and up to 12.2 ns with mismatch on the extracted core (release run of this release), against 12.9 ns at tt before. The 10 ns aim is missed at ss and fs and stays in signoff/pending (valid-window).
+     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner. In the release run of this release it is 6.7 (ff) to 8.6 ns (ss) with nominal models and up to 8.9 ns with mismatch on the extracted core, after the half-size gate switch and the wider X bus switch (D4), so the 10 ns aim is met; the release before read 8.5 to 10.9 ns, and 12.9 ns at tt before the hand-over fix.
      - channel bench (valid_window); clk rows
    * - C4
      - ss and ff: the held error rows ran nominal models, so the cell-to-cell offset was exercised only at tt.

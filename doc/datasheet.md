@@ -163,15 +163,15 @@ The model bench (`signoff run`, bench model, a command in sith/model.py) fits th
 
 Fitted parameters at each corner (`make model-records`, this release):
 
-| Corner | n | vt (V) | gm at 60 uA (uS) | C (fF) | Q at vref (fC) | dQ/dVg (fC/V) | ctrack (fF) | Gain (%) | Offset (uA) | LSB (uA) | Comparator offset (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.55 / 1.55 | 0.658 / 0.658 | 1317 / 1317 | 2275 / 2274 | -0.62 / -0.61 | -6.7 / -8.3 | 2806 / 2753 | -0.14 / -0.12 | -0.201 / -0.211 | 0.1192 | -0.005 |
-| ss | 1.61 / 1.59 | 0.685 / 0.678 | 1476 / 1477 | 2319 / 2319 | -0.16 / -0.19 | -9.9 / -5.7 | 2797 / 2771 | -0.23 / -0.37 | -0.428 / -0.340 | 0.1003 | -0.013 |
-| ff | 1.48 / 1.48 | 0.609 / 0.607 | 1109 / 1108 | 2232 / 2232 | -1.24 / -1.25 | -8.6 / -7.3 | 2660 / 2733 | -0.10 / -0.11 | 0.166 / 0.162 | 0.1437 | +0.007 |
-| sf | 1.56 / 1.56 | 0.635 / 0.635 | 1316 / 1316 | 2269 / 2269 | -0.87 / -0.86 | -6.4 / -7.9 | 2799 / 2746 | -0.14 / -0.12 | -0.274 / -0.281 | 0.1347 | -0.006 |
-| fs | 1.54 / 1.54 | 0.682 / 0.682 | 1319 / 1319 | 2280 / 2280 | -0.42 / -0.43 | -8.9 / -7.2 | 2767 / 2809 | -0.13 / -0.15 | -0.141 / -0.128 | 0.1047 | -0.004 |
+| Corner | n | vt (V) | gm at 60 uA (uS) | C (fF) | Q at vref (fC) | dQ/dVg (fC/V) | ctrack (fF) | tdelay (ns) | Gain (%) | Offset (uA) | LSB (uA) | Comparator offset (uA) | Windows (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.55 / 1.55 | 0.657 / 0.657 | 1316 / 1316 | 2286 / 2286 | -0.07 / -0.06 | -10.2 / -11.4 | 2598 / 2378 | 0.60 / 0.78 | -0.15 / -0.13 | -0.194 / -0.201 | 0.1192 | -0.005 | +0.001 |
+| ss | 1.59 / 1.58 | 0.677 / 0.675 | 1476 / 1480 | 2325 / 2324 | -0.06 / -0.08 | -10.5 / -7.6 | 2305 / 2317 | 0.77 / 0.71 | -0.28 / -0.41 | -0.380 / -0.307 | 0.1003 | -0.013 | +0.013 |
+| ff | 1.44 / 1.40 | 0.581 / 0.560 | 1105 / 1105 | 2255 / 2254 | -0.16 / -0.18 | -9.2 / -6.4 | 2088 / 2018 | 0.97 / 0.97 | -0.35 / -0.53 | 0.329 / 0.437 | 0.1437 | +0.007 | -0.001 |
+| sf | 1.50 / 1.53 | 0.605 / 0.619 | 1315 / 1315 | 2280 / 2279 | -0.19 / -0.17 | -6.0 / -8.8 | 2229 / 2257 | 0.79 / 0.81 | -0.44 / -0.29 | -0.080 / -0.169 | 0.1347 | -0.006 | +0.002 |
+| fs | 1.53 / 1.53 | 0.675 / 0.675 | 1315 / 1315 | 2293 / 2293 | -0.01 / -0.01 | -11.6 / -10.3 | 2363 / 2580 | 0.80 / 0.61 | -0.14 / -0.16 | -0.128 / -0.118 | 0.1047 | -0.004 | +0.003 |
 
-Each pair is cell A / cell B. The offset is each cell's held value at zero input less its injected step, without the DAC. The DAC's net sink runs from -4.99 to -4.68 uA at code 0 and from 1.64 to 4.06 uA at code 63 over the corners.
+Each pair is cell A / cell B. The offset is each cell's held value at zero input less its injected step, without the DAC. tdelay is the fixed part of the tracking lag, and Windows is what the integration windows add to the comparator's dc offset (cmpthreshold run). The DAC's net sink runs from -4.99 to -4.68 uA at code 0 and from 1.64 to 4.06 uA at code 63 over the corners.
 
 The bench then runs the model with its own trim over the channel bench's 500 kHz period and over a 4096-sample coherent record, and runs the transistor channel (bench/channel.spice, extracted core) over the same period after its own trim. Both read the input as the stimulus at the opening edge.
 
@@ -189,16 +189,16 @@ Records too long for CI are run on the model by `make model-records` and kept in
 
 | Record (model) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Static residual peak after best-fit gain and offset, 1001 levels (uA) | 0.059 | 0.089 | 0.067 | 0.054 | 0.067 |
-| Gain error (%) | -1.00 | -0.78 | -1.40 | -1.21 | -0.85 |
-| Held error, 4096 samples at 25 MHz (uA rms) | 0.686 | 0.545 | 0.912 | 0.787 | 0.607 |
-| Held error, 4096 samples at 50 MHz (uA rms) | 0.964 | 0.802 | 1.213 | 1.038 | 0.909 |
-| SNDR and SFDR at 25 MHz (dB) | 45.6, 47.1 | 46.7, 48.2 | 44.2, 45.8 | 45.6, 47.1 | 45.6, 47.1 |
-| SNDR and SFDR at 50 MHz (dB) | 38.4, 40.3 | 39.8, 41.6 | 36.9, 38.7 | 38.4, 40.3 | 38.4, 40.3 |
-| Trims one code off the best, of 1000 | 40 | 130 | 45 | 42 | 38 |
+| Static residual peak after best-fit gain and offset, 1001 levels (uA) | 0.095 | 0.100 | 0.108 | 0.095 | 0.097 |
+| Gain error (%) | -0.63 | -0.77 | -0.88 | -0.82 | -0.59 |
+| Held error, 4096 samples at 25 MHz (uA rms) | 0.530 | 0.568 | 0.624 | 0.613 | 0.514 |
+| Held error, 4096 samples at 50 MHz (uA rms) | 0.903 | 0.838 | 0.990 | 0.916 | 0.889 |
+| SNDR and SFDR at 25 MHz (dB) | 46.4, 47.9 | 48.3, 49.7 | 46.8, 48.4 | 47.5, 49.0 | 46.5, 48.0 |
+| SNDR and SFDR at 50 MHz (dB) | 39.2, 41.1 | 41.4, 43.2 | 39.5, 41.3 | 40.4, 42.2 | 39.4, 41.2 |
+| Trims one code off the best, of 1000 | 33 | 1 | 40 | 34 | 8 |
 | Trims more than one code off | 0 | 0 | 0 | 0 | 0 |
 
-The distortion is mostly the second harmonic (-47 dBc at tt), from the tracking lag, which grows as the memory current falls. At 50 MHz the input is at 1.01 MHz, so the lag costs more. The trims that end one code off come from the comparator's static threshold, 0.013 uA below half an LSB at ss, where 130 of 1000 do. The 17 to 21 trims of 1000 that ended on code 0 or 63 and raised RAIL are counted apart. All but one or two of them at each corner ended on the best code; the others ended on the end code where its neighbour was better by 0.001 to 0.009 uA.
+The largest spur lies 47.9 dB below the signal at tt and 48.0 to 49.7 dB at the other corners. At 50 MHz the input is at 1.01 MHz, so the tracking lag costs more. The trims that end one code off number 1 to 40 of 1000; at ss the windows' offset (+0.013 uA) cancels the dc offset (-0.013 uA), and 1 of 1000 does. The 20 or 21 trims of 1000 at each corner that ended on code 0 or 63 and raised RAIL are counted apart.
 
 ## Trim logic
 
