@@ -20,7 +20,7 @@ The memory carries I_ZS + i_in, where I_ZS is the current delivered into IREF (1
 
 ## Results
 
-doc/datasheet.md is the reference manual: design, pins, operation, the table of electrical characteristics, the model, the trim logic and special cases. The table below follows it. Every figure comes from one run, `.ci/run` from a fresh clone of this release with ../shared beside it and an empty HOME (the release run), unless the row names another. In that run sith_core is simulated from its drawn layout with the capacitance that Magic extracts (`parasitics = "c"`), and the other blocks from their schematics; model rows come from the real-number model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds. The model's fit failed at ff in the release run (its single-term tracking lag did not fit the ramp within 15 %), so the model rows come from `signoff sim signoff/sith.toml model --corner tt,ss,ff,sf,fs` on this release after the fix, which adds a fixed delay to the lag (doc/failures.md, tracking lag at ff).
+doc/datasheet.md is the reference manual: design, pins, operation, the table of electrical characteristics, the model, the trim logic and special cases. The table below follows it. Every figure comes from one run, `.ci/run` from a fresh clone of this release with ../shared beside it and an empty HOME (the release run), unless the row names another. In that run every row of the specification is met, and both configurations end in SIGNOFF PASS. sith_core is simulated there from its drawn layout with the capacitance that Magic extracts (`parasitics = "c"`), and the other blocks from their schematics; model rows come from the real-number model. The corners are those of the specification (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C), and the mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 
 The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.57 % (fs) to -0.68 % (sf), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.36 and -0.39 uA at tt and -0.40 and -0.33 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 6.7 (ff) to 8.6 (ss) ns with nominal models and up to 8.9 ns with mismatch. The first samples after DONE carry no extra error now that the bias lines no longer move when TRIM falls (doc/datasheet.md, special cases).
 
-Every row of the specification is met in the release run except that the model rows there ended in ERROR at ff, as stated above; on this release's model they are met at every corner. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on this release: no row missed and no run failed at the ten crossings).
+Every row of the specification is met, and the run ends in SIGNOFF PASS. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on this release: no row missed and no run failed at the ten crossings).
 
 ## What the complementary gate switch does here
 
@@ -164,24 +164,24 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 22 min 8 s of wall time and 152 CPU-minutes (9025 s user, 110 s system). It stopped after signoff/sith.toml, whose model bench failed at ff (Results), so the run of signoff/sith_core.toml (about 1 CPU-minute) and the model bench's runs after the fit at ff (about 4 CPU-minutes) are not in that figure. CI was not run on a 2-core machine; at about 160 CPU-minutes two cores would need about 80 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 52 s of wall time and 169 CPU-minutes (10040 s user, 121 s system), against the budget of 3 CPU-hours. A model-records run of three jobs shared the machine during its first ten minutes, and an earlier CI run of nearly the same work alone on the machine, which stopped after signoff/sith.toml, took 152 CPU-minutes, so the CPU time of a run varies by about a tenth with the machine's load. CI was not run on a 2-core machine; at about 170 CPU-minutes two cores would need about 85 minutes of wall time, within the 120 minutes that CI may take.
 
-The ledger below gives each bench's CPU time in the release run, read from a wrapper that timed every ngspice run by its run folder (the flow's OpenROAD steps and signoff's own work are in the remainder). The locked set (channel, trim, dcsweep, dacsteps, loop, comparator, model, logic and flow) took about 130 CPU-minutes, and the project's rows and faults about 21. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after).
+The ledger gives each bench's CPU time in the release run, read from a wrapper that timed every ngspice, Magic, netgen and KLayout run by its run folder; the flow's OpenROAD steps, Yosys, the Python measurements and signoff's own work are in the last row. The locked set (channel, trim, model, dcsweep, dacsteps, loop, comparator, logic and flow) took about 144 CPU-minutes, and the project's rows and faults about 24. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after).
 
 | Bench | Runs | CPU per run (s) | CPU (min) | Rows |
 |---|---|---|---|---|
-| channel | 24 | 139 | 55.7 | locked |
-| trim | 25 | 100 | 41.7 | locked, and trim_after_done |
-| model (block decks, channel and model runs) | 5 corners | 250 | 21.0 | locked, and two project rows |
-| dcsweep | 5 | 93 | 7.7 | locked |
-| cmpthreshold | 5 | 77 | 6.4 | project |
-| clamp | 5 | 41 | 3.4 | project |
-| altstep | 5 | 30 | 2.5 | project |
-| clk, and the clock fault | 10 | 28 | 4.7 | project |
-| modelfit, and the injection fault | 2 | 114 | 3.8 | project |
-| dacsteps | 25 | 3.9 | 1.6 | locked |
-| loop, comparator | 10 | 1.8 | 0.3 | locked |
-| logic, flow, pytest, layout checks and the rest | | | 3.4 | locked and project |
+| channel | 24 | 148 | 59.1 | locked |
+| trim | 25 | 113 | 47.0 | locked, and trim_after_done |
+| model (block decks, channel and model runs) | 5 corners | 303 | 25.3 | locked, and two project rows |
+| dcsweep | 5 | 101 | 8.4 | locked |
+| cmpthreshold | 5 | 81 | 6.8 | project |
+| clk, and the clock fault | 10 | 31 | 5.1 | project |
+| modelfit, and the injection fault | 2 | 130 | 4.3 | project |
+| clamp | 5 | 49 | 4.1 | project |
+| altstep | 5 | 35 | 2.9 | project |
+| dacsteps | 25 | 4.7 | 2.0 | locked |
+| loop, coreloop, comparator | 15 | 2.4 | 0.6 | locked |
+| logic, flow, pytest, layout checks and the rest | | | 3.8 | locked and project |
 
 ## Python
 

@@ -75,7 +75,7 @@ In the release run the trim took 59 or 60 clocks in all 25 runs (five corners, f
 
 ## Electrical characteristics
 
-Release run on this release (`.ci/run` from a fresh clone, running `signoff run signoff/sith.toml`). Its model bench failed its fit at ff, so the model rows come from `signoff sim signoff/sith.toml model` at the five corners on this release after the fix (doc/failures.md, tracking lag at ff). Min and max are over the five corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C) and, where the conditions say so, over the mismatch samples; typ is tt with nominal models. The table is typed out by tools/characteristics.py from the run folders.
+Release run on this release (`.ci/run` from a fresh clone, running `signoff run signoff/sith.toml`). Min and max are over the five corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 100 C, sf and fs 1.8 V 27 C) and, where the conditions say so, over the mismatch samples; typ is tt with nominal models. The table is typed out by tools/characteristics.py from the run folders.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
@@ -183,7 +183,7 @@ The bench then runs the model with its own trim over the channel bench's 500 kHz
 | sf | 0.610 | 0.562 | 0.048 | 0.116 | 36 | 37 | -0.573 / -0.565 |
 | fs | 0.510 | 0.483 | 0.027 | 0.089 | 46 | 47 | -1.508 / -1.516 |
 
-The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from `signoff sim signoff/sith.toml model --corner tt,ss,ff,sf,fs` on this release. At ss, ff, sf and fs the model's trim ends one code below the transistors', 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold run.
+The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from the release run. At ss, ff, sf and fs the model's trim ends one code below the transistors', 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold run.
 
 Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner.
 
