@@ -175,7 +175,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - D2
      - tt, trim bench: after DONE the held error at the final code read 0.83, 0.32, 0.28, 0.22 uA and took about ten samples to settle. The comparator's keep-alive copy of IREF was cut off in its drain during the trim, its drain sat at 0 V and stepped 0.6 V when TRIM fell, and the channel charge of its l=8 gate kicked the IREF line, which carries about 14 pF of gates, and every bias line with it. The trim bench's twelve-clock hold after DONE hid this.
      - serious
-     - The keep-alive current is steered to the supply by an nfet on trim_on during the trim, so its drain stays in saturation. In a run of sith_bias, sith_dac and sith_cmp at tt with the clock stopped, TRIM's edges moved the IREF line by -7.0 and +8.9 mV and VBP by +3.4 and -3.3 mV before the fix, and by at most 0.17 and 0.4 mV after it. The hold was removed from the trim bench, and a project row holds the second sample after DONE within 0.05 uA of its cell's settled error at the final code: +0.003 to +0.037 uA in the 25 runs of the release run.
+     - The keep-alive current is steered to the supply by an nfet on trim_on during the trim, so its drain stays in saturation. In a one-off deck of sith_bias, sith_dac and sith_cmp at tt with the clock stopped (not committed), TRIM's edges moved the IREF line by -7.0 and +8.9 mV and VBP by +3.4 and -3.3 mV before the fix, and by at most 0.17 and 0.4 mV after it. The hold was removed from the trim bench, and a project row holds the second sample after DONE within 0.05 uA of its cell's settled error at the final code: +0.003 to +0.037 uA in the 25 runs of the release run.
      - row trim_after_done, every corner, 5 mismatch samples
    * - D3
      - tt, ff and sf: the comparator's decision turned at a held offset 0.06 to 0.08 uA away from its dc threshold, so most trims ended one code low. WIN's falling edge injected onto SUM, the latch's precharge kicked out and SUM as each window opened, and the weighting of the two cells was reported as 3:2.

@@ -63,7 +63,7 @@ xwd input window_n dump VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * near 11 ns, so out was still moving after each window had closed and the
 * latch read it mid-settling.
 xamp out AMP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 16 um2, so the dump and trip replicas match it within about 2 mv; four times that area slowed the integrator
-xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ unit w/l on four times its area, so the replicas carry the same current
+xload out VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ the unit pmos w/l on sixteen times its area, matched to xdp and xtp
 xcf SUM out sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 ff, 0.02 ua over four windows gives 40 mv
 xrst SUM reset out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsd SUM reset_n SUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy for the charge that xrst leaves on sum as it opens
@@ -77,7 +77,7 @@ xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 p
 * preamplifier
 * The latch sits behind a stage of its own, because its precharge at every
 * window opening kicked out and sum by 35 mv while sum joined the input node.
-xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the amplifier's current density, small gate on out
+xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on out; its load resistor sets its current
 xqb pre_b trip VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm; with pmos diode loads the latch inputs sat a pmos vgs below vdd and the latch read one way at every level at ss
 xqlb pre_b VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125

@@ -69,7 +69,7 @@ Each memory gate is sampled through an nfet and a pfet (w=4 l=0.15), and each ca
 
 - The nfet does the sampling. The memory gate sits at 0.40 to 0.64 V over the corners, where the nfet has over 0.1 V of overdrive (doc/switch_conductance.md).
 - The pfet hardly conducts at the memory gate's level: its source-gate voltage stays below its threshold at every corner, and at ss, -20 C, 1.62 V no gate level lets both halves conduct. Holding both pfets off changes little (see the figures above). It stays because the technique is specified with it.
-- The dummies take back about half of the switch's channel charge. The chargesplit bench (signoff/sith_core.toml, extracted core) integrates the charge through the switch and dummy terminals of cell A as its gate switch opens: at tt 53.5 % of the charge that the switch releases reaches the memory gate at 0 uA and 52.2 % at 100 uA, and the dummies take back 50.5 % and 50.4 %, which leaves 3.0 % and 1.8 % of -5.0 and -4.5 fC. At ff the gate receives 56.7 % and 54.8 % and the dummies take back 50.4 %. Without the dummies the held error is about three times larger, mostly as an offset that grows with the input, which the zero-input trim cannot remove.
+- The dummies take back about half of the switch's channel charge. The chargesplit bench (signoff/sith_core.toml, extracted core, `signoff sim signoff/sith_core.toml chargesplit --corner tt` and `--corner ff` on this release; no row reads it, so CI does not run it) integrates the charge through the switch and dummy terminals of cell A as its gate switch opens: at tt 53.5 % of the charge that the switch releases reaches the memory gate at 0 uA and 52.2 % at 100 uA, and the dummies take back 50.5 % and 50.4 %, which leaves 3.0 % and 1.8 % of -5.0 and -4.5 fC. At ff the gate receives 56.7 % and 54.8 % and the dummies take back 50.4 %. Without the dummies the held error is about three times larger, mostly as an offset that grows with the input, which the zero-input trim cannot remove.
 - The switch was halved from w=8 in this release, which halves the charge that the dummies must match. The loop margin that the narrower switch cost at ss was won back in the cascode and the X bus switch (doc/failures.md, half-size gate switch).
 
 ## Sign-off

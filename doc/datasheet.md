@@ -32,7 +32,7 @@ The input stage passes the input current, with a 10 uA pedestal copied from IREF
 | sith_clk | Divide-by-two, non-overlap network and drivers for the twelve switch phases, WIN and PH |
 | sith_trim | Start-up successive-approximation search (SystemVerilog, rtl/sith_trim.sv) |
 
-The distinguishing part is the gate switch. Its nfet does the sampling, because the memory gate sits at 0.40 to 0.64 V over the corners. As the switch opens, 52 to 57 % of the charge that it releases reaches the memory gate, and the dummies take back 50 % of it, so 2 to 6 % is left (chargesplit bench, extracted layout, tt and ff, 0 and 100 uA). The pfet hardly conducts at the gate's level and changes little on its own; it stays because the technique is specified with it.
+The distinguishing part is the gate switch. Its nfet does the sampling, because the memory gate sits at 0.40 to 0.64 V over the corners. As the switch opens, 52 to 57 % of the charge that it releases reaches the memory gate, and the dummies take back 50 % of it, so 2 to 6 % is left (chargesplit bench, extracted layout, tt and ff, 0 and 100 uA, `signoff sim signoff/sith_core.toml chargesplit` on this release, outside CI). The pfet hardly conducts at the gate's level and changes little on its own; it stays because the technique is specified with it.
 
 ## Pins
 

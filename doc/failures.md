@@ -131,7 +131,7 @@ The hold-off was first placed in series with the settling count, so that the set
 
 ## Trim code error at ss after the bias-ready devices
 
-With the bias-ready detector in sith_bias, the trim bench at ss ended 2 codes from the best code in 3 of 5 mismatch samples (seed 1) and in 2 of 5 (seed 2), with offsets after trim of -0.06 to -0.20 uA (schematic blocks, extracted core). The release before it gave 1 in all 5 samples of seed 2. Without mismatch both read code 50, offset -0.078 uA and code error 1, and the bias lines of the two sith_bias versions agree within 3 pV at every corner at 10 uA. The hold-off is not the cause, because the same netlist with ReadyClocks set to 0 gives the same codes, and offsets within 0.01 nA. The same devices placed as a separate subcircuit after every other block of sith_top gave code errors of 0 and 1 (seed 1). The circuit is the same in both places and only the order of the mismatch draws differs, so the row holds at ss only for some draws. It is left as it is here; the comparator's threshold at ss decides it.
+With the bias-ready detector in sith_bias, the trim bench at ss ended 2 codes from the best code in 3 of 5 mismatch samples (seed 1) and in 2 of 5 (seed 2), with offsets after trim of -0.06 to -0.20 uA (schematic blocks, extracted core). The release before it gave 1 in all 5 samples of seed 2. Without mismatch both read code 50, offset -0.078 uA and code error 1, and the bias lines of the two sith_bias versions agree within 3 pV at every corner at 10 uA. The hold-off is not the cause, because the same netlist with ReadyClocks set to 0 gives the same codes, and offsets within 0.01 nA. The same devices placed as a separate subcircuit after every other block of sith_top gave code errors of 0 and 1 (seed 1). The circuit is the same in both places and only the order of the mismatch draws differs, so the row holds at ss only for some draws. It was left as it was at first; the comparator's threshold at ss decided it, and the fix is under comparator threshold under mismatch, below.
 
 ## Keep-alive copy switched off in its drain
 
@@ -152,7 +152,7 @@ Four changes were tried one at a time in that first form of the bench, none of w
 - The dump switch closed only after the window switch opened (a NOR of WIN and the window), and the dummy driven one inverter after the switch. The step on the integrator output at the window's close changed sign (+22 to -19 mV at ff) and out drifted 25 mV per period at the threshold.
 - Window and dump switches at w=1 instead of w=4. The threshold moved to +0.034 uA at ff.
 
-The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier now runs at 10 uA through w=8 l=0.5, the same current density, so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. With pmos diode loads on the preamplifier, whose outputs then sit a pmos vgs below VDD, the search at ss read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
+The waveforms showed why: with the window open, SUM carries the input node and the output bus (a few hundred fF). With 2.5 uA through a w=8 l=2 amplifier the integrator settled with a time constant near 11 ns, so out was still moving by 50 mV after each window had closed, and the latch read it mid-settling. The amplifier was then run at 10 uA through w=8 l=0.5, the same current density (later w=16 l=1, under comparator threshold under mismatch), so its trip point and the replicas' levels hold, with four times the gm on a quarter of the gate. Out then settles within each clock phase. With pmos diode loads on the preamplifier, whose outputs then sit a pmos vgs below VDD, the search at ss read the same decision at all six levels. Poly resistors of about 150 kOhm replaced them.
 
 With both changes the threshold in trim mode is -0.002 uA from the dc one at tt, +0.011 at ss, -0.021 at ff, -0.014 at sf and +0.011 at fs (cmpthreshold, extracted core), against -0.057 at tt and -0.092 at ff with the comparator of the previous release. The rest comes from the window switch: each period it leaves a step of about 20 mV on out as it opens, which a half-size dummy moves between the opening and closing edges but does not remove, because the share of its channel charge that goes to the input node is taken by the dump node. The half-clock CRST release was not kept, and sith_trim's bit timing is unchanged. Its count already gives four integrated windows per bit, two per cell, in the model and in the transistor waveforms. The reset clock's window ends as CRST opens (10 ps apart at tt), so only the step of its closing edge is kept, not its current.
 
