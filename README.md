@@ -164,7 +164,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 52 s of wall time and 169 CPU-minutes (10040 s user, 121 s system), against the budget of 3 CPU-hours. A model-records run of three jobs shared the machine during its first ten minutes, and an earlier CI run of nearly the same work alone on the machine, which stopped after signoff/sith.toml, took 152 CPU-minutes, so the CPU time of a run varies by about a tenth with the machine's load. CI was not run on a 2-core machine; at about 170 CPU-minutes two cores would need about 85 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 52 s of wall time and 169 CPU-minutes (10040 s user, 121 s system), against the budget of 3 CPU-hours. A later CI run of the same circuits after a review of comments and documents, alone on the machine, took 24 min 25 s and 172 CPU-minutes (10197 s user, 119 s system), and an earlier one, whose model bench failed at ff and which stopped before signoff/sith_core.toml, took 152. The release run's CPU time is therefore not explained by the load beside it: the work itself takes about 170 CPU-minutes, close to the budget. CI was not run on a 2-core machine; at about 172 CPU-minutes two cores would need about 86 minutes of wall time, within the 120 minutes that CI may take.
 
 The ledger gives each bench's CPU time in the release run, read from a wrapper that timed every ngspice, Magic, netgen and KLayout run by its run folder; the flow's OpenROAD steps, Yosys, the Python measurements and signoff's own work are in the last row. The locked set (channel, trim, model, dcsweep, dacsteps, loop, comparator, logic and flow) took about 144 CPU-minutes, and the project's rows and faults about 24. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after).
 
