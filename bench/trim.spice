@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref) v(done) v(crst) v(rstn) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref) v(done) v(trim) v(crst) v(rstn) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 50p $&tend 0 500p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
@@ -33,6 +33,6 @@ let iin = i(vsense_iin)
 let iref = i(vsense_iref)
 let pre_start = ga*0 + pre_start_time
 let pre_stop = ga*0 + pre_stop_time
-wrdata trim.txt ga gb ya yb iout stimulus iin iref v(done) v(crst) v(rstn) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) pre_start pre_stop
+wrdata trim.txt ga gb ya yb iout stimulus iin iref v(done) v(trim) v(crst) v(rstn) v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) pre_start pre_stop
 .endc
 .end

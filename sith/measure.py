@@ -284,23 +284,50 @@ def trim(table):
     offsets, groups = swept_offsets(table, records, dones[0], final)
     best = min(offsets, key=lambda code: (abs(offsets[code]), code))
 
-    # the second sample after DONE against its own cell's error on the final
-    # code's last run
-    after = [r for r in records if r[0] > dones[0]][:2]
-    if len(after) < 2 or any(code_at(table, r[2] - GUARD) != final for r in after):
-        raise MeasureError("the first two samples after DONE are not at the final code")
-    settled = groups[final]
-    reference = {cell: float(np.mean([r[3] - r[4] for r in settled if r[1] == cell])) for cell in CELLS}
-    second = after[1][3] - after[1][4] - reference[after[1][1]]
+    exit_errors = trim_exit(table, records, final, groups[final])
     return {
         "offset": offsets[final] * 1e6,
-        "after_done_2": second * 1e6,
+        "exit_across": exit_errors[0] * 1e6,
+        "exit_first": exit_errors[1] * 1e6,
+        "exit_worst": max(exit_errors, key=abs) * 1e6,
+        "exit_samples": len(exit_errors),
         "offset_pretrim": pretrim * 1e6,
         "settle_clocks": settle,
         "shortest_bit": min(bits),
         "code_error": abs(final - best),
         "code": final,
     }
+
+
+def trim_exit(table, records, final, settled):
+    """Error of every sample at the final code whose end-of-hold window lies after TRIM
+    falls, less its own cell's settled error on the final code, in A, in order. The first
+    is the sample held across the fall.
+
+    The list ends at the first sample whose end-of-hold window sees another code.
+    """
+    half = 0.5 * float(np.max(table["vdd"]))
+    falls = crossings(table["time"], table["trim"], half, "fall")
+    if falls.size != 1:
+        raise MeasureError(f"expected TRIM to fall once, found {falls.size} falls")
+    reference = {}
+    for cell in CELLS:
+        own = [r[3] - r[4] for r in settled if r[1] == cell]
+        if not own:
+            raise MeasureError(f"no settled samples of cell {cell} at the final code")
+        reference[cell] = float(np.mean(own))
+    after = [r for r in records if r[2] - GUARD - WINDOW > falls[0]]
+    if not after or after[0][0] > falls[0]:
+        raise MeasureError("no sample was held across TRIM's fall")
+    exits = []
+    for record in after:
+        end = record[2] - GUARD
+        if code_at(table, end - WINDOW) != final or code_at(table, end) != final:
+            break
+        exits.append(record[3] - record[4] - reference[record[1]])
+    if len(exits) < 2:
+        raise MeasureError("fewer than two samples at the final code after TRIM's fall")
+    return exits
 
 
 def swept_offsets(table, records, done, final):
@@ -567,7 +594,7 @@ BENCHES = {
     "edges": (edges, ["time"]),
     "iref_late": (iref_late, RECORD + ["release", "arrival", "supply", "done", "rail", "crst", "vdd", "ready", *BIAS_LINES]
                   + [f"d{bit}" for bit in range(6)]),
-    "trim": (trim, RECORD + ["pre_start", "pre_stop", "rstn", "done", "crst", "vdd"] + [f"d{bit}" for bit in range(6)]),
+    "trim": (trim, RECORD + ["pre_start", "pre_stop", "rstn", "done", "trim", "crst", "vdd"] + [f"d{bit}" for bit in range(6)]),
 }
 
 

@@ -187,12 +187,13 @@ def trim_case(name, final, best, bits):
     columns.update({
         "rstn": lambda t: VDD if t >= release else 0.0,
         "done": lambda t: VDD if t >= done else 0.0,
+        "trim": lambda t: VDD if release + 2 * PERIOD <= t < done else 0.0,
         "crst": crst,
         "vdd": lambda t: VDD,
         "pre_start": lambda t: 0.5 * PERIOD,
         "pre_stop": lambda t: 4.5 * PERIOD,
     })
-    extra = [release - 1e-12, release, done - 1e-12, done]
+    extra = [release - 1e-12, release, release + 2 * PERIOD - 1e-12, release + 2 * PERIOD, done - 1e-12, done]
     extra += [done + k * hold + d for k in range(len(sweep) + 2) for d in (-1e-12, 0.0)]
     extra += [e + d for e in crst_edges for d in (-1e-12, 0.0)]
     data, _ = table(frames, lambda t: 0.0, error, columns, extra)

@@ -290,19 +290,46 @@ def test_iref_late_without_ready_column_fails():
     assert "missing columns" in result.stderr
 
 
-@pytest.mark.parametrize("first, second", [(0.8e-6, 0.3e-6), (-0.2e-6, -0.6e-6)])
-def test_trim_second_sample_after_done(first, second):
-    # each of the first two samples after DONE carries its own settling error
-    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
-    half = 0.5 * float(np.max(table["vdd"]))
-    done = measure.crossings(table["time"], table["done"], half, "rise")[0]
-    after = [r for r in measure.samples(table) if r[0] > done][:2]
-    for record, extra in zip(after, (first, second)):
+def add_to_holds(table, records, extras):
+    for record, extra in zip(records, extras):
         inside = (table["time"] > record[0]) & (table["time"] < record[2] + 0.1e-9)
         table["iout"] = table["iout"] + np.where(inside, extra, 0.0)
+
+
+@pytest.mark.parametrize("extras, worst", [((0.8e-6, 0.3e-6, -0.04e-6), 0.8e-6), ((-0.2e-6, 0.03e-6, -0.6e-6), -0.6e-6)])
+def test_trim_exit_judges_every_sample_from_trim_fall(extras, worst):
+    # the sample held across TRIM's fall and those after it each carry their own error
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    half = 0.5 * float(np.max(table["vdd"]))
+    fall = measure.crossings(table["time"], table["trim"], half, "fall")[0]
+    add_to_holds(table, [r for r in measure.samples(table) if r[2] > fall + 3e-9], extras)
     figures = measure.trim(table)
-    assert figures["after_done_2"] == pytest.approx(second * 1e6, abs=1e-4)
+    assert figures["exit_across"] == pytest.approx(extras[0] * 1e6, abs=1e-4)
+    assert figures["exit_first"] == pytest.approx(extras[1] * 1e6, abs=1e-4)
+    assert figures["exit_worst"] == pytest.approx(worst * 1e6, abs=1e-4)
     assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
+
+
+def test_trim_exit_counts_samples_at_the_final_code():
+    # TRIM falls 0.3 ns after an opening edge, and the final code holds for four clocks
+    figures = run("trim", "trim_best_above.txt")
+    assert figures["exit_samples"] == 4
+    assert figures["exit_worst"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_trim_exit_ignores_samples_ending_before_trim_fall():
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    half = 0.5 * float(np.max(table["vdd"]))
+    fall = measure.crossings(table["time"], table["trim"], half, "fall")[0]
+    add_to_holds(table, [r for r in measure.samples(table) if r[2] < fall + 3e-9][-1:], [2e-6])
+    assert measure.trim(table)["exit_worst"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_trim_without_trim_fall_fails():
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    table["trim"] = np.zeros_like(table["trim"])
+    with pytest.raises(measure.MeasureError, match="TRIM to fall once"):
+        measure.trim(table)
 
 
 def test_cmpthreshold_known_answer():
