@@ -73,10 +73,12 @@ module sith_trim_tb;
   logic trim_ok, code_ok;
   int trim_bad_edge, code_bad_edge;
 
-  // bias_ready timing, in clocks from release: raised after ready_edge, and
-  // dropped after drop_edge when that is above 0
+  // bias_ready timing, in clocks from release: raised after ready_edge (before
+  // release when negative), dropped after drop_edge when that is above 0, and
+  // raised again after restore_edge when that is above 0
   int ready_edge = 0;
   int drop_edge = 0;
+  int restore_edge = 0;
 
   // cmp override, in bits of the search counted from 0. A first bit of -1
   // starts it in reset, and a last bit of -1 ends it at the search start.
@@ -156,7 +158,7 @@ module sith_trim_tb;
   // its two-flop synchronizer and ready_clocks ticks.
   function automatic int first_search_edge(input int ready);
     int biased;
-    biased = ready + 3 + ready_clocks;
+    biased = (ready > 0 ? ready : 0) + 3 + ready_clocks;
     return (biased > settle_clocks + 2) ? biased : settle_clocks + 2;
   endfunction
 
@@ -174,7 +176,7 @@ module sith_trim_tb;
       @(posedge clk);
       edge_count++;
 
-      if (edge_count == first_search_edge(ready_edge)) begin
+      if (edge_count == first_search_edge(restore_edge > 0 ? restore_edge : ready_edge)) begin
         start_edge = (ph === 1'b1) ? edge_count : edge_count + 1;
         window_from = override_first < 0 ? 0 : start_edge + bit_clocks * override_first;
         window_to = override_last < 0 ? start_edge : start_edge + bit_clocks * (override_last + 1);
@@ -183,6 +185,7 @@ module sith_trim_tb;
       #0.1;
       if (edge_count == ready_edge) bias_ready = 1'b1;
       if (drop_edge > 0 && edge_count == drop_edge) bias_ready = 1'b0;
+      if (restore_edge > 0 && edge_count == restore_edge) bias_ready = 1'b1;
       if (done === 1'b1) done_edge = edge_count;
       if (trim_ok && trim !== ((edge_count >= 2) && done !== 1'b1)) begin
         trim_ok = 1'b0;
@@ -216,9 +219,16 @@ module sith_trim_tb;
           $sformatf("code %0d, residual %+.4f uA, best %0d at %+.4f uA", code, residual(code), best, residual(best)));
     check(done_edge == start_edge + search_clocks,
           $sformatf("done after %0d clocks, expected %0d", done_edge, start_edge + search_clocks));
-    check(done_edge <= MaxClocks + ready_edge, $sformatf("done after %0d clocks, above %0d", done_edge, MaxClocks + ready_edge));
+    check(done_edge <= MaxClocks + latest_ready(), $sformatf("done after %0d clocks, above %0d", done_edge, MaxClocks + latest_ready()));
     check(rail === (code == 6'd0 || code == 6'd63), $sformatf("rail %b at code %0d", rail, code));
   endtask
+
+  // the trim's 64 clocks count from release or from the last rise of bias_ready
+  function automatic int latest_ready();
+    int latest;
+    latest = restore_edge > 0 ? restore_edge : ready_edge;
+    return latest > 0 ? latest : 0;
+  endfunction
 
   function automatic string verdict();
     if (case_failures == 0) return "pass";
@@ -244,6 +254,10 @@ module sith_trim_tb;
     bias_ready = (ready_edge == 0);
     if (override_first < 0) cmp_source = override_source;
     place(cell_a, cell_b);
+    if (ready_edge < 0) begin
+      repeat (-ready_edge) @(posedge clk);
+      #0.1 bias_ready = 1'b1;
+    end
     release_reset(serial % 2, fractions[serial % 4]);
     serial++;
     run_search(interrupt);
@@ -341,9 +355,10 @@ module sith_trim_tb;
   // A lost_edge of 0 expects a normal trim, otherwise done and rail at that
   // clock.
   task automatic bias_case(input string name, input real fclk, input real held, input int late, input int drop,
-                           input int lost_edge);
+                           input int lost_edge, input int restore = 0);
     ready_edge = late;
     drop_edge = drop;
+    restore_edge = restore;
     label = $sformatf("%s %0.0f MHz a %+.2f b %+.2f", name, fclk / 1e6, held, held);
     case_failures = 0;
     unknown_seen = 1'b0;
@@ -361,6 +376,7 @@ module sith_trim_tb;
     $display("%-44s %s  %s", label, summary(), verdict());
     ready_edge = 0;
     drop_edge = 0;
+    restore_edge = 0;
     timeout = 100;
     bias_ready = 1'b1;
   endtask
@@ -470,6 +486,16 @@ module sith_trim_tb;
       bias_case("bias lost in settling", 25e6, 1.2, 0, 4, wait_clocks + 2);
       bias_case("bias never ready", 25e6, 1.2, 1000, 0, wait_clocks + 2);
       bias_case("bias too late", 25e6, -0.4, wait_clocks - ready_clocks, 0, wait_clocks + 2);
+
+      // READY rising before the release, and glitching low during the
+      // hold-off count, which then starts again from the last rise
+      bias_case("bias ready 4 clocks before release", 25e6, 2.0, -4, 0, 0);
+      bias_case("bias ready 1 clock before release", 25e6, -1.6, -1, 0, 0);
+      bias_case("bias ready 1 clock after release", 25e6, 0.45, 1, 0, 0);
+      bias_case("bias glitch 1 clock in the count", 25e6, 1.2, 0, 3, 0, 4);
+      bias_case("bias glitch 4 clocks in the count", 25e6, -0.9, 0, 4, 0, 8);
+      bias_case("bias late, glitch 1 clock", 25e6, 3.0, 6, 8, 0, 9);
+      bias_case("bias late, glitch 3 clocks", 50e6, -2.0, 12, 13, 0, 16);
     end
 
     $display("failures = %0d", failures);
