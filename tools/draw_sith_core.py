@@ -37,7 +37,10 @@ GATE_CONTACT_END = GATE_PAD + 0.35
 DEVICE_GAP = 1.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
+CHANNEL = ("N", "shield", "Y", "shield", "X", "", "GS")  # met2 levels from the cascode outward
 STRIP = 0.32
+SWITCH_STRIP = 0.23  # narrower met1 and li columns in the switches, for less coupling between source and drain
+SWITCH_LI = 0.17
 TAP = 0.5
 
 LAYERS = {
@@ -102,8 +105,10 @@ class Canvas:
 class Device:
     """one row of fingers on one diffusion, with nets naming every source or drain region from the left"""
 
-    def __init__(self, canvas, x0, y0, width, length, nets, implant, region, bottom_cap=0.2, top_cap=0.2):
+    def __init__(self, canvas, x0, y0, width, length, nets, implant, region, bottom_cap=0.2, top_cap=0.2,
+                 strip=STRIP, li=0.33):
         self.canvas, self.x0, self.y0, self.width, self.length = canvas, x0, y0, width, length
+        self.strip_width, self.li_width = strip, li
         self.nets, self.top = nets, y0 + width
         fingers = len(nets) - 1
         self.right = x0 + row_length(fingers, length, region)
@@ -120,15 +125,16 @@ class Device:
     def contact_column(self, x):
         canvas, y0, top = self.canvas, self.y0, self.top
         canvas.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, top - 0.1)
-        canvas.box("li", x - 0.165, y0 + 0.02, x + 0.165, top - 0.02)
+        canvas.box("li", x - self.li_width / 2, y0 + 0.02, x + self.li_width / 2, top - 0.02)
         canvas.cuts("mcon", x - 0.085, y0 + 0.1, x + 0.085, top - 0.1)
-        canvas.box("met1", x - STRIP / 2, y0 + 0.04, x + STRIP / 2, top - 0.04)
+        canvas.box("met1", x - self.strip_width / 2, y0 + 0.04, x + self.strip_width / 2, top - 0.04)
 
     def strip(self, index, y):
         """extend a region's met1 strip to a horizontal met2 line centred at y, with a via there"""
-        x = self.regions[index]
+        x, half = self.regions[index], self.strip_width / 2
         low, high = sorted((y - 0.16, self.y0 + 0.04))
-        self.canvas.box("met1", x - STRIP / 2, low, x + STRIP / 2, max(high, y + 0.16))
+        self.canvas.box("met1", x - half, low, x + half, max(high, y + 0.16))
+        self.canvas.box("met1", x - STRIP / 2, y - 0.16, x + STRIP / 2, y + 0.16)
         self.canvas.via(x - STRIP / 2, y - 0.16, x + STRIP / 2, y + 0.16)
 
     def gate_bar(self, poly_top=0.6):
@@ -209,7 +215,7 @@ class Side:
     def __init__(self, canvas, cell, sign, memory, buses, lines):
         self.canvas, self.cell = canvas, cell
         drain_bus, self.memory_bar = buses
-        self.vdd_line, self.x_line, self.y_line, self.ring = lines
+        self.vdd_line, self.x_line, self.y_line, self.shield_line, self.ring = lines
         canvas.sign = sign
         half = memory.width / 2
         self.tie_top = half + 1.0 + TAP
@@ -268,9 +274,13 @@ class Side:
         canvas, cell = self.canvas, self.cell
 
         # channel lines between the cascode and the switches
+        # X climbs to the GS level under its own switches, so that the X and GS strips are both short
+        # and X still passes the gate switches two levels below GS.
         first = self.cascode_top + 0.8 + TRACK / 2
-        tracks = {net: first + index * TRACK_PITCH for index, net in enumerate(("N", "Y", "X", "GS"))}
-        bottom = tracks["GS"] + TRACK / 2 + 1.3
+        positions = [first + index * TRACK_PITCH for index in range(len(CHANNEL))]
+        tracks = {net: y for net, y in zip(CHANNEL, positions) if net not in ("shield", "")}
+        shields = [y for net, y in zip(CHANNEL, positions) if net == "shield"]
+        bottom = positions[-1] + TRACK / 2 + 1.3
 
         # pfets left of the middle, nfets right of it, gate switch and dummy innermost
         specs = [
@@ -304,26 +314,45 @@ class Side:
                 x = nfet_left
             implant = "psdm" if name.endswith("p") else "nsdm"
             device = Device(canvas, x, bottom + height - width / fingers, width / fingers, SWITCH_L, nets, implant,
-                            SWITCH_SOURCE_DRAIN)
+                            SWITCH_SOURCE_DRAIN, strip=SWITCH_STRIP, li=SWITCH_LI)
             devices[name] = (device, phase)
             x = device.right + DEVICE_GAP
+            if name == "gn":
+                strap = x
+                x += DEVICE_GAP
         nfet_right = x - DEVICE_GAP
         pfet_left = devices["yp"][0].x0
         top = max(device.top for device, _ in devices.values())
 
         # sources and drains down to the channel
+        outer = tracks["GS"]
         for device, _ in devices.values():
             for index, net in enumerate(device.nets):
-                device.strip(index, tracks[net])
-        strap = nfet_right + DEVICE_GAP
+                device.strip(index, outer if net == "X" else tracks[net])
+        xp, xn = devices["xp"][0], devices["xn"][0]
         spans = {"N": (pfet_left, nfet_right), "GS": (devices["gp"][0].x0, strap + STRIP / 2),
-                 "X": (pfet_left, self.x_line + 0.25), "Y": (pfet_left, self.y_line + 0.25)}
+                 "Y": (pfet_left, self.y_line + 0.25)}
         for net, (left, right) in spans.items():
             canvas.box("met2", left, tracks[net] - TRACK / 2, right, tracks[net] + TRACK / 2)
         canvas.box("met2", -0.4, self.node_bus, 0.4, tracks["N"])
-        self.x_track, self.y_track = tracks["X"], tracks["Y"]
 
-        # memory gate strap, right of the nfets and clear of the cascode
+        # X under its switches, joined below the gate switches
+        low, high = xp.regions[-1], xn.regions[0]
+        canvas.box("met2", xp.x0, outer - TRACK / 2, xp.right, outer + TRACK / 2)
+        canvas.box("met2", xn.x0, outer - TRACK / 2, self.x_line + 0.25, outer + TRACK / 2)
+        canvas.box("met2", low - 0.25, tracks["X"] - TRACK / 2, high + 0.25, tracks["X"] + TRACK / 2)
+        for x in (low, high):
+            canvas.box("met2", x - 0.25, tracks["X"], x + 0.25, outer)
+        self.x_track, self.y_track = outer, tracks["Y"]
+
+        # shields from the ring on the left to short of the inner side line
+        ring_left = self.ring[0]
+        inner = min(self.x_line, self.y_line) - 0.75
+        for y in shields:
+            canvas.box("met2", ring_left, y - TRACK / 2, inner, y + TRACK / 2)
+            canvas.via(ring_left, y - TRACK / 2, ring_left + TAP, y + TRACK / 2)
+
+        # memory gate strap, between the gate and X switches and clear of the cascode
         # The strap drops on met1 across the channel and on met2 across the
         # substrate tie, whose met1 spans the memory row.
         crossing = self.tie_top + 0.3 + STRIP / 2
@@ -386,10 +415,12 @@ def draw(path):
 
     # vertical lines outside the memory row: VDD on the left, X and Y on the right
     vdd_line = -half_width - 1.2 - TAP
-    x_line, y_line = half_width + 1.0, half_width + 2.0
-    ring = (vdd_line - 1.5 - TAP, y_line + 1.5 + TAP)
-    sides = {cell: Side(canvas, cell, sign, memory, (drain_bus, memory_bar), (vdd_line, x_line, y_line, ring))
-             for cell, sign in (("A", 1), ("B", -1))}
+    # the line whose channel track is nearer the memory is drawn inside, so that neither crosses the other's track
+    inner, shield_line, outer = half_width + 1.0, half_width + 2.0, half_width + 3.0
+    x_line, y_line = (outer, inner) if CHANNEL.index("Y") < CHANNEL.index("X") else (inner, outer)
+    ring = (vdd_line - 1.5 - TAP, outer + 1.5 + TAP)
+    lines = (vdd_line, x_line, y_line, shield_line, ring)
+    sides = {cell: Side(canvas, cell, sign, memory, (drain_bus, memory_bar), lines) for cell, sign in (("A", 1), ("B", -1))}
     a = sides["A"]
     canvas.box("met1", vdd_line, -a.vdd_reach, vdd_line + TAP, a.vdd_reach)
     canvas.label("met1", "VDD", vdd_line + TAP / 2, 0)
@@ -398,6 +429,9 @@ def draw(path):
         for sign in (1, -1):
             canvas.via(x - 0.25, sign * y - 0.25, x + 0.25, sign * y + 0.25)
         canvas.label("met1", name, x, 0)
+    reach = min(a.x_track, a.y_track) + 0.25
+    canvas.box("met1", shield_line - 0.25, -reach, shield_line + 0.25, reach)
+    canvas.via(shield_line - 0.25, -0.4, shield_line + 0.25, 0.4)
 
     # substrate ring, joined to the sources on met2
     inner = (ring[0] + TAP, -a.phase_top - 1.0, ring[1] - TAP, a.phase_top + 1.0)
