@@ -37,6 +37,8 @@ GATE_CONTACT_END = GATE_PAD + 0.35
 DEVICE_GAP = 1.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
+SHIELD = 0.32
+CHANNEL_SPACE = 0.5
 CHANNEL = ("N", "shield", "Y", "shield", "X", "", "GS")  # met2 levels from the cascode outward
 STRIP = 0.32
 SWITCH_STRIP = 0.23  # narrower met1 and li columns in the switches, for less coupling between source and drain
@@ -276,8 +278,11 @@ class Side:
         # channel lines between the cascode and the switches
         # X climbs to the GS level under its own switches, so that the X and GS strips are both short
         # and X still passes the gate switches two levels below GS.
-        first = self.cascode_top + 0.8 + TRACK / 2
-        positions = [first + index * TRACK_PITCH for index in range(len(CHANNEL))]
+        positions, y = [], self.cascode_top + 0.8
+        for net in CHANNEL:
+            width = {"": 0, "shield": SHIELD}.get(net, TRACK)
+            positions.append(y + width / 2)
+            y += width + CHANNEL_SPACE
         tracks = {net: y for net, y in zip(CHANNEL, positions) if net not in ("shield", "")}
         shields = [y for net, y in zip(CHANNEL, positions) if net == "shield"]
         bottom = positions[-1] + TRACK / 2 + 1.3
@@ -326,12 +331,12 @@ class Side:
 
         # sources and drains down to the channel
         outer = tracks["GS"]
-        for device, _ in devices.values():
+        yp, xp, xn = devices["yp"][0], devices["xp"][0], devices["xn"][0]
+        for name, (device, _) in devices.items():
             for index, net in enumerate(device.nets):
-                device.strip(index, outer if net == "X" else tracks[net])
-        xp, xn = devices["xp"][0], devices["xn"][0]
+                device.strip(index, outer if net == "X" or (net == "Y" and name == "yp") else tracks[net])
         spans = {"N": (pfet_left, nfet_right), "GS": (devices["gp"][0].x0, strap + STRIP / 2),
-                 "Y": (pfet_left, self.y_line + 0.25)}
+                 "Y": (yp.regions[-1] - 0.25, self.y_line + 0.25)}
         for net, (left, right) in spans.items():
             canvas.box("met2", left, tracks[net] - TRACK / 2, right, tracks[net] + TRACK / 2)
         canvas.box("met2", -0.4, self.node_bus, 0.4, tracks["N"])
@@ -345,12 +350,21 @@ class Side:
             canvas.box("met2", x - 0.25, tracks["X"], x + 0.25, outer)
         self.x_track, self.y_track = outer, tracks["Y"]
 
-        # shields from the ring on the left to short of the inner side line
+        # Y likewise under its pfet, which is the leftmost device
+        canvas.box("met2", yp.x0, outer - TRACK / 2, yp.right, outer + TRACK / 2)
+        canvas.box("met2", yp.regions[-1] - 0.25, tracks["Y"], yp.regions[-1] + 0.25, outer)
+
+        # shields to VSS, from the ring on the left or, past the Y riser, on the side shield
         ring_left = self.ring[0]
         inner = min(self.x_line, self.y_line) - 0.75
         for y in shields:
-            canvas.box("met2", ring_left, y - TRACK / 2, inner, y + TRACK / 2)
-            canvas.via(ring_left, y - TRACK / 2, ring_left + TAP, y + TRACK / 2)
+            if tracks["Y"] < y < outer:
+                canvas.box("met2", yp.right + 0.5, y - SHIELD / 2, self.shield_line + 0.25, y + SHIELD / 2)
+                canvas.via(self.shield_line - 0.25, y - SHIELD / 2, self.shield_line + 0.25, y + SHIELD / 2)
+                self.shield_track = y
+            else:
+                canvas.box("met2", ring_left, y - SHIELD / 2, inner, y + SHIELD / 2)
+                canvas.via(ring_left, y - SHIELD / 2, ring_left + TAP, y + SHIELD / 2)
 
         # memory gate strap, between the gate and X switches and clear of the cascode
         # The strap drops on met1 across the channel and on met2 across the
@@ -429,7 +443,7 @@ def draw(path):
         for sign in (1, -1):
             canvas.via(x - 0.25, sign * y - 0.25, x + 0.25, sign * y + 0.25)
         canvas.label("met1", name, x, 0)
-    reach = min(a.x_track, a.y_track) + 0.25
+    reach = a.shield_track + SHIELD / 2
     canvas.box("met1", shield_line - 0.25, -reach, shield_line + 0.25, reach)
     canvas.via(shield_line - 0.25, -0.4, shield_line + 0.25, 0.4)
 
