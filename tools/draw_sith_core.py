@@ -39,8 +39,9 @@ TRACK = 0.5
 TRACK_PITCH = 1.0
 SHIELD = 0.32
 CHANNEL_SPACE = 0.5
-CHANNEL = ("N", "shield", "Y", "shield", "X", "", "GS")  # met2 levels from the cascode outward
+CHANNEL = ("N", "shield", "Y", "shield", "X", "", "GS")  # met2 levels from the cascode outward, "" left empty
 STRIP = 0.32
+LI = 0.33
 SWITCH_STRIP = 0.23  # narrower met1 and li columns in the switches, for less coupling between source and drain
 SWITCH_LI = 0.17
 TAP = 0.5
@@ -108,7 +109,7 @@ class Device:
     """one row of fingers on one diffusion, with nets naming every source or drain region from the left"""
 
     def __init__(self, canvas, x0, y0, width, length, nets, implant, region, bottom_cap=0.2, top_cap=0.2,
-                 strip=STRIP, li=0.33):
+                 strip=STRIP, li=LI):
         self.canvas, self.x0, self.y0, self.width, self.length = canvas, x0, y0, width, length
         self.strip_width, self.li_width = strip, li
         self.nets, self.top = nets, y0 + width
@@ -356,14 +357,13 @@ class Side:
 
         # shields to VSS, from the ring on the left or, past the Y riser, on the side shield
         ring_left = self.ring[0]
-        inner = min(self.x_line, self.y_line) - 0.75
         for y in shields:
             if tracks["Y"] < y < outer:
                 canvas.box("met2", yp.right + 0.5, y - SHIELD / 2, self.shield_line + 0.25, y + SHIELD / 2)
                 canvas.via(self.shield_line - 0.25, y - SHIELD / 2, self.shield_line + 0.25, y + SHIELD / 2)
                 self.shield_track = y
             else:
-                canvas.box("met2", ring_left, y - SHIELD / 2, inner, y + SHIELD / 2)
+                canvas.box("met2", ring_left, y - SHIELD / 2, self.y_line - 0.75, y + SHIELD / 2)
                 canvas.via(ring_left, y - SHIELD / 2, ring_left + TAP, y + SHIELD / 2)
 
         # memory gate strap, between the gate and X switches and clear of the cascode
@@ -429,12 +429,13 @@ def draw(path):
 
     # vertical lines outside the memory row: VDD on the left, X and Y on the right
     vdd_line = -half_width - 1.2 - TAP
-    # the line whose channel track is nearer the memory is drawn inside, so that neither crosses the other's track
-    inner, shield_line, outer = half_width + 1.0, half_width + 2.0, half_width + 3.0
-    x_line, y_line = (outer, inner) if CHANNEL.index("Y") < CHANNEL.index("X") else (inner, outer)
-    ring = (vdd_line - 1.5 - TAP, outer + 1.5 + TAP)
+    # Y inside X, with a VSS shield line between; X meets its side line on the outermost channel level,
+    # so neither side line crosses the other's channel line
+    y_line, shield_line, x_line = half_width + 1.0, half_width + 2.0, half_width + 3.0
+    ring = (vdd_line - 1.5 - TAP, x_line + 1.5 + TAP)
     lines = (vdd_line, x_line, y_line, shield_line, ring)
-    sides = {cell: Side(canvas, cell, sign, memory, (drain_bus, memory_bar), lines) for cell, sign in (("A", 1), ("B", -1))}
+    sides = {cell: Side(canvas, cell, sign, memory, (drain_bus, memory_bar), lines)
+             for cell, sign in (("A", 1), ("B", -1))}
     a = sides["A"]
     canvas.box("met1", vdd_line, -a.vdd_reach, vdd_line + TAP, a.vdd_reach)
     canvas.label("met1", "VDD", vdd_line + TAP / 2, 0)

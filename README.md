@@ -141,7 +141,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 
 ## Layout
 
-doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. The core is 52.45 by 82.64 um. In the release run's `signoff run signoff/sith_core.toml`, Magic and KLayout DRC report no errors and netgen LVS matches.
+doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. VSS shield lines keep X apart from Y and from the cell nodes, which brings the coupling from X to Y to 1.67 fF. The core is 53.45 by 86.92 um. The shields were drawn after the release run, and in `signoff run signoff/sith_core.toml` on the shielded core (doc/layout.md), Magic and KLayout DRC report no errors and netgen LVS matches.
 
 ![sith_core](doc/sith_core_layout.png)
 

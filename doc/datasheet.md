@@ -271,4 +271,4 @@ The model's 4096-point held-output spectrum at tt after its own trim (model benc
 
 ![sith_core layout](sith_core_layout.png)
 
-The drawn core, 52.45 by 82.64 um, with the memory gate straps (tools/draw_sith_core.py; doc/layout.md).
+The drawn core, 53.45 by 86.92 um, with the memory gate straps and the VSS shield lines around X (tools/draw_sith_core.py; doc/layout.md).

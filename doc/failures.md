@@ -163,3 +163,7 @@ With the integrator input at w=8 l=0.5 (4 um2) and its dump replica the same siz
 ## Tracking lag at ff
 
 With the halved gate switch, the shorter cascode and the wider X switch, the model's fit at ff failed in the release run: the lag times gm from the falling ramp rose from 2.3 pF at 2.5 uA to 3.7 pF at 84 uA (cell B, spread 15 %, the fit's limit), so a single tracking capacitance no longer described the loop. A fit of lag = ctrack / gm + delay gave 2087 fF and 0.97 ns for cell A with every point within 2 % (model_core run of the release run at ff). The model now carries that fixed delay per cell, fitted with ctrack from the ramp, and the fit passes at every corner.
+
+## Shield lines that lengthened the strips
+
+The first shielded core kept the old channel order and put a VSS line between each pair of channel lines (cell node, Y, X, GS from the cascode outward). X to Y fell from 9.51 to 2.13 fF, but X to each cell node rose from 7.88 to 8.50 fF and GM to Y from 0.366 to 0.446 fF (`signoff extract signoff/sith_core.toml sith_core` on that draft, which was not committed). The shields pushed X and Y two levels farther from the switch row, so the X and Y strips ran that much longer beside the cell node strips of their own switches, and the Y strips of the Y nfet ran longer beside the memory gate strap. X and Y now rise to the GS level under their own switches, and the strap sits between the gate and X switch nfets, which gives 6.37 fF from X to each node and 0.108 fF from GM to Y. Most of what is left from X to the node lies between the source and drain columns inside the X switches (doc/layout.md, shielding of X).

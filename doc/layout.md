@@ -6,18 +6,29 @@ sith_core holds both memory cells with their cascodes, gate switches, dummies an
 
 ## Floorplan
 
-The core is 52.45 um wide and 82.64 um tall (4334 um2). Cell A is drawn above the horizontal centre line and cell B below it, as its mirror image. From the centre outward, each half contains:
+The core is 53.45 um wide and 86.92 um tall (4646 um2). The shield lines described below cost 1 um of width and 4.28 um of height, 7.2 % of the 4334 um2 (52.45 by 82.64 um) that the core took without them. Cell A is drawn above the horizontal centre line and cell B below it, as its mirror image. From the centre outward, each half contains:
 
 1. its half of the shared memory row (the row is common to both cells),
 2. a p tap row across the memory, tied to the VSS ring on met2,
 3. the cascode, 10 fingers of w = 5 um, with its gate bar (VCNA or VCNB) on the outer side,
-4. a channel of four met2 lines: cell node, Y, X and GS (the switch side of the memory gate),
+4. a channel of met2 lines: cell node, a VSS shield, Y, a VSS shield, X, a 1 um gap and GS (the switch side of the memory gate),
 5. the switch row, with the pfets left of the centre line in an n tap ring and the nfets right of it, the gate switch and its dummies innermost,
 6. the six phase lines on met2 at the outer edge.
 
-The GS line continues past the nfets to a strap that joins it to the memory gate bar. The strap drops on met1 across the channel, 1 um right of the last nfet and clear of the cascode, and on met2 across the p tap row, whose met1 spans the memory row. It is about 12 um long, and B's is its mirror image. The memory gate is therefore one net from the switch to the memory fingers, and it is extracted and checked by LVS as such.
+The GS line ends at a strap that joins it to the memory gate bar. The strap sits between the gate switch nfet and the X switch nfet, 1 um from each, and drops on met1 across the channel, clear of the cascode, and on met2 across the p tap row, whose met1 spans the memory row. It is about 14 um long, and B's is its mirror image. The memory gate is therefore one net from the switch to the memory fingers, and it is extracted and checked by LVS as such.
 
-VDD runs on met1 along the left side and reaches both n wells. X and Y run on met1 along the right side and join the X and Y lines of both cells. A p tap ring tied to VSS surrounds the core, and the memory sources reach it on a met2 line through the middle of the row.
+VDD runs on met1 along the left side and reaches both n wells. X and Y run on met1 along the right side and join the X and Y lines of both cells, Y on the inside and X on the outside, with a VSS shield line between them that is tied to the middle VSS line. Because the Y channel line lies nearer the memory than the X line, neither side line crosses the other's channel line. A p tap ring tied to VSS surrounds the core, and the memory sources reach it on a met2 line through the middle of the row.
+
+## Shielding of X
+
+When one cell holds, its node follows Y through the closed Y switch, and the tracking cell's node follows X, so the X to Y, X to node and Y to node couplings all inject into X whatever moves on Y. The layout keeps them low in four ways:
+
+- VSS shield lines, 0.32 um wide and 0.5 um from their neighbours, run between the cell node and Y and between Y and X in each channel. The first is tied to the ring on the left, and the second to the side shield line on the right.
+- X leaves its channel level under its own two switches and runs there on the GS level, next to the switch row, and drops by two levels on met2 risers under the gate switches and the strap. Y does the same under its pfet, the leftmost device. The X, Y and GS strips are then all 1.55 um long, so they run only a short way beside the cell node strips, and no Y strip crosses X on the left.
+- GS and the X line below it are 1 um apart, with nothing between them.
+- The switches' contact columns are 0.23 um of met1 over 0.17 um of li, the least that encloses the contacts, in place of 0.32 and 0.33 um.
+
+The X to node coupling that is left comes mostly from inside the X switches, between the source and drain columns of neighbouring fingers, where no shield fits. A one-off extraction of one X switch nfet with its columns alone (a test layout, not committed) gave 2.40 fF between them, against 2.76 fF with the former 0.32 um columns. Cutting it further would need wider source and drain regions, whose junction capacitance the loop pays for, or shorter met1 on one side, which leaves resistance in the li that the extraction does not see.
 
 | Device | Schematic | Drawn |
 |---|---|---|
@@ -40,22 +51,26 @@ The centroids of A and B both fall on the centre of the row. Neighbouring finger
 
 Everything outside the memory row is drawn once and mirrored, so the gate switch, its two dummies, the GS line and the phase lines of B are the mirror images of those of A. The phase lines lie beyond the switch gates, on the far side from the GS line and the memory gate bar. They reach the switches only through the gate contact stubs, and no phase line crosses a GS or GM wire. The dummies sit between the gate switches and the centre line, next to the GS line.
 
-The extraction (Magic, capacitance only, `signoff extract signoff/sith_core.toml sith_core` on this layout, the netlist that signoff/sith.toml simulates) gives these wiring capacitances, in fF. GM is the whole memory gate net, from the switch and dummies through the strap to the memory fingers.
+The extraction (Magic, capacitance only, `signoff extract signoff/sith_core.toml sith_core` on this layout, the netlist that signoff/sith.toml simulates) gives these wiring capacitances, in fF. GM is the whole memory gate net, from the switch and dummies through the strap to the memory fingers. The column "before" is the same extraction of the layout without shields (commit b733c05).
 
-| Net or pair | Cell A | Cell B |
-|---|---|---|
-| GM, total | 73.57 | 73.31 |
-| GM to own memory drain | 24.88 | 24.80 |
-| GM to the other cell's drain | 1.41 | 1.35 |
-| GM to G phase | 0.138 | 0.138 |
-| GM to GN phase | 0.120 | 0.120 |
-| GM to own cell node | 2.96 | 2.96 |
-| GM to X | 2.07 | 2.07 |
-| GM to Y | 0.366 | 0.366 |
-| cell node, total | 31.00 | 31.00 |
-| memory drain, total | 68.33 | 68.34 |
+| Net or pair | Cell A | Cell B | Before (A, B) |
+|---|---|---|---|
+| GM, total | 71.84 | 71.58 | 73.57, 73.31 |
+| GM to own memory drain | 24.98 | 24.90 | 24.88, 24.80 |
+| GM to the other cell's drain | 1.41 | 1.35 | 1.41, 1.35 |
+| GM to G phase | 0.128 | 0.128 | 0.138, 0.138 |
+| GM to GN phase | 0.108 | 0.108 | 0.120, 0.120 |
+| GM to own cell node | 2.68 | 2.68 | 2.96, 2.96 |
+| GM to X | 1.00 | 1.00 | 2.07, 2.07 |
+| GM to Y | 0.108 | 0.106 | 0.366, 0.366 |
+| cell node, total | 30.56 | 30.56 | 31.00, 31.00 |
+| memory drain, total | 68.32 | 68.33 | 68.33, 68.34 |
+| X to the cell node | 6.37 | 6.37 | 7.88, 7.88 |
+| Y to the cell node | 4.07 | 4.07 | 6.14, 6.14 |
 
-The two memory gates couple to each other by 1.33 fF (about 6e-4 of the gate capacitance), down from 2.62 fF when each gate bar crossed the 16 poly ends of the other cell. What is left comes through the neighbouring fingers of the interleaved row, which the common centroid needs. GM to X is mostly the GS line running beside the X line in the channel.
+X couples to Y by 1.67 fF (9.51 fF before), and the totals on X and Y are 33.51 and 31.60 fF (39.78 and 32.67 fF before). What X and Y lose to each other now lands on the shields. The total on X fell because its line no longer runs under the Y pfet and its strips are short.
+
+The two memory gates couple to each other by 1.33 fF (1.329 fF, 1.325 fF before; about 6e-4 of the gate capacitance), down from 2.62 fF when each gate bar crossed the 16 poly ends of the other cell. What is left comes through the neighbouring fingers of the interleaved row, which the common centroid needs. GM to X is now mostly the strap crossing the X line in the channel.
 
 ## Ports
 
@@ -85,7 +100,7 @@ Results of `signoff run signoff/sith_core.toml -j 2` on this layout, all from th
 |---|---|
 | drc | 0 errors in Magic's full rules, 0 in the kit's KLayout deck |
 | lvs | match, 20 devices and 20 ports |
-| pex | 383.8 fF of wiring capacitance |
+| pex | 391.8 fF of wiring capacitance (383.8 fF without the shields) |
 | faults | layout_dummy_off_gate caught by lvs (GMA and GMB each lack 2 nfet source/drain terminals) |
 | verdict | SIGNOFF PASS |
 
@@ -94,9 +109,9 @@ core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level,
 | Corner | 0 uA | 50 uA | 100 uA |
 |---|---|---|---|
 | tt, 1.8 V, 27 C | 65.3 | 61.1 | 58.8 |
-| ss, 1.62 V, -20 C | 63.8 | 55.3 | 47.5 |
+| ss, 1.62 V, -20 C | 63.8 | 55.3 | 47.6 |
 | ff, 1.98 V, 100 C | 66.8 | 62.6 | 60.9 |
 | sf, 1.8 V, 27 C | 66.2 | 62.4 | 60.3 |
-| fs, 1.8 V, 27 C | 64.5 | 59.7 | 56.9 |
+| fs, 1.8 V, 27 C | 64.5 | 59.7 | 57.0 |
 
-Cells A and B agree within 0.01 deg at every point. The margin is least at ss and 100 uA, where the half-size gate switch's resistance and the memory gate put a pole near the 137 MHz crossover. With the earlier cascode (w=100 l=0.5) and X bus switch (w=10), the half-size switch gave 43.9 deg there, and the present cascode and X bus switch raise it to 47.5 deg (doc/failures.md, half-size gate switch and the ss loop margin). The first draft, with 0.5 um source and drain regions in the memory and cascode rows, had lost margin the same way, and 0.3 um regions are kept for that reason.
+Cells A and B agree within 0.01 deg at every point. The shields moved no point by more than 0.05 deg (47.51 deg at ss and 100 uA without them, 47.55 deg with them), because the loop's poles sit at the memory gate and drain, whose wiring they hardly change. The margin is least at ss and 100 uA, where the half-size gate switch's resistance and the memory gate put a pole near the 137 MHz crossover. With the earlier cascode (w=100 l=0.5) and X bus switch (w=10), the half-size switch gave 43.9 deg there, and the present cascode and X bus switch raise it to 47.5 deg (doc/failures.md, half-size gate switch and the ss loop margin). The first draft, with 0.5 um source and drain regions in the memory and cascode rows, had lost margin the same way, and 0.3 um regions are kept for that reason.
