@@ -115,3 +115,14 @@ core_loop_pm (at least 45 deg), the lowest of cells A and B at each input level,
 | fs, 1.8 V, 27 C | 64.5 | 59.7 | 57.0 |
 
 Cells A and B agree within 0.01 deg at every point. The shields moved no point by more than 0.05 deg (47.51 deg at ss and 100 uA without them, 47.55 deg with them), because the loop's poles sit at the memory gate and drain, whose wiring they hardly change. The margin is least at ss and 100 uA, where the half-size gate switch's resistance and the memory gate put a pole near the 137 MHz crossover. With the earlier cascode (w=100 l=0.5) and X bus switch (w=10), the half-size switch gave 43.9 deg there, and the present cascode and X bus switch raise it to 47.5 deg (doc/failures.md, half-size gate switch and the ss loop margin). The first draft, with 0.5 um source and drain regions in the memory and cascode rows, had lost margin the same way, and 0.3 um regions are kept for that reason.
+
+The loop bench of signoff/sith.toml (`signoff sim signoff/sith.toml loop --corner ss`) gives the same 47.56 and 47.55 deg for cells A and B at ss and 100 uA on the shielded core.
+
+The trimmed channel on the shielded core, with the other blocks as schematics (`signoff sim signoff/sith.toml channel --corner tt --samples 0`, and the same at ss, nominal models), against the release run on the core without shields:
+
+| Corner | held_error_rms, uA | valid_window, ns | Release run |
+|---|---|---|---|
+| tt | 0.538 | 7.11 | 0.545 uA, about 7.1 ns |
+| ss | 0.521 | 8.38 | 0.533 uA, 8.6 ns |
+
+At 50 MHz the same runs give 0.623 uA rms at tt and 0.616 uA rms at ss.
