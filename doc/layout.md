@@ -6,7 +6,7 @@ sith_core holds both memory cells with their cascodes, gate switches, dummies an
 
 ## Floorplan
 
-The core is 53.45 um wide and 86.92 um tall (4646 um2). The shield lines described below cost 1 um of width and 4.28 um of height, 7.2 % of the 4334 um2 (52.45 by 82.64 um) that the core took without them. Cell A is drawn above the horizontal centre line and cell B below it, as its mirror image. From the centre outward, each half contains:
+The core is 53.45 um wide and 86.92 um tall (4646 um2). The shield lines described below add 1 um of width and 4.28 um of height, 7.2 % more area than the 4334 um2 (52.45 by 82.64 um) of the core without them. Cell A is drawn above the horizontal centre line and cell B below it, as its mirror image. From the centre outward, each half contains:
 
 1. its half of the shared memory row (the row is common to both cells),
 2. a p tap row across the memory, tied to the VSS ring on met2,
@@ -17,18 +17,7 @@ The core is 53.45 um wide and 86.92 um tall (4646 um2). The shield lines describ
 
 The GS line ends at a strap that joins it to the memory gate bar. The strap sits between the gate switch nfet and the X switch nfet, 1 um from each, and drops on met1 across the channel, clear of the cascode, and on met2 across the p tap row, whose met1 spans the memory row. It is about 14 um long, and B's is its mirror image. The memory gate is therefore one net from the switch to the memory fingers, and it is extracted and checked by LVS as such.
 
-VDD runs on met1 along the left side and reaches both n wells. X and Y run on met1 along the right side and join the X and Y lines of both cells, Y on the inside and X on the outside, with a VSS shield line between them that is tied to the middle VSS line. Because the Y channel line lies nearer the memory than the X line, neither side line crosses the other's channel line. A p tap ring tied to VSS surrounds the core, and the memory sources reach it on a met2 line through the middle of the row.
-
-## Shielding of X
-
-When one cell holds, its node follows Y through the closed Y switch, and the tracking cell's node follows X, so the X to Y, X to node and Y to node couplings all inject into X whatever moves on Y. The layout keeps them low in four ways:
-
-- VSS shield lines, 0.32 um wide and 0.5 um from their neighbours, run between the cell node and Y and between Y and X in each channel. The first is tied to the ring on the left, and the second to the side shield line on the right.
-- X leaves its channel level under its own two switches and runs there on the GS level, next to the switch row, and drops by two levels on met2 risers under the gate switches and the strap. Y does the same under its pfet, the leftmost device. The X, Y and GS strips are then all 1.55 um long, so they run only a short way beside the cell node strips, and no Y strip crosses X on the left.
-- GS and the X line below it are 1 um apart, with nothing between them.
-- The switches' contact columns are 0.23 um of met1 over 0.17 um of li, the least that encloses the contacts, in place of 0.32 and 0.33 um.
-
-The X to node coupling that is left comes mostly from inside the X switches, between the source and drain columns of neighbouring fingers, where no shield fits. A one-off extraction of one X switch nfet with its columns alone (a test layout, not committed) gave 2.40 fF between them, against 2.76 fF with the former 0.32 um columns. Cutting it further would need wider source and drain regions, whose junction capacitance the loop pays for, or shorter met1 on one side, which leaves resistance in the li that the extraction does not see.
+VDD runs on met1 along the left side and reaches both n wells. X and Y run on met1 along the right side and join the X and Y lines of both cells, Y on the inside and X on the outside, with a VSS shield line between them that is tied to the middle VSS line. X meets its side line on the outermost channel level and Y on a level nearer the memory, so neither side line crosses the other's channel line. A p tap ring tied to VSS surrounds the core, and the memory sources reach it on a met2 line through the middle of the row.
 
 | Device | Schematic | Drawn |
 |---|---|---|
@@ -38,6 +27,17 @@ The X to node coupling that is left comes mostly from inside the X switches, bet
 | dummies (xdn, xdp) | w=2 l=0.15 | 1 finger of 2 um each, source and drain both on GS |
 | X bus switches (xxn, xxp) | w=20 l=0.15 | 4 fingers of 5 um each |
 | Y bus switches (xyn, xyp) | w=10 l=0.15 | 2 fingers of 5 um each |
+
+## Shielding of X
+
+When one cell holds, its node follows Y through the closed Y switch, and the tracking cell's node follows X, so the X to Y, X to node and Y to node couplings all inject into X whatever moves on Y. The layout keeps them low in four ways:
+
+- VSS shield lines, 0.32 um wide and 0.5 um from their neighbours, run between the cell node and Y and between Y and X in each channel. The first is tied to the ring on the left, and the second to the side shield line on the right.
+- Under its own two switches X runs on the GS level, next to the switch row, and it drops by two levels on met2 risers to pass under the gate switches and the strap. Y does the same under its pfet, the leftmost device. The strips of X and of the Y pfet are then 1.55 um long and those of GS no longer than before, so they run only a short way beside the cell node strips, and no Y strip crosses X on the left.
+- GS and the X line below it are 1 um apart, with nothing between them.
+- The switches' contact columns are 0.23 um of met1 over 0.17 um of li, the least that encloses the contacts, in place of 0.32 and 0.33 um.
+
+The X to node coupling that is left comes mostly from inside the X switches, between the source and drain columns of neighbouring fingers, where no shield fits. A one-off extraction of one X switch nfet with its columns alone (a test layout, not committed) gave 2.40 fF between them, against 2.76 fF with the former 0.32 um columns. Cutting it further would need wider source and drain regions, whose junction capacitance the loop pays for, or shorter met1 on one side, which leaves resistance in the li that the extraction does not see.
 
 ## Memory finger order
 
