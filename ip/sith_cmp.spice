@@ -3,6 +3,8 @@
 * input inverters
 xtin trim_n TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the logic bridge
 xtip trim_n TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuin iout_on TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter; on trim_n the window edges reached iout through xka and xos
+xuip iout_on TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xton trim_on trim_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtop trim_on trim_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrin reset_n CRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -24,10 +26,12 @@ xcop clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * above a replica of the integrator's trip point, so y stays within 0.05 v of
 * its trim-time level at the bottom of the range and the held current does not
 * move between trim and use.
-xout IOUT steer_gate Y VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
+* The cascode's gate stays at its level through the trim and a switch in its
+* drain steers the output. When the gate itself was switched, the 2.5 ua level
+* took 60 ns to recharge it as trim fell, and y collapsed under the holding cell.
+xout out_drain steer Y VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
+xos IOUT iout_on out_drain VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 20 mv at 110 ua at ss, which leaves xout 80 mv of vds
 xin input trim_on Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries about 10 ua
-xsgn steer_gate trim_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsgp steer_gate trim_on steer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swings the gate between ground and steer
 
 * steering gate level, trip point plus the output nfet's vgs at 10 ua
 xsrc steer VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 2.5 ua
