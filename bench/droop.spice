@@ -9,7 +9,6 @@ sith held current with the clock stopped, code 32
 .csparam tstop_clock={tstop_clock}
 .csparam tend={tend}
 .csparam level={level}
-.csparam supply={vdd}
 .csparam period={1/fclk}
 .csparam width={0.5/fclk - 200p}
 .csparam count={clocks}
@@ -27,7 +26,7 @@ bin 0 iin_stimulus i = level
 * there holds for the rest of the run.
 .control
 set num_threads=1
-alter @vclk[pulse] = [ 0 $&supply 0 200p 200p $&width $&period $&count ]
+alter @vclk[pulse] = [ 0 1 0 200p 200p $&width $&period $&count ]
 save i(vsense_iout) i(vsense_iref)
 tran 50p $&tend 0 500p
 let held = i(vsense_iout) - i(vsense_iref)

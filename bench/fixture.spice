@@ -1,58 +1,3 @@
-* pin drive and loads of the channel, shared by the channel, dcsweep and trim benches
-* The deck sets fclk, drives rstn and the input current into iin_stimulus, and defines the
-* d_cosim model trim_logic.
-
+* pin drive and loads of the channel on a fixed supply, shared by the transient benches
 vdd vdd 0 {vdd}
-
-* clock through 1 kohm with 200 ps edges
-vclk clk_source 0 pulse(0 {vdd} 0 200p 200p {0.5/fclk-200p} {1/fclk})
-rclk clk_source clk 1k
-
-* zero-scale reference, 10 ua with 10 mohm and 0.5 pf
-iref 0 iref_source 10u
-rref iref_source 0 10meg
-cref iref_source 0 0.5p
-vsense_iref iref_source iref 0
-
-* input source impedance, 5 mohm and 1 pf
-* The deck drives its ideal source into iin_stimulus. The first sense source
-* reads the stimulus ahead of the impedance, the second the pin current.
-vsense_stimulus iin_stimulus iin_source 0
-rin iin_source 0 5meg
-cin iin_source 0 1p
-vsense_iin iin_source iin 0
-
-* output load at vdd/2 through 1 kohm, 0.5 pf
-vhalf half 0 {vdd/2}
-rload half iout_load 1k
-cload iout_load 0 0.5p
-vsense_iout iout_load iout 0
-
-.include ../ip/sith_top.spice
-.include ../ip/sith_core.spice
-xdut vdd 0 clk iref iin iout ph cmp ready trim crst d5 d4 d3 d2 d1 d0 sith_top
-
-* trim logic, bridged like a small standard cell: 2 kohm, 150 ps edges
-* The logic is clocked from the clock source ahead of the 1 kohm. At the pin the
-* input stages' kickback can cross the bridge's narrow threshold band twice.
-aadc [ready ph cmp rstn clk_source] [ready_d ph_d cmp_d rstn_d clk_d] bridge_in
-.model bridge_in adc_bridge in_low={vdd/2-5m} in_high={vdd/2+5m} rise_delay=10p fall_delay=10p
-atrim [ready_d ph_d cmp_d rstn_d clk_d] [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d] trim_logic
-adac [rail_d done_d crst_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+ [rail_b done_b crst_b trim_b d5_b d4_b d3_b d2_b d1_b d0_b] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
-rrail rail_b rail 2k
-crail rail 0 20f
-rdone done_b done 2k
-cdone done 0 20f
-rcrst crst_b crst 2k
-rtrim trim_b trim 2k
-rd5 d5_b d5 2k
-rd4 d4_b d4 2k
-rd3 d3_b d3 2k
-rd2 d2_b d2 2k
-rd1 d1_b d1 2k
-rd0 d0_b d0 2k
-cph ph 0 5f
-ccmp cmp 0 5f
-cready ready 0 5f
+.include drive.spice

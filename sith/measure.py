@@ -556,6 +556,98 @@ def cmpthreshold(table):
     }
 
 
+def powerup(table):
+    """Trim from an unpowered channel, supply and reference ramped from zero.
+
+    Logic levels are read against half the supply as it stands, with the 5 mV
+    band of the logic's bridge. Every sample at the final code whose hold ends
+    after TRIM falls is taken against its own cell's error on the final code's
+    last run in the sweep after DONE.
+    """
+    release = constant(table, "release")
+    time = table["time"]
+    half = 0.5 * table["vdd"]
+
+    def rises(column):
+        state, found = False, []
+        margins = table[column] - half
+        for index, margin in enumerate(margins):
+            if not state and margin > 5e-3:
+                state = True
+                if index == 0:
+                    found.append(time[0])
+                else:
+                    before = margins[index - 1]
+                    found.append(time[index - 1] + (5e-3 - before) * (time[index] - time[index - 1]) / (margin - before))
+            elif state and margin < -5e-3:
+                state = False
+        return np.array(found)
+
+    def falls(column):
+        return crossings(time, table[column] - half, 0.0, "fall")
+
+    after = time >= release
+    records = samples({name: column[after] for name, column in table.items()})
+    period = clock_period(records)
+
+    dones = rises("done")
+    if dones.size != 1 or dones[0] < release or np.any(falls("done") > dones[0]):
+        raise MeasureError("expected DONE to rise once after the reset release and stay high")
+    done = dones[0]
+    ready = rises("ready")
+    if ready.size == 0:
+        raise MeasureError("READY never rose")
+    flagged = int(np.interp(done + 0.25 * period, time, table["rail"] - half) > 0)
+    final = code_at(table, done + 0.25 * period)
+    figures = {
+        "ready_rises": int(ready.size),
+        "ready_time": ready[0] * 1e9,
+        "ready_after_release": (ready[-1] - release) / period,
+        "done_clocks": (done - release) / period,
+        "rail": flagged,
+        "code": final,
+    }
+    if flagged:
+        return figures
+
+    starts = falls("crst")
+    starts = starts[starts > max(ready[-1], release)]
+    if starts.size == 0:
+        raise MeasureError("no search began after READY rose")
+    start = starts[0]
+    settled = bias_settled(table, time[0], start, period)
+    frame = 2 * period
+    drift = max(abs(window_mean(time, table[line], start - frame, start) - window_mean(time, table[line], done - frame, done))
+                for line in BIAS_LINES)
+    figures["bias_settle_clocks"] = (settled - ready[-1]) / period
+    figures["search_after_ready"] = (start - ready[-1]) / period
+    figures["search_margin"] = (start - settled) / period
+    figures["bias_drift"] = drift * 1e3
+
+    offsets, groups = swept_offsets(table, records, done, final)
+    best = min(offsets, key=lambda code: (abs(offsets[code]), code))
+    figures["code_error"] = abs(final - best)
+    figures["offset"] = offsets[final] * 1e6
+
+    # the final code's first run, and ahead of it the sample held across
+    # TRIM's fall, whatever its code
+    trim_falls = falls("trim")
+    trim_falls = trim_falls[trim_falls > release]
+    if trim_falls.size == 0:
+        raise MeasureError("TRIM never fell after the reset release")
+    reference = {cell: float(np.mean([r[3] - r[4] for r in groups[final] if r[1] == cell])) for cell in CELLS}
+    exits = []
+    for record in (r for r in records if r[2] > trim_falls[-1]):
+        if exits and (code_at(table, record[2] - GUARD - WINDOW) != final or code_at(table, record[2] - GUARD) != final):
+            break
+        exits.append(record[3] - record[4] - reference[record[1]])
+    if len(exits) < 2:
+        raise MeasureError("fewer than two samples at the final code after TRIM fell")
+    figures["exit_error"] = max(exits, key=abs) * 1e6
+    figures["exit_samples"] = len(exits)
+    return figures
+
+
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
     "altstep": (altstep, RECORD + ["high_start", "alternate_start"]),
@@ -567,6 +659,8 @@ BENCHES = {
     "edges": (edges, ["time"]),
     "iref_late": (iref_late, RECORD + ["release", "arrival", "supply", "done", "rail", "crst", "vdd", "ready", *BIAS_LINES]
                   + [f"d{bit}" for bit in range(6)]),
+    "powerup": (powerup, RECORD + ["release", "done", "rail", "crst", "trim", "vdd", "ready", *BIAS_LINES]
+                + [f"d{bit}" for bit in range(6)]),
     "trim": (trim, RECORD + ["pre_start", "pre_stop", "rstn", "done", "crst", "vdd"] + [f"d{bit}" for bit in range(6)]),
 }
 

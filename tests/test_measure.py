@@ -327,3 +327,109 @@ def test_cmpthreshold_unbracketed_fails(highs):
     table["decisions_high"] = np.full_like(table["time"], highs)
     with pytest.raises(measure.MeasureError, match="did not bracket"):
         measure.cmpthreshold(table)
+
+
+def powerup_table(ready_edges=((480.2e-9, 2400.2e-9),), settle=0.60e-6):
+    """The trim case with the supply ramped from zero over 0.1 us, the release at
+    0.24 us, READY at the supply between each (rise, fall) pair with 0.1 ns
+    edges, every bias line stepping by 10 mV to its final value at settle, and
+    TRIM falling with DONE."""
+    table = measure.read_table(os.path.join(CASES, "trim_best_above.txt"), [])
+    time = table["time"]
+    vdd = float(np.max(table["vdd"]))
+    table["vdd"] = vdd * np.clip(time / 0.1e-6, 0.0, 1.0)
+    table["release"] = np.full_like(time, 0.24e-6)
+    ready = np.zeros_like(time)
+    for rise, fall in ready_edges:
+        ready += np.interp(time, [rise, rise + 0.1e-9, fall, fall + 0.1e-9], [0.0, 1.0, 1.0, 0.0])
+    table["ready"] = ready * table["vdd"]
+    table["rail"] = np.zeros_like(time)
+    done = measure.crossings(time, table["done"], 0.5 * vdd, "rise")[0]
+    table["trim"] = np.where((time > 0.32e-6) & (time < done), table["vdd"], 0.0)
+    for number, line in enumerate(measure.BIAS_LINES):
+        final = 0.4 + 0.1 * number
+        table[line] = np.where(time < settle, final + 0.01 * (-1) ** number, final)
+    return table
+
+
+def exit_samples(table):
+    half = 0.5 * float(np.max(table["vdd"]))
+    done = measure.crossings(table["time"], table["done"], half, "rise")[0]
+    return [r for r in measure.samples(table) if r[2] > done - 40e-9][:6]
+
+
+def add_to_sample(table, record, extra):
+    inside = (table["time"] > record[0]) & (table["time"] < record[2] + 0.1e-9)
+    table["iout"] = table["iout"] + np.where(inside, extra, 0.0)
+
+
+def test_powerup_known_answer():
+    figures = measure.powerup(powerup_table())
+    assert figures["ready_rises"] == 1
+    # READY crosses half the supply and the bridge's 5 mV at 480.25 ns
+    assert figures["ready_time"] == pytest.approx(480.25, abs=0.01)
+    assert figures["ready_after_release"] == pytest.approx(6.006, abs=0.001)
+    # the search starts at 0.6803 us, and the two-period windows counted back
+    # from there put the step inside the one that ends at 0.6003 us
+    assert figures["bias_settle_clocks"] == pytest.approx(3.001, abs=0.01)
+    assert figures["search_after_ready"] == pytest.approx(5.001, abs=0.01)
+    assert figures["search_margin"] == pytest.approx(2.0, abs=0.05)
+    assert figures["done_clocks"] == pytest.approx((2.0805 - 0.24) / 0.04, abs=0.01)
+    assert figures["code"] == 20
+    assert figures["code_error"] == 1
+    assert figures["offset"] == pytest.approx(-0.15, abs=1e-4)
+    assert figures["exit_error"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["exit_samples"] == 4
+    assert figures["rail"] == 0
+
+
+def test_powerup_counts_a_ready_glitch_in_the_supply_ramp():
+    # READY at the supply while it stands near 0.73 V, below half its final level
+    figures = measure.powerup(powerup_table(ready_edges=((40.2e-9, 41.8e-9), (480.2e-9, 2400.2e-9))))
+    assert figures["ready_rises"] == 2
+    assert figures["ready_time"] == pytest.approx(40.25, abs=0.01)
+    assert figures["search_after_ready"] == pytest.approx(5.001, abs=0.01)
+
+
+def test_powerup_exit_from_the_sample_held_across_trim_fall():
+    # the sample that leaves just before TRIM falls is not counted, the one held
+    # across the fall and the three after it at the final code are, the sweep's
+    # first sample is not
+    table = powerup_table()
+    before, across, second, third, fourth, swept = exit_samples(table)
+    add_to_sample(table, before, 3.0e-6)
+    add_to_sample(table, across, -0.8e-6)
+    add_to_sample(table, fourth, 0.3e-6)
+    add_to_sample(table, swept, 2.0e-6)
+    figures = measure.powerup(table)
+    assert figures["exit_error"] == pytest.approx(-0.8, abs=1e-4)
+    assert figures["exit_samples"] == 4
+    add_to_sample(table, across, 0.8e-6)
+    assert measure.powerup(table)["exit_error"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_powerup_lines_settling_after_the_search_start():
+    figures = measure.powerup(powerup_table(settle=0.75e-6))
+    assert figures["bias_drift"] == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ready_edges, message", [((), "READY never rose")])
+def test_powerup_bad_ready_fails(ready_edges, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.powerup(powerup_table(ready_edges=ready_edges))
+
+
+def test_powerup_rail_leaves_out_the_sweep():
+    table = powerup_table()
+    table["rail"] = np.where(table["done"] > 0.9, table["vdd"], 0.0)
+    figures = measure.powerup(table)
+    assert figures["rail"] == 1
+    assert "code_error" not in figures and "exit_error" not in figures and "search_margin" not in figures
+
+
+def test_powerup_without_trim_column_fails():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "powerup",
+                             os.path.join(CASES, "trim_best_above.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing columns" in result.stderr
