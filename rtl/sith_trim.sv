@@ -15,7 +15,7 @@ module sith_trim (
 
   localparam int SettleClocks = 8;
   localparam int BitClocks = 6;
-  localparam int ReadyClocks = 20;
+  localparam int ReadyClocks = 2;
   localparam int WaitClocks = 128;
 
   logic       sync_first;
@@ -59,11 +59,13 @@ module sith_trim (
   end
 
   // bias-ready synchronizer and hold-off
-  // At ss, -20 C and 25 MHz the bias lines settle within 0.25 mV 22 clocks
-  // after bias_ready rises. The search can start ReadyClocks + 3 clocks after
-  // that rise, two for the synchronizer and one to decide. The hold-off runs
-  // beside the settling count, because in series the trim would take more
-  // than 64 clocks.
+  // sith_bias raises bias_ready once the bias lines have stopped moving. In
+  // the powerup bench at 25 MHz the lines were within 0.25 mV 3.8 clocks
+  // before that rise at ss and 0.4 clocks after it at ff, and CRST falls
+  // about ReadyClocks + 4.3 clocks after it, two for the synchronizer, one to
+  // decide and one more for CRST. With 2 the search starts about 6 clocks
+  // after the lines at ff. The hold-off runs beside the settling count, so
+  // it costs no time while it is shorter.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ready_first <= 1'b0;
