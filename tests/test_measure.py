@@ -82,9 +82,10 @@ def test_trim_without_bit_edges_fails():
         measure.trim(table)
 
 
+@pytest.mark.parametrize("bench", ["channel", "powerup"])
 @pytest.mark.parametrize("case", ["garbled_number.txt", "truncated_row.txt", "missing_column.txt", "empty.txt", "no_such_file.txt"])
-def test_bad_table_fails(case):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "channel", os.path.join(CASES, case)],
+def test_bad_table_fails(case, bench):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), bench, os.path.join(CASES, case)],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -282,8 +283,9 @@ def test_iref_late_bad_ready_fails(ready_edges, message):
         measure.iref_late(late_table(ready_edges=ready_edges))
 
 
-def test_iref_late_without_ready_column_fails():
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "iref_late",
+@pytest.mark.parametrize("bench", ["iref_late", "powerup"])
+def test_without_ready_column_fails(bench):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), bench,
                              os.path.join(CASES, "trim_best_above.txt")], capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -425,11 +427,3 @@ def test_powerup_rail_leaves_out_the_sweep():
     figures = measure.powerup(table)
     assert figures["rail"] == 1
     assert "code_error" not in figures and "exit_error" not in figures and "search_margin" not in figures
-
-
-def test_powerup_without_trim_column_fails():
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "powerup",
-                             os.path.join(CASES, "trim_best_above.txt")], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "missing columns" in result.stderr
