@@ -560,9 +560,9 @@ def powerup(table):
     """Trim from an unpowered channel, supply and reference ramped from zero.
 
     Logic levels are read against half the supply as it stands, with the 5 mV
-    band of the logic's bridge. Every sample at the final code whose hold ends
-    after TRIM falls is taken against its own cell's error on the final code's
-    last run in the sweep after DONE.
+    band of the logic's bridge. Every sample at the final code whose held
+    window ends after TRIM falls is taken against its own cell's error on the
+    final code's last run in the sweep after DONE.
     """
     release = constant(table, "release")
     time = table["time"]
@@ -630,14 +630,15 @@ def powerup(table):
     figures["offset"] = offsets[final] * 1e6
 
     # the final code's first run, and ahead of it the sample held across
-    # TRIM's fall, whatever its code
+    # TRIM's fall, whatever its code; a sample counts once its held window ends
+    # after the fall, because only then does IOUT carry it
     trim_falls = falls("trim")
     trim_falls = trim_falls[trim_falls > release]
     if trim_falls.size == 0:
         raise MeasureError("TRIM never fell after the reset release")
     reference = {cell: float(np.mean([r[3] - r[4] for r in groups[final] if r[1] == cell])) for cell in CELLS}
     exits = []
-    for record in (r for r in records if r[2] > trim_falls[-1]):
+    for record in (r for r in records if r[2] - GUARD > trim_falls[-1]):
         if exits and (code_at(table, record[2] - GUARD - WINDOW) != final or code_at(table, record[2] - GUARD) != final):
             break
         exits.append(record[3] - record[4] - reference[record[1]])

@@ -92,6 +92,7 @@ On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys, Ope
     make channel-50mhz      # the same at a 50 MHz clock
     make sim BENCH=loop CORNER=ss   # any bench at one corner
     make sim BENCH=iref_late CORNER=ss   # the reference arriving 1 us after the reset release
+    make sim BENCH=powerup CORNER=ss     # power-up from zero supply and reference, then the trim
     make model              # the model bench at one corner: fit, the model's trim and records, the transistor channel
     make model-records      # doc/model_records.md: long records on the model at every corner, outside CI
     make logic              # the self-checking bench and reset test of sith_trim
@@ -137,7 +138,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 - The comparator's pmos pair that copies IREF plus half an LSB into the integrator's input is cascoded at VBP, so both drains sit at one level (doc/failures.md, trim code error, attempt 7).
 - The comparator's latch sits behind a preamplifier, its window and reset switches carry dummies, and its integrator input and replicas are 16 um2, so its threshold in trim mode is within 0.013 uA of its dc threshold (doc/failures.md, comparator threshold in the trim and under mismatch).
 - The keep-alive copy of IREF in sith_cmp is steered to the supply during the trim, not cut off in its drain, so TRIM's edges no longer kick the IREF line (doc/failures.md, keep-alive copy switched off in its drain).
-- sith_bias raises READY once IREF flows, and sith_trim starts the search only after READY has been high for 20 ticks beside its 8 settling clocks, so a trim takes 59 or 60 clocks. A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
+- sith_bias raises READY from a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, because a comparison of copies taken from the bias lines cannot see where the lines are while they come up (doc/failures.md, READY ahead of the bias lines at power-up). sith_trim waits 2 more ticks beside its 8 settling clocks, so a trim from a settled channel takes 46 or 47 clocks (trim bench at ss with five mismatch samples and at ff, not a release run). A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
 
 ## Layout
 
@@ -158,6 +159,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 - The dacsteps bench drives one sith_dac with its own sith_bias, Y held by a source at the level of a sith_cmp's integrator input in reset, and steps the code from 0 to 63 in one run, each code an operating point, so every code sees the same mismatch draw. step_max is the largest change of the output current between adjacent codes.
 - The cmpthreshold bench runs the channel at code 32 with TRIM and CRST from sources at sith_trim's bit timing and bisects the input over six bits of one transient, starting 0.16 uA from the expected threshold, each level set from the decision before it. It then holds the last level with TRIM low and takes the held value less the zero scale as the threshold in trim mode, against the dc threshold of a second sith_cmp found as the model's fit finds it.
 - The altstep bench holds code 32 with the logic in reset, runs the input at 0 and at 100 uA for six clocks each, then alternates it every clock, so each cell holds while the other tracks a full-scale step. shift_worst is the largest change of a held error against the same cell's settled error at the same input.
+- The powerup bench ramps VDD and IREF from zero over 1 us with every node at 0 V (uic), with the clock and the logic levels following the supply, and releases RSTN at 1.5 us. It prints how often READY rises, read against half the supply as it stands, the clocks from READY until the bias lines settle within 0.25 mV (as iref_late), the search's margin over that settling, the code against the best code of the sweep after DONE (as trim), and exit_error, the largest error of the samples at the final code whose held window ends after TRIM falls, against each cell's settled value.
 - The iref_late bench (outside CI) lets IREF through 1 us after the reset release, or never, and prints READY's timing, the clocks until the bias lines settle within 0.25 mV, the trim's end, code and RAIL, and the supply current at the end.
 - The clamp bench steps the input from 50 uA to -20 uA and to 150 uA for four clocks each at code 32, and prints the error of the first three samples after each step against each cell's settled error before it.
 - sith/model.py fits the real-number model from the block runs of the model bench and compares it with the transistor channel, whose samples it takes through the same functions of sith/measure.py. The model's own samples are the input at each clock edge and its output 2 ns before the next one. The agreement figures compare held errors over the same 500 kHz period after each side's own trim, the sample-by-sample difference over that period, and the held value at zero input and code 32 before the trim. SNDR and SFDR come from the 4096-point spectrum of the model's held output, with the signal in bin 83 and every other bin but DC counted as noise and distortion.

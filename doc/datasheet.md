@@ -26,7 +26,7 @@ The input stage passes the input current, with a 10 uA pedestal copied from IREF
 |---|---|
 | sith_ggi | PMOS grounded-gate input stage with its pedestal, and a clamp that conducts only below the input range |
 | sith_core | Cells A and B: memory nfet (w=400 l=1) and cascode, complementary gate switch (4/0.15) with half-size antiphase dummies, X and Y bus switches, the memory gate strapped inside the block. Drawn by tools/draw_sith_core.py |
-| sith_bias | Copies IREF into every bias, with a cascode gate line of its own for each cell, and raises READY once IREF flows |
+| sith_bias | Copies IREF into every bias, with a cascode gate line of its own for each cell, and raises READY once the lines have settled |
 | sith_dac | Fixed source of 32 LSB into Y and six binary sinks of repeated unit devices, IREF/64 each |
 | sith_cmp | Output steering, a windowed integrator against IREF plus half an LSB, a preamplifier and a clocked latch |
 | sith_clk | Divide-by-two, non-overlap network and drivers for the twelve switch phases, WIN and PH |
@@ -67,11 +67,29 @@ IOUT carries a sample from the valid window after the opening edge until the nex
 
 ### Trim
 
-RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp. The search starts when the comparator has had 8 clocks to settle and READY has been high for 20 clocks, which with the reference present from the start is 23 or 24 clocks after the release. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) in four windows, two holds of each cell, and the latch decides at the sixth rising edge. The search ends 59 or 60 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63, or when the bias was missing or lost (special cases).
+RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp. The search starts when the comparator has had 8 clocks to settle and READY has been high for 2 clocks, which with the reference present from the start is 10 or 11 clocks after the release. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) in four windows, two holds of each cell, and the latch decides at the sixth rising edge. The search ends 46 or 47 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63, or when the bias was missing or lost (special cases).
 
 The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below).
 
-In the release run the trim took 59 or 60 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.166 to +0.106 uA, from -2.25 to +0.62 uA before it. The final code was the best code in 18 of the 25 runs and one code from it in 7, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.013 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
+In the release run, whose sith_trim waited 20 clocks after READY, the trim took 59 or 60 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.166 to +0.106 uA, from -2.25 to +0.62 uA before it. The final code was the best code in 18 of the 25 runs and one code from it in 7, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.013 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
+
+With the present wait of 2 clocks the trim bench at ss took 46 or 47 clocks in five mismatch samples and at ff 47 clocks, every final code was the best or one from it, and the second sample after DONE was within 0.033 uA of its settled value (`signoff sim signoff/sith.toml trim --corner ss` and `--corner ff`, extracted layout, not a release run).
+
+### Power-up
+
+sith_bias raises READY once the reference is present and its lines have stopped moving, and holds it until the reference goes. The reference counts as present when a quarter-unit copy of VBP's current exceeds an eighth-unit copy of IREF's and a leak, which happens at a few uA of IREF. Settling is judged on VCN, which carries the reference diode's error about eight times over and VBP's about twice. Its slope reaches a diode node as a current through a 0.5 pF capacitor, against a standing 0.1 uA, so neither the lines' levels nor their mismatch enters the decision. Once the slope has stayed below about 0.1 V/us in both directions for about 0.2 us, a latch sets READY. The latch ignores the small kicks that the clock and the search give the lines, and it is cleared when the reference is lost. A capacitor to VDD keeps it clear while the supply ramps.
+
+The powerup bench starts from an unpowered channel. VDD and IREF ramp from zero over 1 us with every node at 0 V, the clock and the logic levels follow the supply, and RSTN rises at 1.5 us, as a power-on reset would release it. The lines count as settled once every two-clock mean stays within 0.25 mV of its value before the search, and the code is judged with the sweep after DONE that the trim bench uses.
+
+| Corner | READY rises | READY (us) | Lines settled, from READY (clocks) | CRST falls, from READY (clocks) | Search margin (clocks) | DONE, from release (clocks) | Code | Code error |
+|---|---|---|---|---|---|---|---|---|
+| ss | 1 | 2.83 | -3.8 | 6.2 | 10 | 74.5 | 50 | 0 |
+| tt | 1 | 2.83 | -1.7 | 6.3 | 8 | 74.5 | 41 | 0 |
+| ff | 1 | 2.59 | 0.4 | 6.4 | 6 | 68.5 | 33 | 0 |
+
+The figures come from `signoff sim signoff/sith.toml powerup` at each corner (extracted layout, not a release run). The comparator latch and its set-reset latch start undefined at zero supply and resolve by 0.61 us at ss (VDD 0.99 V), long before the release. From then on, at every falling clock edge where sith_trim reads CMP, both latches are at full swing and CMP sits at a rail, and in the search the clocked latch decides within 0.78 ns of each rising edge.
+
+The sample held across TRIM's fall is 4.6 uA (ff) to 12.7 uA (ss) from its settled value at the final code, as in the trim bench, and the next one up to 0.82 uA, so the project row powerup_trim_exit (0.05 uA) is missed (doc/failures.md, sample held across TRIM's fall).
 
 ## Electrical characteristics
 

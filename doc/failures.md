@@ -163,3 +163,25 @@ With the integrator input at w=8 l=0.5 (4 um2) and its dump replica the same siz
 ## Tracking lag at ff
 
 With the halved gate switch, the shorter cascode and the wider X switch, the model's fit at ff failed in the release run: the lag times gm from the falling ramp rose from 2.3 pF at 2.5 uA to 3.7 pF at 84 uA (cell B, spread 15 %, the fit's limit), so a single tracking capacitance no longer described the loop. A fit of lag = ctrack / gm + delay gave 2087 fF and 0.97 ns for cell A with every point within 2 % (model_core run of the release run at ff). The model now carries that fixed delay per cell, fitted with ctrack from the ramp, and the fit passes at every corner.
+
+## READY ahead of the bias lines at power-up
+
+The first bias-ready detector compared a quarter-unit copy of VBP's current with an eighth-unit copy of IREF's and a leak. Both copies come from the lines it was meant to judge, so READY rose once the reference diode carried a few uA, whatever the lines were doing. In the powerup bench at ss with ReadyClocks at 20 (`signoff sim signoff/sith.toml powerup --corner ss`, extracted core, other blocks schematic), READY rose at 504 ns with the supply at 0.82 V, fell at 907 ns and rose again at 1366 ns. The lines settled within 0.25 mV 24.9 clocks after that second rise, and CRST fell 26.9 clocks after it, 2 clocks after the lines.
+
+The lines do not come up in order. VBP follows the supply up, so VCN, which is a copy of VBP, is still low when IREF arrives, and the reference diode's cascode is off. In a one-off deck of sith_top with the clock stopped and the logic pins tied (not committed), the IREF pin overshot its final level by 200 mV at ss until VBP came down, and VCN then overshot by 0.55 V. Last of all, the comparator's reference mirror in sith_cmp came down and its cascodes entered saturation, which kicked VBP by 48 mV and VCN by 167 mV at 1.7 us. No comparison of two currents taken from these lines can tell where they are in this sequence. READY is now set by a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, and cleared when the reference goes (doc/datasheet.md, power-up).
+
+## Start-up path through the reference cascode
+
+A bypass nfet across the reference diode's cascode, held on until VCN was up, with boost currents into VBP and VBD, brought the pin up without overshoot. The comparator's reference mirror then came down more slowly, because the pin's overshoot had been pulling it down through the comparator's copy of IREF, and the lines settled within 0.25 mV 0.2 us later than without the bypass (2.61 against 2.39 us at ss, the one-off deck above). The bypass and boosts were removed, and the detector waits for the settling instead.
+
+## Settling detector set at a turn of the lines
+
+The first settling detector charged its qualifying node from two 0.05 uA pmos units on VBP and fed the latch from the node directly. Where VCN turned between its rise and its fall, the slope stayed below the threshold for about 20 ns, the node reached 0.5 V, and the latch was set at 1.45 us at ss, 0.9 us before the lines settled (one-off deck above). The node now carries 35 fF and drives the latch through an inverter, so it needs about 0.2 us of quiet.
+
+## Settling detector kicking VBP
+
+With the qualifying node charged from the two VBP units, the units gave up their channel charge as the node reached VDD, after READY had risen. VBP moved by 0.3 mV and the cascode lines by 0.9 mV four clocks after READY, and at ff the lines settled within 0.25 mV 8.2 clocks after READY rose (powerup bench, ff, ReadyClocks 20), which left ReadyClocks at 8 for a margin of 4 clocks. The node now falls on one DAC unit on VBD, which recovers within a clock and feeds no cascode line. In the powerup bench with ReadyClocks 2 the lines were within 0.25 mV 3.8 clocks before READY at ss and 0.4 clocks after it at ff, and CRST fell 10 and 6 clocks after the lines.
+
+## Sample held across TRIM's fall
+
+In every powerup run the sample held across TRIM's fall is far from its settled value at the final code: +12.7 uA at ss, +8.7 uA at tt and +4.6 uA at ff with ReadyClocks 2 (powerup_trim_exit, limit 0.05 uA). Its opening edge is the rising edge at which the last bit ends, TRIM falls and the final code arrives. The next sample is off by 0.82 uA at ss and 0.59 uA at ff, and those after it by 0.03 uA or less. The trim bench shows the same at ss (+12.8 and +0.81 uA, mismatch sample 1), so the power-up is not the cause, and the samples held before the fall never reach IOUT at all. The fix belongs to the trim's exit and is not part of this change, which leaves the row missed.
