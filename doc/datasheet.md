@@ -259,7 +259,7 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
-| IREF arriving after RSTN rises | READY rises about 0.76 us after the reference arrives (ss), and the search waits for it. At ss, -20 C, 1.62 V with IREF 1 us late, the bias lines settle within 0.25 mV 20.8 clocks after READY rises, the search starts 4 clocks later, and the trim ends 104 clocks after the release on code 50, the best code, with RAIL low. The supply current afterwards is 132.4 uA, the same as with the reference present before the release. With the logic of the previous release the same case ended on code 62 with +1.12 uA of offset and no flag. At ff, 100 C, 1.98 V the lines settle 21.6 clocks after READY rises and the search starts 2 clocks after them, ending on the best code (33). | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release |
+| IREF arriving after RSTN rises | READY rises once, 1.98 us after the reference arrives (ss), when the bias lines have already been within 0.25 mV for 3.7 clocks, and the search starts 6.3 clocks after READY. With IREF 1 us late the trim ends 116 clocks after the release on code 50, the best code, with RAIL low, and the supply current afterwards is 133.2 uA. With the logic of an earlier release the same case ended on code 62 with +1.12 uA of offset and no flag. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` with ReadyClocks 2, not a release run |
 | IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, with 19.3 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss, this release |
 | READY falls during the search | The search ends within three clocks with DONE and RAIL high and CRST high, and the code is left where it was. | logic bench |
 
