@@ -2,7 +2,9 @@ sith channel, trim then one period of a 500 khz sine of 50 ua on 50 ua
 
 .param fclk=25e6
 .param trelease={8.25/fclk}
-.param tsine={(ceil(8.25)+65)/fclk}
+* DONE rises 46 or 47 clocks after the release (trim bench), so the sine starts
+* about 6 clocks after it
+.param tsine={(ceil(8.25)+53)/fclk}
 .param tstart={tsine+2/fclk}
 .param tstop={tstart+2u}
 .param tend={tstop+3/fclk}

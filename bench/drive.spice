@@ -33,6 +33,12 @@ vsense_iout iout_load iout 0
 .include ../ip/sith_core.spice
 xdut vdd 0 clk iref iin iout ph cmp ready trim crst d5 d4 d3 d2 d1 d0 sith_top
 
+* A starting guess for the operating point, not a constraint: sith_bias's ready
+* latch set, as it stands once the reference is present and the lines are still.
+* Without it the clamp bench's operating point at tt failed to converge (gmin
+* and source stepping both failed). A deck started with uic ignores it.
+.nodeset v(xdut.xbias.held_n)=0
+
 * trim logic, bridged like a small standard cell: 2 kohm, 150 ps edges
 * The logic is clocked from the clock source ahead of the 1 kohm. At the pin the
 * input stages' kickback can cross the bridge's narrow threshold band twice.

@@ -483,7 +483,10 @@ module sith_trim_tb;
       bias_case("bias lost in bit 5", 25e6, 2.0, 0, first + 3, first + 6);
       bias_case("bias lost in bit 2", 25e6, -0.9, 0, first + 3 * bit_clocks + 4, first + 3 * bit_clocks + 7);
       bias_case("bias lost in bit 0", 25e6, 0.4, 0, first + 6 * bit_clocks - 3, first + 6 * bit_clocks);
-      bias_case("bias lost in settling", 25e6, 1.2, 0, 4, wait_clocks + 2);
+      // The wait counts only ticks in which the hold-off has not run out, so
+      // it stands from the hold-off's end, ready_clocks + 2 ticks after READY
+      // rises, until the drop has passed the synchronizer, two ticks after it.
+      bias_case("bias lost in settling", 25e6, 1.2, 0, 4, wait_clocks + 2 + (4 > ready_clocks ? 4 - ready_clocks : 0));
       bias_case("bias never ready", 25e6, 1.2, 1000, 0, wait_clocks + 2);
       bias_case("bias too late", 25e6, -0.4, wait_clocks - ready_clocks, 0, wait_clocks + 2);
 

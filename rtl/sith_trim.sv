@@ -84,7 +84,10 @@ module sith_trim (
     else if (tick && !biased) ready_count <= ready_count + 5'd1;
   end
 
-  assign biased = ready_count == 5'(ReadyClocks);
+  // ready_sync is part of biased: with a count as short as the synchronizer,
+  // a count that filled just before a one-tick glitch reached ready_sync
+  // would otherwise start the search on the edge that clears it
+  assign biased = ready_sync && ready_count == 5'(ReadyClocks);
 
   // A reference that never arrives ends the wait with rail after WaitClocks.
   always_ff @(posedge clk or negedge rst_n) begin

@@ -374,6 +374,9 @@ def model_figures(rows, cycles, period_samples=50):
     record = rows.get("record")
     if record is None or len(record) != 4096:
         raise FitError("the model's coherent record does not hold 4096 samples")
+    # every judged sample comes after DONE, the moment the channel declares IOUT valid
+    if np.any(rows["period"][:, 4] != 1) or np.any(record[:, 4] != 1):
+        raise FitError("the model's judged samples do not all come after DONE")
     sndr, sfdr, _ = spectrum(record[:, 2], cycles)
     return {
         "held_error_rms": held_error_rms(record),

@@ -117,6 +117,26 @@ def test_model_figures_need_whole_records(tmp_path):
         model.model_figures(model.read_samples(tmp_path / "samples.txt"), 83)
 
 
+@pytest.mark.parametrize("late_row", [0, 49, 50])
+def test_model_figures_need_done_on_every_judged_sample(tmp_path, late_row):
+    # 50 period samples and a 4096-sample record, one of them taken before DONE
+    rows = [f"period {40 * k} 0 0 40 {0 if k == late_row else 1}" for k in range(50)]
+    held = 50 * (1 - np.cos(2 * np.pi * 83 * np.arange(4096) / 4096))
+    rows += [f"record {4000 + 40 * k} {h} {h} 40 {0 if 50 + k == late_row else 1}" for k, h in enumerate(held)]
+    write_samples(tmp_path / "samples.txt", rows)
+    with pytest.raises(model.FitError, match="after DONE"):
+        model.model_figures(model.read_samples(tmp_path / "samples.txt"), 83)
+
+
+def test_model_figures_with_done_throughout(tmp_path):
+    rows = [f"period {40 * k} 0 0 40 1" for k in range(50)]
+    held = 50 * (1 - np.cos(2 * np.pi * 83 * np.arange(4096) / 4096))
+    rows += [f"record {4000 + 40 * k} {h} {h + 0.01} 40 1" for k, h in enumerate(held)]
+    write_samples(tmp_path / "samples.txt", rows)
+    figures = model.model_figures(model.read_samples(tmp_path / "samples.txt"), 83)
+    assert figures["held_error_rms"] == pytest.approx(0.01, abs=1e-6)
+
+
 def test_garbled_samples_fail(tmp_path):
     write_samples(tmp_path / "samples.txt", ["period 0 1.0 x 40 1"])
     with pytest.raises(model.FitError):
