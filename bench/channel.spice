@@ -3,8 +3,8 @@ sith channel, trim then one period of a 500 khz sine of 50 ua on 50 ua
 .param fclk=25e6
 .param trelease={8.25/fclk}
 * DONE rises 46 or 47 clocks after the release (trim bench), so the sine starts
-* about 6 clocks after it
-.param tsine={(ceil(8.25)+53)/fclk}
+* 2.75 clocks or more after it
+.param tsine={(ceil(8.25)+49)/fclk}
 .param tstart={tsine+2/fclk}
 .param tstop={tstart+2u}
 .param tend={tstop+3/fclk}

@@ -39,6 +39,13 @@ xdut vdd 0 clk iref iin iout ph cmp ready trim crst d5 d4 d3 d2 d1 d0 sith_top
 * and source stepping both failed). A deck started with uic ignores it.
 .nodeset v(xdut.xbias.held_n)=0
 
+* 1 tohm from every node to ground, 2 pa at the supply, far below any current
+* that a figure reads. Without it the dcsweep bench's operating point at ss
+* failed with the sparse solver, and with klu the shielded core took 2.7 times
+* the newton iterations of the unshielded one at ff (ff trim bench, first
+* 1.2 us: 96 thousand against 36 thousand; 36 thousand with it).
+.options rshunt=1e12
+
 * trim logic, bridged like a small standard cell: 2 kohm, 150 ps edges
 * The logic is clocked from the clock source ahead of the 1 kohm. At the pin the
 * input stages' kickback can cross the bridge's narrow threshold band twice.

@@ -56,7 +56,7 @@ module model_channel;
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("out=%s", path));
     period = 1e9 / fclk;
-    sine_start = 62 * period;  // as bench/channel.spice, about 6 clocks after DONE
+    sine_start = 58 * period;  // as bench/channel.spice, 2.75 clocks or more after DONE
     sine_stop = sine_start + 2 * period + 2000.0 + 2 * period;
     record_start = sine_stop + 4 * period;
     record_stop = record_start + record * period;

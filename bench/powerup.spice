@@ -4,7 +4,9 @@ sith power-up from an unpowered channel, supply and reference ramped from zero
 .param supply_rise=1u
 .param iref_rise=1u
 .param trelease=1.5u
-.param tend={max(trelease + 120/fclk, iref_rise + 2u)}
+* DONE came 68.5 (ff) to 74.5 (ss) clocks after the release, then the trim
+* bench's sweep of 24 clocks
+.param tend={max(trelease + 108/fclk, iref_rise + 2u)}
 
 .csparam trelease={trelease}
 .csparam tend={tend}

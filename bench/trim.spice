@@ -2,8 +2,9 @@ sith trim at zero input, code 32 before it and final-2 to final+2 after it
 
 .param fclk=25e6
 .param trelease={8.25/fclk}
-* DONE at 46 or 47 clocks after the release, then six codes of four clocks
-.param tend={trelease + 77/fclk}
+* DONE at 46 or 47 clocks after the release, then six codes of four clocks,
+* and 2 clocks for the last sample's hold
+.param tend={trelease + 73/fclk}
 
 .csparam pre_start_time={2/fclk}
 .csparam pre_stop_time={8/fclk}

@@ -26,11 +26,14 @@ xcop clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * above a replica of the integrator's trip point, so y stays within 0.05 v of
 * its trim-time level at the bottom of the range and the held current does not
 * move between trim and use.
-* The cascode's gate stays at its level through the trim and a switch in its
-* drain steers the output. When the gate itself was switched, the 2.5 ua level
-* took 60 ns to recharge it as trim fell, and y collapsed under the holding cell.
-xout out_drain steer Y VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
-xos IOUT iout_on out_drain VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 20 mv at 110 ua at ss, which leaves xout 80 mv of vds
+* The cascode's gate stays at its level through the trim, and a switch between
+* its source and y steers the output. When the gate itself was switched, the
+* 2.5 ua level took 60 ns to recharge it as trim fell, and y collapsed under the
+* holding cell. With the switch in the cascode's drain instead, the cascode
+* stayed on through the trim and hung its floating drain on y, which moved the
+* comparator's threshold in the trim by -0.015 ua at ff.
+xout IOUT steer out_src VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
+xos out_src iout_on Y VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 20 mv at 110 ua at ss, taken from y's headroom under the cascode
 xin input trim_on Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries about 10 ua
 
 * steering gate level, trip point plus the output nfet's vgs at 10 ua
