@@ -33,7 +33,7 @@ xcop clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * stayed on through the trim and hung its floating drain on y, which moved the
 * comparator's threshold in the trim by -0.015 ua at ff.
 xout IOUT steer out_src VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=241 ps=241 $ weak inversion up to 120 ua, so y moves 0.1 v over the range
-xos out_src iout_on Y VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 20 mv at 110 ua at ss, taken from y's headroom under the cascode
+xos out_src iout_on Y VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 40 mv at 110 ua at ss from y's headroom; w=40 and w=80 put their capacitance on y and lengthened the valid window at ss to 9.0 and 9.8 ns, against 8.5
 xin input trim_on Y VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ carries about 10 ua
 
 * steering gate level, trip point plus the output nfet's vgs at 10 ua
