@@ -2,9 +2,10 @@ sith trim at zero input, code 32 before it and final-2 to final+2 after it
 
 .param fclk=25e6
 .param trelease={8.25/fclk}
-* DONE at 46 or 47 clocks after the release, then six codes of four clocks,
-* and 2 clocks for the last sample's hold
-.param tend={trelease + 73/fclk}
+* DONE at 46 or 47 clocks after the release, then six codes of four clocks, and
+* the final code again for 6 or 7 clocks, so that its last run holds both cells
+* after its first sample is dropped (at 73 clocks it held one in 3 of 5 runs at sf)
+.param tend={trelease + 77/fclk}
 
 .csparam pre_start_time={2/fclk}
 .csparam pre_stop_time={8/fclk}

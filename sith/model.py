@@ -403,6 +403,10 @@ def bench(folder):
     fitted = fit_figures(parameters)
     for cell in CELLS:
         figures[f"injection_{cell}_100"] = fitted[f"injection_{cell}_100"]
+    # the comparator's threshold in trim mode less its dc threshold, from the
+    # run of bench/cmp_threshold.spice that the fit makes at this corner; the
+    # row cmp_dynamic_threshold reads it here, so the deck runs once per corner
+    figures["cmp_dynamic"] = fitted["cmp_dynamic"]
 
     run_deck("bench/channel.spice", folder)
     table = measure.read_table(folder / "channel.txt", ["ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref", "done", "vdd",

@@ -27,7 +27,7 @@ ROWS = [
     ("Samples after TRIM falls, worst", "trim", "exit_worst", "uA", "samples", "that sample and the next three at the final code, as above", "extracted layout"),
     ("Search margin after power-up", "powerup", "search_margin", "clocks", "nominal", "supply and IREF ramped from zero over 1 us, bias lines within 0.25 mV to the first CRST fall, ss and ff", "extracted layout"),
     ("Samples after TRIM falls, after power-up", "powerup", "exit_worst", "uA", "nominal", "as for the trim, ss and ff", "extracted layout"),
-    ("Comparator threshold, windows against dc", "cmpthreshold", "threshold_difference", "uA", "nominal", "trim mode with the channel's clock, code 32", "extracted layout"),
+    ("Comparator threshold, windows against dc", "model", "cmp_dynamic", "uA", "nominal", "trim mode with the channel's clock, code 32", "extracted layout"),
     ("DAC step, largest", "dacsteps", "step_max", "uA", "samples", "any of the 63 transitions, 5 samples per corner", "schematic"),
     ("Held sample while the other cell moves full scale", "altstep", "shift_worst", "uA", "nominal", "input alternating 0 and 100 uA, code 32, against settled", "extracted layout"),
     ("Loop phase margin, cell A", "loop", "pm_a", "deg", "nominal", "0, 50 and 100 uA", "extracted layout"),
