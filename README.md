@@ -24,53 +24,57 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.483 (fs), 0.533 (ss), 0.545 (tt), 0.562 (sf), 0.585 (ff) uA | five corners | met |
-| held_error_tt | at most 1.5 uA rms | 0.545 uA | tt | met |
-| held_error_mismatch | at most 1.5 uA rms | 0.492 to 0.591 uA | tt, 8 samples | met |
-| held_error_mismatch_corners | at most 1.5 uA rms | 0.525 to 0.549 uA (ss), 0.640 to 0.665 uA (ff) | ss and ff, 3 samples each | met |
-| held_error_tt_stretch | at most 0.5 uA rms | 0.545 uA | tt | missed (stretch) |
-| held_error_50mhz | at most 2 uA rms | 0.545 (fs) to 0.759 (ff) uA | five corners | met (stretch) |
-| dc_residual | at most 0.5 uA peak | 0.075 (tt) to 0.087 (ff) uA | five corners | met |
-| dc_offset, after trim | -0.5 to 0.5 uA | -0.166 to +0.106 uA | five corners, 5 samples each | met |
-| dc_offset_pretrim | reported | -2.25 to +0.62 uA | five corners, 5 samples each | reported |
-| trim_clocks | at most 64 | 59 to 60 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 in 18 runs, 1 in 7 | five corners, 5 samples each | met |
-| dac_step | at most 0.2 uA | 0.101 (ss) to 0.162 (ff) uA | five corners, 5 samples each, schematic | met |
-| power | at most 2 mW | 0.250 mW | tt | met |
-| loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 47.5 (ss, 100 uA) to 66.8 deg | five corners | met |
-| comparator_pm | at least 45 deg | 104.2 to 106.8 deg | five corners | met |
-| model_agreement | at most 0.3 uA | 0.019 (tt) to 0.048 (sf) uA | five corners | met |
-| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.514 (fs) to 0.624 (ff) uA | five corners, model | met |
-| model_sndr, model_sfdr | reported | 46.4 to 48.3 dB, 47.9 to 49.7 dB | five corners, model | reported |
+| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.493 (fs), 0.504 (ss), 0.555 (tt), 0.571 (sf), 0.595 (ff) uA | five corners | met |
+| held_error_tt | at most 1.5 uA rms | 0.555 uA | tt | met |
+| held_error_mismatch | at most 1.5 uA rms | 0.494 to 0.561 uA | tt, 8 samples | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.542 to 0.554 uA (ss), 0.551 to 0.620 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_tt_stretch | at most 0.5 uA rms | 0.555 uA | tt | missed (stretch) |
+| held_error_50mhz | at most 2 uA rms | 0.562 (fs) to 0.679 (ff) uA | five corners | met (stretch) |
+| dc_residual | at most 0.5 uA peak | 0.075 (tt) to 0.089 (ss) uA | five corners | met |
+| dc_offset, after trim | -0.5 to 0.5 uA | -0.149 to +0.058 uA | five corners, 5 samples each | met |
+| dc_offset_pretrim | reported | -2.25 to +0.22 uA | five corners, 5 samples each | reported |
+| trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
+| trim_code_error | at most 1 LSB | 0 in 16 runs, 1 in 9 | five corners, 5 samples each | met |
+| dac_step | at most 0.2 uA | 0.102 (ss) to 0.174 (ff) uA | five corners, 5 samples each, schematic | met |
+| power | at most 2 mW | 0.252 mW | tt | met |
+| loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 47.6 (ss, 100 uA) to 66.8 deg | five corners | met |
+| comparator_pm | at least 45 deg | 103.0 to 105.6 deg | five corners | met |
+| model_agreement | at most 0.3 uA | 0.015 (tt) to 0.092 (ss) uA | five corners | met |
+| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.530 (fs) to 0.641 (ff) uA | five corners, model | met |
+| model_sndr, model_sfdr | reported | 46.5 to 48.6 dB, 48.0 to 50.1 dB | five corners, model | reported |
 | logic_failures, logic_reset_unknowns | 0 | 0 and 0 | Icarus | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
-| setup and hold slack, slow corner, 5 % derate | at least 0 | 1.237 and 0.927 ns | 50 MHz | met |
-| setup and hold slack, fast corner, 5 % derate | at least 0 | 3.193 and 0.302 ns | 50 MHz | met |
-| trim_after_done (project), second sample after DONE | within 0.05 uA of settled | +0.003 to +0.037 uA | five corners, 5 samples each | met |
-| cmp_dynamic_threshold (project), trim mode against dc | within 0.0156 uA (0.1 LSB) | -0.001 (ff) to +0.013 (ss) uA | five corners | met |
-| altstep_shift (project), held sample while the other cell moves full scale | within 0.4 uA | -0.189 to +0.329 (ff) uA | five corners | met |
-| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.137 (ff) uA | five corners | met |
-| model_pretrim_agreement (project) | at most 0.3 uA | 0.003 (ss) to 0.020 (ff) uA | five corners | met |
-| model_injection (project) | at most 0.4 uA rms | 0.180 uA | tt, model fit | met |
-| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.001 to +0.014 uA | five corners | met |
-| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.013 to -0.002 uA | five corners | met |
+| setup and hold slack, slow corner, 5 % derate | at least 0 | 1.075 and 0.208 ns | 50 MHz | met |
+| setup and hold slack, fast corner, 5 % derate | at least 0 | 3.148 and 0.210 ns | 50 MHz | met |
+| trim_after_done (project), the sample opened at DONE's edge and every later one at the final code | within 0.05 uA of settled | -0.013 to +0.008 uA (the first: +0.003 to +0.008 uA) | five corners, 5 samples each | met |
+| powerup_search_margin (project) | at least 4 clocks | 10 (ss), 6 (ff) | ss and ff | met |
+| powerup_ready_once (project) | exactly 1 | 1 and 1 | ss and ff | met |
+| powerup_code_error (project) | at most 1 LSB | 1 (ss), 0 (ff) | ss and ff | met |
+| powerup_trim_exit (project) | within 0.05 uA of settled | +0.004 (ss), -0.013 (ff) uA | ss and ff | met |
+| cmp_dynamic_threshold (project), trim mode against dc | within 0.0156 uA (0.1 LSB) | -0.006 (ff) to +0.010 (ss) uA | five corners | met |
+| altstep_shift (project), held sample while the other cell moves full scale | within 0.4 uA | +0.093 to +0.326 (ff) uA | five corners | met |
+| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.172 (ss) uA | five corners | met |
+| model_pretrim_agreement (project) | at most 0.3 uA | 0.000 (ss) to 0.020 (ff) uA | five corners | met |
+| model_injection (project) | at most 0.4 uA rms | 0.177 uA | tt, model fit | met |
+| clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.001 to +0.013 uA | five corners | met |
+| clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.020 to -0.008 uA | five corners | met |
 | clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.565 (ff) to 1.138 (ss) ns | five corners | met |
 | clock switch skews (gate, X, Y) | at most 50 ps | 14 ps at most (fs) | five corners | met |
 | X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.083, 0.120, 0.284 ns at least (ff) | five corners | met |
-| core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 47.5 (ss, 100 uA) to 66.8 deg | five corners | met |
+| core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 47.6 (ss, 100 uA) to 66.8 deg | five corners | met |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.57 % (fs) to -0.68 % (sf), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.36 and -0.39 uA at tt and -0.40 and -0.33 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 6.7 (ff) to 8.6 (ss) ns with nominal models and up to 8.9 ns with mismatch. The first samples after DONE carry no extra error now that the bias lines no longer move when TRIM falls (doc/datasheet.md, special cases).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.59 % (fs) to -0.72 % (ss), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.39 and -0.37 uA at tt and -0.41 and -0.36 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 7.1 (ff) to 8.5 (ss) ns with nominal models and up to 8.6 ns with mismatch. IOUT is valid from the valid window after the rising CLK edge at which DONE rises: the sample opened at that edge and every later one at the final code are within 0.05 uA of their settled values (+0.003 to +0.008 uA for that first sample and -0.013 to +0.008 uA for the worst of the four, over the 25 trim runs of the release run). An earlier README said that the first samples after DONE carried no extra error; then the first was off by 4.5 to 12.7 uA and the second by about 0.8 uA, until sith_cmp's output steering was changed (doc/failures.md, sample held across TRIM's fall).
 
-Every row of the specification is met, and the run ends in SIGNOFF PASS. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on this release: no row missed and no run failed at the ten crossings).
+Every row of the specification is met, and the run ends in SIGNOFF PASS. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on the release before this one and not rerun on this one: no row missed and no run failed at the ten crossings).
 
 ## What the complementary gate switch does here
 
-Each memory gate is sampled through an nfet and a pfet (w=4 l=0.15), and each carries a half-size dummy (w=2) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on this release, the held error was 0.495 uA rms at tt and 0.649 at ff with the full technique, 0.493 and 0.658 with both pfets held off, 1.616 and 1.786 without the dummies, and 1.856 and 2.162 as a plain nfet. The schematic carries none of the drawn core's wiring, so these differ from the release run's figures on the extracted core.
+Each memory gate is sampled through an nfet and a pfet (w=4 l=0.15), and each carries a half-size dummy (w=2) on the memory gate, driven in antiphase. `make ablation` runs the trimmed channel at tt and ff on the schematic with parts of the switch removed and writes doc/ablation.md. In its run on the release before this one (not rerun on this one, whose comparator, bias and core layout differ), the held error was 0.495 uA rms at tt and 0.649 at ff with the full technique, 0.493 and 0.658 with both pfets held off, 1.616 and 1.786 without the dummies, and 1.856 and 2.162 as a plain nfet. The schematic carries none of the drawn core's wiring, so these differ from the release run's figures on the extracted core.
 
 - The nfet does the sampling. The memory gate sits at 0.40 to 0.64 V over the corners, where the nfet has over 0.1 V of overdrive (doc/switch_conductance.md).
 - The pfet hardly conducts at the memory gate's level: its source-gate voltage stays below its threshold at every corner, and at ss, -20 C, 1.62 V no gate level lets both halves conduct. Holding both pfets off changes little (see the figures above). It stays because the technique is specified with it.
-- The dummies take back about half of the switch's channel charge. The chargesplit bench (signoff/sith_core.toml, extracted core, `signoff sim signoff/sith_core.toml chargesplit --corner tt` and `--corner ff` on this release; no row reads it, so CI does not run it) integrates the charge through the switch and dummy terminals of cell A as its gate switch opens: at tt 53.5 % of the charge that the switch releases reaches the memory gate at 0 uA and 52.2 % at 100 uA, and the dummies take back 50.5 % and 50.4 %, which leaves 3.0 % and 1.8 % of -5.0 and -4.5 fC. At ff the gate receives 56.7 % and 54.8 % and the dummies take back 50.4 %. Without the dummies the held error is about three times larger, mostly as an offset that grows with the input, which the zero-input trim cannot remove.
-- The switch was halved from w=8 in this release, which halves the charge that the dummies must match. The loop margin that the narrower switch cost at ss was won back in the cascode and the X bus switch (doc/failures.md, half-size gate switch).
+- The dummies take back about half of the switch's channel charge. The chargesplit bench (signoff/sith_core.toml, extracted core, `signoff sim signoff/sith_core.toml chargesplit --corner tt` and `--corner ff` on the release before this one, before the core's shields; no row reads it, so CI does not run it) integrates the charge through the switch and dummy terminals of cell A as its gate switch opens: at tt 53.5 % of the charge that the switch releases reaches the memory gate at 0 uA and 52.2 % at 100 uA, and the dummies take back 50.5 % and 50.4 %, which leaves 3.0 % and 1.8 % of -5.0 and -4.5 fC. At ff the gate receives 56.7 % and 54.8 % and the dummies take back 50.4 %. Without the dummies the held error is about three times larger, mostly as an offset that grows with the input, which the zero-input trim cannot remove.
+- The switch was halved from w=8 in an earlier release, which halves the charge that the dummies must match. The loop margin that the narrower switch cost at ss was won back in the cascode and the X bus switch (doc/failures.md, half-size gate switch).
 
 ## Sign-off
 
@@ -131,18 +135,18 @@ The design differs from the plan in a few places, each for a reason recorded in 
 - The fixed DAC source is 32 LSB, and the comparator compares the held current with IREF plus half an LSB, so the search rounds.
 - Each cell has a cascode gate line of its own, with a 0.13 pF capacitor, and the reference diode and the comparator's copy of it are cascoded at a third line, VCN.
 - The grounded gate's gate is at VSS. With a pfet threshold near 1 V, the input stage keeps 0.3 V or more across it at every corner without a replica bias.
-- Both output steering paths are single nfets. The IOUT path's gate sits one vgs above a replica of the integrator's trip point, so Y is at the same level in use and during the trim.
+- Both output steering paths are single nfets. The IOUT path is a cascode whose gate sits one vgs above a replica of the integrator's trip point at all times, so Y is at the same level in use and during the trim, and a switch between its source and Y steers it, so the gate never has to recharge when TRIM falls (doc/failures.md, sample held across TRIM's fall).
 - The memory is w=400 l=1, so the gate stays at 0.64 V or below at ss, -20 C, 1.62 V and the gate switch keeps over 0.1 V of nfet overdrive (doc/switch_conductance.md).
 - The holding cell keeps Y until shortly before the sampled cell joins X, so the output is undriven for 0.38 ns (ff) to 0.86 ns (ss) at each hand-over.
 - Every register of sith_trim that counts clocks, the reset synchronizer and TRIM included, advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice, and doubled clock edge at the reset release).
 - The comparator's pmos pair that copies IREF plus half an LSB into the integrator's input is cascoded at VBP, so both drains sit at one level (doc/failures.md, trim code error, attempt 7).
 - The comparator's latch sits behind a preamplifier, its window and reset switches carry dummies, and its integrator input and replicas are 16 um2, so its threshold in trim mode is within 0.013 uA of its dc threshold (doc/failures.md, comparator threshold in the trim and under mismatch).
 - The keep-alive copy of IREF in sith_cmp is steered to the supply during the trim, not cut off in its drain, so TRIM's edges no longer kick the IREF line (doc/failures.md, keep-alive copy switched off in its drain).
-- sith_bias raises READY from a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, because a comparison of copies taken from the bias lines cannot see where the lines are while they come up (doc/failures.md, READY ahead of the bias lines at power-up). sith_trim waits 2 more ticks beside its 8 settling clocks, so a trim from a settled channel takes 46 or 47 clocks (trim bench at ss with five mismatch samples and at ff, not a release run). A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
+- sith_bias raises READY from a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, because a comparison of copies taken from the bias lines cannot see where the lines are while they come up (doc/failures.md, READY ahead of the bias lines at power-up). sith_trim waits 2 more ticks beside its 8 settling clocks, so a trim from a settled channel takes 46 or 47 clocks in the release run. The count counts as run out only while the synchronized READY is still high (doc/failures.md, READY glitch that the hold-off missed). A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
 
 ## Layout
 
-doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. VSS shield lines keep X apart from Y and from the cell nodes, which brings the coupling from X to Y to 1.67 fF. The core is 53.45 by 86.92 um. The shields were drawn after the release run, and in `signoff run signoff/sith_core.toml` on the shielded core (doc/layout.md), Magic and KLayout DRC report no errors and netgen LVS matches.
+doc/layout.md describes the drawn core: the two memory devices interleaved in 16 fingers each on one centroid with dummy fingers at the ends, the gate switches, dummies and memory gate wires of both cells drawn as mirror images, each memory gate strapped from its switch to its fingers, guard rings and ties, and every port labelled on metal. Each cell's memory gate poly reaches only its own gate bar, which brings the coupling between the two memory gates to 1.33 fF in the extraction. VSS shield lines keep X apart from Y and from the cell nodes, which brings the coupling from X to Y to 1.67 fF. The core is 53.45 by 86.92 um. In the release run's `signoff run signoff/sith_core.toml`, Magic and KLayout DRC report no errors on the shielded core and netgen LVS matches.
 
 ![sith_core](doc/sith_core_layout.png)
 
@@ -155,35 +159,39 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 - held_error_rms is over the 50 samples of one 500 kHz period (100 at 50 MHz), taken after the trim's DONE has risen once and stayed high; a record without it is an error.
 - valid_window is the time from the opening edge until IOUT stays within 0.25 uA of the end-of-hold value, the largest over the samples.
 - The dcsweep bench steps the input from 0 to 100 uA in 21 levels of four clocks each, at code 32, and takes the samples opened in the last two periods of each level, with the stimulus at each opening edge; residual_peak is the largest distance from a straight-line fit, and gain its slope.
-- The trim bench holds code 32 for six clocks with RSTN low (offset_pretrim), runs the search, and from DONE steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv). Each code is judged on its last run of samples less the first; the best code is the one with the smallest offset, and code_error is its distance from the final code. shortest_bit is the shortest bit of the search in clocks, from CRST. after_done_2 is the second sample after DONE, at the final code, less its own cell's error on the final code's last run.
+- The trim bench holds code 32 for six clocks with RSTN low (offset_pretrim), runs the search, and from DONE steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv). Each code is judged on its last run of samples less the first; the best code is the one with the smallest offset, and code_error is its distance from the final code. shortest_bit is the shortest bit of the search in clocks, from CRST. exit_across is the sample opened at the edge where TRIM falls (and DONE rises), exit_first the one after it, and exit_worst the largest in magnitude of those and the later samples at the final code until the sweep moves the code (exit_samples, four), each less its own cell's error on the final code's last run. The trim bench records TRIM, and a record in which TRIM does not fall exactly once is an error.
 - The dacsteps bench drives one sith_dac with its own sith_bias, Y held by a source at the level of a sith_cmp's integrator input in reset, and steps the code from 0 to 63 in one run, each code an operating point, so every code sees the same mismatch draw. step_max is the largest change of the output current between adjacent codes.
-- The cmpthreshold bench runs the channel at code 32 with TRIM and CRST from sources at sith_trim's bit timing and bisects the input over six bits of one transient, starting 0.16 uA from the expected threshold, each level set from the decision before it. It then holds the last level with TRIM low and takes the held value less the zero scale as the threshold in trim mode, against the dc threshold of a second sith_cmp found as the model's fit finds it.
+- The cmpthreshold bench runs the channel at code 32 with TRIM and CRST from sources at sith_trim's bit timing and bisects the input over six bits of one transient, starting 0.16 uA from the expected threshold, each level set from the decision before it. It then holds the last level with TRIM low and takes the held value less the zero scale as the threshold in trim mode, against the dc threshold of a second sith_cmp found as the model's fit finds it. The model bench's fit runs this deck at each corner for the model's comparator, and the row cmp_dynamic_threshold reads that run (model.cmp_dynamic), so CI runs the deck once per corner; `make sim BENCH=cmpthreshold` runs it alone.
 - The altstep bench holds code 32 with the logic in reset, runs the input at 0 and at 100 uA for six clocks each, then alternates it every clock, so each cell holds while the other tracks a full-scale step. shift_worst is the largest change of a held error against the same cell's settled error at the same input.
-- The powerup bench ramps VDD and IREF from zero over 1 us with every node at 0 V (uic), with the clock and the logic levels following the supply, and releases RSTN at 1.5 us. It prints how often READY rises, read against half the supply as it stands, the clocks from READY until the bias lines settle within 0.25 mV (as iref_late), the search's margin over that settling, the code against the best code of the sweep after DONE (as trim), and exit_error, the largest error of the samples at the final code whose held window ends after TRIM falls, against each cell's settled value.
+- The powerup bench ramps VDD and IREF from zero over 1 us with every node at 0 V (uic), with the clock and the logic levels following the supply, and releases RSTN at 1.5 us. It prints how often READY rises, read against half the supply as it stands, the clocks from READY until the bias lines settle within 0.25 mV (as iref_late), the search's margin over that settling, the code against the best code of the sweep after DONE (as trim), and the exit figures of the trim bench, taken the same way.
 - The iref_late bench (outside CI) lets IREF through 1 us after the reset release, or never, and prints READY's timing, the clocks until the bias lines settle within 0.25 mV, the trim's end, code and RAIL, and the supply current at the end.
 - The clamp bench steps the input from 50 uA to -20 uA and to 150 uA for four clocks each at code 32, and prints the error of the first three samples after each step against each cell's settled error before it.
 - sith/model.py fits the real-number model from the block runs of the model bench and compares it with the transistor channel, whose samples it takes through the same functions of sith/measure.py. The model's own samples are the input at each clock edge and its output 2 ns before the next one. The agreement figures compare held errors over the same 500 kHz period after each side's own trim, the sample-by-sample difference over that period, and the held value at zero input and code 32 before the trim. SNDR and SFDR come from the 4096-point spectrum of the model's held output, with the signal in bin 83 and every other bin but DC counted as noise and distortion.
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run) took 24 min 52 s of wall time and 169 CPU-minutes (10040 s user, 121 s system), against the budget of 3 CPU-hours. A later CI run of the same circuits after a review of comments and documents, alone on the machine, took 24 min 25 s and 172 CPU-minutes (10197 s user, 119 s system), and an earlier one, whose model bench failed at ff and which stopped before signoff/sith_core.toml, took 152. The release run's CPU time is therefore not explained by the load beside it: the work itself takes about 170 CPU-minutes, close to the budget. CI was not run on a 2-core machine; at about 172 CPU-minutes two cores would need about 86 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 24 min 6 s of wall time and 168.6 CPU-minutes (9999 s user, 118 s system), against the budget of 3 CPU-hours. Two earlier CI runs of this release's work failed and are not the release run: one took 215 CPU-minutes, the other 178.7 (doc/failures.md, solver iterations on the shielded core, and trim bench ended inside the final code's last run). CI was not run on a 2-core machine; at about 169 CPU-minutes two cores would need about 85 minutes of wall time, within the 120 minutes that CI may take.
 
-The ledger gives each bench's CPU time in the release run, read from a wrapper that timed every ngspice, Magic, netgen and KLayout run by its run folder; the flow's OpenROAD steps, Yosys, the Python measurements and signoff's own work are in the last row. The locked set (channel, trim, model, dcsweep, dacsteps, loop, comparator, logic and flow) took about 144 CPU-minutes, and the project's rows and faults about 24. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after).
+The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set (channel, trim, model, dcsweep, dacsteps, loop, comparator, logic and flow) took about 141 CPU-minutes, and the project's rows and faults about 22. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI no longer runs the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core, which made the first CI run of this release take 215 CPU-minutes (doc/failures.md, solver iterations on the shielded core).
 
 | Bench | Runs | CPU per run (s) | CPU (min) | Rows |
 |---|---|---|---|---|
-| channel | 24 | 148 | 59.1 | locked |
-| trim | 25 | 113 | 47.0 | locked, and trim_after_done |
-| model (block decks, channel and model runs) | 5 corners | 303 | 25.3 | locked, and two project rows |
-| dcsweep | 5 | 101 | 8.4 | locked |
-| cmpthreshold | 5 | 81 | 6.8 | project |
-| clk, and the clock fault | 10 | 31 | 5.1 | project |
-| modelfit, and the injection fault | 2 | 130 | 4.3 | project |
-| clamp | 5 | 49 | 4.1 | project |
-| altstep | 5 | 35 | 2.9 | project |
-| dacsteps | 25 | 4.7 | 2.0 | locked |
-| loop, coreloop, comparator | 15 | 2.4 | 0.6 | locked |
-| logic, flow, pytest, layout checks and the rest | | | 3.8 | locked and project |
+| channel | 24 | 144 | 57.7 | locked |
+| trim | 25 | 105 | 43.7 | locked, and trim_after_done |
+| model (block decks with the cmpthreshold deck, channel and model runs) | 30 | 49 | 24.7 | locked, and cmp_dynamic_threshold and three other project rows |
+| dcsweep | 5 | 115 | 9.6 | locked |
+| powerup | 2 | 166 | 5.5 | project |
+| clk, and the clock fault | 10 | 30 | 4.9 | project |
+| modelfit, and the injection fault | 10 | 28 | 4.7 | project |
+| clamp | 5 | 45 | 3.8 | project |
+| altstep | 5 | 32 | 2.7 | project |
+| dacsteps | 25 | 5 | 2.1 | locked |
+| coreloop (signoff/sith_core.toml) | 5 | 5 | 0.4 | project |
+| loop | 5 | 4 | 0.3 | locked |
+| comparator | 5 | 1 | 0.1 | locked |
+| pytest's cosimulation runs | 1 | 6 | 0.1 | tests |
+| everything but ngspice (logic, flow, extraction, LVS, DRC, pytest, measurements) | | | 8.3 | locked and project |
+| total | | | 168.6 | |
 
 ## Python
 

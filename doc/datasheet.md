@@ -32,7 +32,7 @@ The input stage passes the input current, with a 10 uA pedestal copied from IREF
 | sith_clk | Divide-by-two, non-overlap network and drivers for the twelve switch phases, WIN and PH |
 | sith_trim | Start-up successive-approximation search (SystemVerilog, rtl/sith_trim.sv) |
 
-The distinguishing part is the gate switch. Its nfet does the sampling, because the memory gate sits at 0.40 to 0.64 V over the corners. As the switch opens, 52 to 57 % of the charge that it releases reaches the memory gate, and the dummies take back 50 % of it, so 2 to 6 % is left (chargesplit bench, extracted layout, tt and ff, 0 and 100 uA, `signoff sim signoff/sith_core.toml chargesplit` on this release, outside CI). The pfet hardly conducts at the gate's level and changes little on its own; it stays because the technique is specified with it.
+The distinguishing part is the gate switch. Its nfet does the sampling, because the memory gate sits at 0.40 to 0.64 V over the corners. As the switch opens, 52 to 57 % of the charge that it releases reaches the memory gate, and the dummies take back 50 % of it, so 2 to 6 % is left (chargesplit bench, extracted layout, tt and ff, 0 and 100 uA, `signoff sim signoff/sith_core.toml chargesplit` on the release before this one, before the core's shields, outside CI). The pfet hardly conducts at the gate's level and changes little on its own; it stays because the technique is specified with it.
 
 ## Pins
 
@@ -61,19 +61,19 @@ sith_clk divides CLK by two. At each rising CLK edge the cell that was tracking 
 | Non-overlap, sampled cell joining Y to the other cell closing its gate switch | 0.62 ns (ff) | 1.14 ns (ss) | clk bench, schematic |
 | Skew of a switch's nmos and pmos gates | | 14 ps (fs) | clk bench, schematic |
 | WIN falling ahead of the opening edge | 0.28 ns (ff) | | clk bench, schematic |
-| Valid window, opening edge to IOUT within 0.25 uA of its held value | 6.7 ns (ff) | 8.6 ns (ss), 8.9 ns with mismatch | channel bench, extracted layout |
+| Valid window, opening edge to IOUT within 0.25 uA of its held value | 7.1 ns (ff) | 8.5 ns (ss), 8.6 ns with mismatch | channel bench, extracted layout |
 
 IOUT carries a sample from the valid window after the opening edge until the next rising CLK edge. The converter should take the held value late in the period; the figures here are measured as the mean of IOUT over 2 ns ending 1 ns before the holding cell leaves Y.
 
 ### Trim
 
-RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp. The search starts when the comparator has had 8 clocks to settle and READY has been high for 2 clocks, which with the reference present from the start is 10 or 11 clocks after the release. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) in four windows, two holds of each cell, and the latch decides at the sixth rising edge. The search ends 46 or 47 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63, or when the bias was missing or lost (special cases).
+RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks later, which steers Y into sith_cmp. The search starts when the comparator has had 8 clocks to settle and READY, through a two-stage synchronizer, has been high for 2 clocks and still is, which with the reference present from the start is 10 or 11 clocks after the release. Each of the six bits then takes 6 clocks: CRST resets the integrator in the first, the difference between the held current and IREF plus half an LSB is integrated while WIN is high (the late half of each hold) in four windows, two holds of each cell, and the latch decides at the sixth rising edge. The search ends 46 or 47 clocks after the release, lowers TRIM and raises DONE. RAIL rises with DONE when the code is 0 or 63, or when the bias was missing or lost (special cases).
 
 The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below).
 
-In the release run, whose sith_trim waited 20 clocks after READY, the trim took 59 or 60 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.166 to +0.106 uA, from -2.25 to +0.62 uA before it. The final code was the best code in 18 of the 25 runs and one code from it in 7, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.013 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
+In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.149 to +0.058 uA, from -2.25 to +0.22 uA before it. The final code was the best code in 16 of the 25 runs and one code from it in 9, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.011 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
 
-With the present wait of 2 clocks the trim bench at ss took 46 or 47 clocks in five mismatch samples and at ff 47 clocks, every final code was the best or one from it, and the second sample after DONE was within 0.033 uA of its settled value (`signoff sim signoff/sith.toml trim --corner ss` and `--corner ff`, extracted layout, not a release run).
+IOUT is valid from the valid window after the rising CLK edge at which DONE rises. TRIM falls at that edge, and the sample opened there is the first one that IOUT carries: sith_cmp hands Y back to the output before it lets go of it, so this sample and every later one at the final code are within 0.05 uA of their cell's settled value (project row trim_after_done). In the release run the sample opened at DONE's edge was +0.003 to +0.008 uA from its settled value and the worst of it and the next three -0.013 to +0.008 uA, over the 25 runs. The samples opened before that edge are never on IOUT.
 
 ### Power-up
 
@@ -83,13 +83,15 @@ The powerup bench starts from an unpowered channel. VDD and IREF ramp from zero 
 
 | Corner | READY rises | READY (us) | Lines settled, from READY (clocks) | CRST falls, from READY (clocks) | Search margin (clocks) | DONE, from release (clocks) | Code | Code error |
 |---|---|---|---|---|---|---|---|---|
-| ss | 1 | 2.83 | -3.8 | 6.2 | 10 | 74.5 | 50 | 0 |
+| ss | 1 | 2.83 | -3.8 | 6.2 | 10 | 74.5 | 51 | 1 |
 | tt | 1 | 2.83 | -1.7 | 6.3 | 8 | 74.5 | 41 | 0 |
 | ff | 1 | 2.59 | 0.4 | 6.4 | 6 | 68.5 | 33 | 0 |
 
-The figures come from `signoff sim signoff/sith.toml powerup` at each corner (extracted layout, not a release run). The comparator latch and its set-reset latch start undefined at zero supply and resolve by 0.61 us at ss (VDD 0.99 V), long before the release. From then on, at every falling clock edge where sith_trim reads CMP, both latches are at full swing and CMP sits at a rail, and in the search the clocked latch decides within 0.78 ns of each rising edge.
+The ss and ff figures come from the release run, the tt figures from `signoff sim signoff/sith.toml powerup --corner tt` on this release (extracted layout). The comparator's latches start undefined at zero supply. In the release run's powerup waveforms at ss, CMP sits at a rail at every falling clock edge after 0.58 us (VDD near 0.95 V), long before the release, and at all 35 falling edges of the search, where sith_trim reads it. An earlier run of the bench at ss, before the steering switch took its final form, also showed the clocked latch deciding within 0.78 ns of each rising edge of the search; that was not read again.
 
-The sample held across TRIM's fall is 4.6 uA (ff) to 12.7 uA (ss) from its settled value at the final code, as in the trim bench, and the next one up to 0.82 uA, so the project row powerup_trim_exit (0.05 uA) is missed (doc/failures.md, sample held across TRIM's fall).
+After the power-up the sample opened at DONE's edge and the three after it are within 0.013 uA of their settled values at the final code (project row powerup_trim_exit, release run, ss and ff).
+
+A reference that rises much more slowly than the lines settle is judged only by READY's slope threshold of about 0.1 V/us on VCN. With IREF rising over 10 us at ss (`signoff sim signoff/sith.toml powerup --corner ss --samples 0 --at iref_rise=10e-6`, extracted core, not a release run), READY rose once, at 5.75 us, with IREF still near 5.7 uA, the search started 5.3 clocks after it and 2 clocks after the lines had last moved by 0.25 mV, and the trim ended at 7.36 us, before the reference was up, on code 51, two codes from the best code found by the sweep after DONE, and the bias lines moved by up to 47 mV between the search's start and DONE. A system whose reference can rise that slowly must hold RSTN low until the reference is up, or pulse RSTN once it is, with the input at zero.
 
 ## Electrical characteristics
 
@@ -97,44 +99,47 @@ Release run on this release (`.ci/run` from a fresh clone, running `signoff run 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.483 | 0.545 | 0.585 | uA | extracted layout |
-| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.492 | - | 0.665 | uA | extracted layout |
-| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.545 | - | 0.759 | uA | extracted layout |
-| Held error, peak | 25 MHz, 500 kHz sine | 0.65 | 0.723 | 0.763 | uA | extracted layout |
-| Valid output window | opening edge to within 0.25 uA of the held value | 6.74 | 7.05 | 8.6 | ns | extracted layout |
-| Valid output window, mismatch | as above, with mismatch | 6.81 | - | 8.85 | ns | extracted layout |
-| Supply power | sampling the sine | 0.214 | 0.25 | 0.304 | mW | extracted layout |
-| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0752 | 0.0752 | 0.0868 | uA | extracted layout |
+| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.493 | 0.555 | 0.595 | uA | extracted layout |
+| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.494 | - | 0.62 | uA | extracted layout |
+| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.562 | - | 0.679 | uA | extracted layout |
+| Held error, peak | 25 MHz, 500 kHz sine | 0.641 | 0.745 | 0.78 | uA | extracted layout |
+| Valid output window | opening edge to within 0.25 uA of the held value | 7.09 | 7.48 | 8.47 | ns | extracted layout |
+| Valid output window, mismatch | as above, with mismatch | 7.08 | - | 8.6 | ns | extracted layout |
+| Supply power | sampling the sine | 0.216 | 0.252 | 0.305 | mW | extracted layout |
+| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0752 | 0.0752 | 0.0894 | uA | extracted layout |
 | Gain | 0 to 100 uA, code 32 | 0.993 | 0.994 | 0.994 |  | extracted layout |
-| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.166 | - | 0.106 | uA | extracted layout |
-| Offset before trim | zero input, code 32 | -2.25 | - | 0.617 | uA | extracted layout |
-| Trim time | reset release to DONE | 59 | - | 60 | clocks | extracted layout |
+| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.149 | - | 0.058 | uA | extracted layout |
+| Offset before trim | zero input, code 32 | -2.25 | - | 0.219 | uA | extracted layout |
+| Trim time | reset release to DONE | 46 | - | 47 | clocks | extracted layout |
 | Trim code error | final code against the best code | 0 | - | 1 | LSB | extracted layout |
-| Second sample after DONE | held error less its cell's settled error at the final code | 0.00329 | - | 0.037 | uA | extracted layout |
-| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.000895 | 0.00122 | 0.0128 | uA | extracted layout |
-| DAC step, largest | any of the 63 transitions, 5 samples per corner | 0.101 | - | 0.162 | uA | schematic |
-| Held sample while the other cell moves full scale | input alternating 0 and 100 uA, code 32, against settled | -0.189 | -0.185 | 0.329 | uA | extracted layout |
-| Loop phase margin, cell A | 0, 50 and 100 uA | 47.5 | - | 66.8 | deg | extracted layout |
-| Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 15.3 | - | 137 | MHz | extracted layout |
-| Comparator phase margin | transimpedance stage, reset open | 104 | 104 | 107 | deg | schematic |
-| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00126 | -0.00126 | 0.0137 | uA | extracted layout |
-| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0132 | -0.00508 | -0.00152 | uA | extracted layout |
+| Sample held across TRIM's fall | opening edge at DONE's rise, held error less its cell's settled error at the final code | 0.00282 | - | 0.0085 | uA | extracted layout |
+| Samples after TRIM falls, worst | that sample and the next three at the final code, as above | -0.0134 | - | 0.00806 | uA | extracted layout |
+| Search margin after power-up | supply and IREF ramped from zero over 1 us, bias lines within 0.25 mV to the first CRST fall, ss and ff | 6 | - | 10 | clocks | extracted layout |
+| Samples after TRIM falls, after power-up | as for the trim, ss and ff | -0.0126 | - | 0.0039 | uA | extracted layout |
+| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.0063 | -0.00326 | 0.0103 | uA | extracted layout |
+| DAC step, largest | any of the 63 transitions, 5 samples per corner | 0.102 | - | 0.174 | uA | schematic |
+| Held sample while the other cell moves full scale | input alternating 0 and 100 uA, code 32, against settled | 0.0934 | 0.173 | 0.326 | uA | extracted layout |
+| Loop phase margin, cell A | 0, 50 and 100 uA | 47.6 | - | 66.8 | deg | extracted layout |
+| Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 15.3 | - | 138 | MHz | extracted layout |
+| Comparator phase margin | transimpedance stage, reset open | 103 | 103 | 106 | deg | schematic |
+| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.000627 | -0.000627 | 0.0134 | uA | extracted layout |
+| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0203 | -0.013 | -0.008 | uA | extracted layout |
 | Non-overlap at the opening edge | shortest swap | 0.565 | 0.73 | 1.09 | ns | schematic |
 | Non-overlap at the closing edge | shortest swap | 0.624 | 0.781 | 1.14 | ns | schematic |
-| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.514 | 0.53 | 0.624 | uA | model |
-| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0185 | 0.0185 | 0.0481 | uA | model, extracted layout |
-| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0309 | 0.0309 | 0.137 | uA | model, extracted layout |
-| Model against transistors, before trim | held value at zero input and code 32 | 0.00279 | 0.0064 | 0.02 | uA | model, extracted layout |
-| Model SNDR | 4096-point spectrum, 83 cycles | 46.4 | 46.4 | 48.3 | dB | model |
-| Model SFDR | 4096-point spectrum, 83 cycles | 47.9 | 47.9 | 49.7 | dB | model |
-| Model injected step at 100 uA, cell A | from the fit at each corner | -0.405 | -0.359 | -0.335 | uA | model |
-| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.18 | 0.18 | 0.18 | uA | model |
+| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.53 | 0.544 | 0.641 | uA | model |
+| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0148 | 0.0148 | 0.092 | uA | model, extracted layout |
+| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0305 | 0.0305 | 0.172 | uA | model, extracted layout |
+| Model against transistors, before trim | held value at zero input and code 32 | 0.000131 | 0.00586 | 0.0202 | uA | model, extracted layout |
+| Model SNDR | 4096-point spectrum, 83 cycles | 46.5 | 46.5 | 48.6 | dB | model |
+| Model SFDR | 4096-point spectrum, 83 cycles | 48 | 48 | 50.1 | dB | model |
+| Model injected step at 100 uA, cell A | from the fit at each corner | -0.43 | -0.392 | -0.344 | uA | model |
+| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.177 | 0.177 | 0.177 | uA | model |
 
-A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met. The stretch row of 0.5 uA rms at tt is missed (0.545 uA).
+A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met. The stretch row of 0.5 uA rms at tt is missed (0.555 uA).
 
 ## What the technique buys
 
-`make ablation` (tools/ablation.py, doc/ablation.md) runs the trimmed channel at tt and ff on the schematic with parts of the gate switch removed. Its run on this release gave:
+`make ablation` (tools/ablation.py, doc/ablation.md) runs the trimmed channel at tt and ff on the schematic with parts of the gate switch removed. Its run on the release before this one (not rerun on this one) gave:
 
 | Variant | Held error, tt (uA rms) | Held error, ff (uA rms) |
 |---|---|---|
@@ -155,7 +160,7 @@ The figures in this section are an estimate from ngspice's .noise analysis. ngsp
 | 50 | 0.090 to 0.095 | 0.039 to 0.041 |
 | 100 | 0.151 to 0.160 | 0.058 to 0.063 |
 
-The ranges are over the five corners (`make noise` on this release, extracted layout). The largest estimate, 0.160 uA rms at fs and 100 uA, is about a ninth of the held-error limit of 1.5 uA rms. The poly resistors of sith_bias make noise in .noise (4.1 to 10.0 uV of the gate noise at every corner and level). The estimate leaves out the charge that the gate switch injects as it opens and the holding cell's own noise during the hold.
+The ranges are over the five corners (`make noise` on the release before this one, extracted layout before the core's shields; not rerun on this one). The largest estimate, 0.160 uA rms at fs and 100 uA, is about a ninth of the held-error limit of 1.5 uA rms. The poly resistors of sith_bias make noise in .noise (4.1 to 10.0 uV of the gate noise at every corner and level). The estimate leaves out the charge that the gate switch injects as it opens and the holding cell's own noise during the hold.
 
 ## Model
 
@@ -179,7 +184,7 @@ The model bench (`signoff run`, bench model, a command in sith/model.py) fits th
 - bench/model_cmp.spice: the comparator's threshold, the held current at which its integrator's reset switch carries nothing, less the zero scale.
 - bench/cmp_threshold.spice: what the integration windows add to that threshold in trim mode (the cmpthreshold bench, below).
 
-Fitted parameters at each corner (`make model-records`, this release):
+Fitted parameters at each corner (`make model-records` on the release before this one, whose comparator, bias and core layout differ; not rerun on this release, whose CI run fits the model afresh at each corner):
 
 | Corner | n | vt (V) | gm at 60 uA (uS) | C (fF) | Q at vref (fC) | dQ/dVg (fC/V) | ctrack (fF) | tdelay (ns) | Gain (%) | Offset (uA) | LSB (uA) | Comparator offset (uA) | Windows (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -195,15 +200,15 @@ The bench then runs the model with its own trim over the channel bench's 500 kHz
 
 | Corner | Model held error, period (uA rms) | Transistors (uA rms) | Agreement (uA) | Per sample (uA rms) | Model code | Transistor code | Before trim, model / transistors (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.526 | 0.545 | 0.019 | 0.031 | 41 | 41 | -1.114 / -1.121 |
-| ss | 0.565 | 0.533 | 0.032 | 0.082 | 49 | 50 | -1.749 / -1.752 |
-| ff | 0.620 | 0.585 | 0.035 | 0.137 | 32 | 33 | +0.038 / +0.058 |
-| sf | 0.610 | 0.562 | 0.048 | 0.116 | 36 | 37 | -0.573 / -0.565 |
-| fs | 0.510 | 0.483 | 0.027 | 0.089 | 46 | 47 | -1.508 / -1.516 |
+| tt | 0.540 | 0.555 | 0.015 | 0.031 | 41 | 41 | -1.116 / -1.122 |
+| ss | 0.596 | 0.504 | 0.092 | 0.172 | 49 | 51 | -1.740 / -1.741 |
+| ff | 0.637 | 0.595 | 0.042 | 0.139 | 32 | 33 | +0.032 / +0.052 |
+| sf | 0.625 | 0.571 | 0.054 | 0.119 | 36 | 37 | -0.579 / -0.569 |
+| fs | 0.526 | 0.493 | 0.033 | 0.093 | 46 | 47 | -1.510 / -1.518 |
 
-The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from the release run. At ss, ff, sf and fs the model's trim ends one code below the transistors', 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold run.
+The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from the release run. At ff, sf and fs the model's trim ends one code below the transistors' and at ss two codes below, 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference; the transistor trim at ss ends on code 51, one from its best code. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold deck, which the fit runs at each corner; the row cmp_dynamic_threshold reads that run.
 
-Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner.
+Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner. The records below and in doc/model_records.md come from the release before this one and were not rerun on this release.
 
 | Record (model) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -235,16 +240,16 @@ sith_trim (rtl/sith_trim.sv) is synthesisable SystemVerilog. Every register that
 | done | out | the search has ended |
 | rail | out | the search ended on code 0 or 63, or the bias was missing or lost |
 
-The self-checking bench (bench/sith_trim_tb.sv, around the model with its default tt parameters) and the reset test (bench/sith_trim_reset.sv) run in Icarus as the logic bench (tools/logic_bench.sh). The bench checks the final code against the model's best code, the clocks to DONE against the exact count, TRIM, the code before the first decision, RAIL and unknown outputs in every case: cell offsets across the trim range in both signs, both sides of all 63 code boundaries, searches that rail at both ends, CMP at x or z over the whole search or single bits, a reset asserted in the settling time, in the search and after DONE, every clock edge repeated 21 ps later, cases at 50 MHz, and bias_ready late by 1 us, by 3 clocks and by 2 us at 50 MHz, lost in bits 5, 2 and 0 and in the settling, never high and high too late.
+The self-checking bench (bench/sith_trim_tb.sv, around the model with its default tt parameters) and the reset test (bench/sith_trim_reset.sv) run in Icarus as the logic bench (tools/logic_bench.sh). The bench checks the final code against the model's best code, the clocks to DONE against the exact count, TRIM, the code before the first decision, RAIL and unknown outputs in every case: cell offsets across the trim range in both signs, both sides of all 63 code boundaries, searches that rail at both ends, CMP at x or z over the whole search or single bits, a reset asserted in the settling time, in the search and after DONE, every clock edge repeated 21 ps later, cases at 50 MHz, and bias_ready late by 1 us, by 3 clocks and by 2 us at 50 MHz, lost in bits 5, 2 and 0 and in the settling, never high and high too late, high from 4 clocks and from 1 clock before the release and from 1 clock after it, low for one clock and for four clocks during the hold-off count, and late with a glitch of one clock (25 MHz) and of three clocks (50 MHz).
 
 | Figure | Result | Source |
 |---|---|---|
 | logic.failures, failed checks of the self-checking bench | 0 | logic bench, release run |
 | logic.reset_unknowns, output bits unknown after reset, 90 check points | 0 | logic bench, release run |
 | flow.violations, routing DRC and antenna violations | 0 | flow bench, release run |
-| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5 % derate | 1.237 and 0.927 ns | flow bench, release run |
-| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5 % derate | 3.193 and 0.302 ns | flow bench, release run |
-| Cell area | 2326 um2 of cells at 39 % utilization | flow bench, release run |
+| Setup and hold slack, slow corner (ss, -40 C, 1.60 V Liberty), 5 % derate | 1.075 and 0.208 ns | flow bench, release run |
+| Setup and hold slack, fast corner (ff, 100 C, 1.95 V Liberty), 5 % derate | 3.148 and 0.210 ns | flow bench, release run |
+| Cell area | 2432 um2 of cells at 38 % utilization | flow bench, release run |
 
 The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow/sith_trim/config.mk) times sith_trim at 50 MHz, the channel's fastest clock, with the slow and fast Liberty in one flow and each corner alone at the end on the routed design and its parasitics. The SDC (flow/sith_trim/constraint.sdc) lets CMP arrive up to 5 ns after the rising edge, because the latch decides there and the logic reads it at the falling edge, and PH 0.25 to 1 ns after it, as sith_clk drives it.
 
@@ -252,15 +257,16 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 
 | Condition | Behaviour | Source |
 |---|---|---|
-| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.014 uA of its settled value (-0.002 to -0.013 uA over the corners). | clamp bench, extracted layout, release run |
-| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.014 uA of its settled value; the first two are off by 0.02 to 0.15 uA and 0.06 to 0.16 uA. | clamp bench, extracted layout, release run |
+| Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.021 uA of its settled value (-0.008 to -0.020 uA over the corners). | clamp bench, extracted layout, release run |
+| Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.014 uA of its settled value; the first two are off by 0.04 to 0.17 uA and 0.04 to 0.10 uA. | clamp bench, extracted layout, release run |
 | CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moved by -0.003, -0.018 and -0.034 uA in 1 us at 0, 50 and 100 uA (0.018 uA is 0.04 % of 50 uA). | `make droop` on the previous release, extracted layout; not rerun on this one |
-| First samples after DONE | The bias lines no longer move when TRIM falls. The first sample after DONE, held as the output bus leaves the comparator, is off by about 0.75 uA (tt, mismatch sample 1, trim plot below); the second is within 0.037 uA of its settled value at the final code (+0.003 to +0.037 uA in 25 runs). | trim bench, extracted layout, release run |
+| First samples after DONE | The sample opened at the edge where DONE rises and TRIM falls is the first on IOUT, and it and the samples after it at the final code are within 0.014 uA of their settled values in 25 runs (-0.013 to +0.008 uA). In earlier releases the first was off by 4.5 (ff) to 12.7 uA (ss) and the second by about 0.8 uA (doc/failures.md, sample held across TRIM's fall). | trim bench, extracted layout, release run |
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
-| IREF arriving after RSTN rises | READY rises once, 1.98 us after the reference arrives (ss), when the bias lines have already been within 0.25 mV for 3.7 clocks, and the search starts 6.3 clocks after READY. With IREF 1 us late the trim ends 116 clocks after the release on code 50, the best code, with RAIL low, and the supply current afterwards is 133.2 uA. With the logic of an earlier release the same case ended on code 62 with +1.12 uA of offset and no flag. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` with ReadyClocks 2, not a release run |
-| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, with 19.3 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss, this release |
+| IREF arriving after RSTN rises | READY rises once, 1.93 us after the reference arrives (ss), when the bias lines have already been within 0.25 mV for 4.5 clocks, and the search starts 5.5 clocks after READY. With IREF 1 us late the trim ends 114 clocks after the release on code 51, one from the best code, with RAIL low, and the supply current afterwards is 133.1 uA. With the logic of an earlier release the same case ended on code 62 with +1.12 uA of offset and no flag. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release, outside CI |
+| IREF rising over 10 us | READY rises while the reference is still rising, and the trim ends before it is up, two codes from the best code at ss (power-up, above). Hold RSTN low until the reference is up. | powerup bench with `--at iref_rise=10e-6`, extracted layout, ss, not a release run |
+| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, with 19.0 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss, this release, outside CI |
 | READY falls during the search | The search ends within three clocks with DONE and RAIL high and CRST high, and the code is left where it was. | logic bench |
 
 ## Plots

@@ -188,4 +188,35 @@ With the qualifying node charged from the two VBP units, the units gave up their
 
 ## Sample held across TRIM's fall
 
-In every powerup run the sample held across TRIM's fall is far from its settled value at the final code: +12.7 uA at ss, +8.7 uA at tt and +4.6 uA at ff with ReadyClocks 2 (powerup_trim_exit, limit 0.05 uA). Its opening edge is the rising edge at which the last bit ends, TRIM falls and the final code arrives. The next sample is off by 0.82 uA at ss and 0.59 uA at ff, and those after it by 0.03 uA or less. The trim bench shows the same at ss (+12.8 and +0.81 uA, mismatch sample 1), so the power-up is not the cause, and the samples held before the fall never reach IOUT at all. The fix belongs to the trim's exit and is not part of this change, which leaves the row missed.
+The sample held across TRIM's fall, whose opening edge is the rising edge at which the last bit ends, TRIM falls and DONE rises, was far from its cell's settled value at the final code: +9.0 to +11.0 uA in the trim bench at tt with five mismatch samples (the first trim bench that recorded TRIM, extracted core, before this fix), and +12.7 (ss), +8.7 (tt) and +4.6 uA (ff) in the powerup bench. The next sample was off by 0.74 to 0.82 uA, and those after it by 0.03 uA or less. The row trim_after_done then held only the second sample after DONE, so neither was judged.
+
+sith_cmp steered IOUT by switching the gate of its output cascode (xout, w=120 l=0.15) between VSS and the `steer` level, through a small pmos from a 2.5 uA copy. When TRIM fell, that copy recharged xout's gate at about 27 mV/ns and took about 60 ns to reach its level. Meanwhile xout was nearly off, the holding cell had nowhere to put its current, Y fell from 0.61 to 0.19 V and kicked the cell's memory gate by 6 mV, and IOUT overshot. Y then recovered during the last ns of the other cell's track, and the drawn core's coupling from Y and the cell nodes into X put about 0.78 uA into that cell's sample.
+
+xout's gate now stays at `steer` at all times, and a switch between xout's source and Y (xos, w=40 l=0.15) steers the output: off while TRIM is high, on from its own inverter on TRIM, one inverter ahead of the integrator's input switch, so IOUT takes Y before the comparator lets go of it. The core's layout shields X from Y and from the cell nodes (doc/layout.md, shielding of X). With both, the sample held across the fall is +0.004 (ss), +0.007 (tt) and +0.005 uA (ff) from its settled value and the next one -0.001, -0.007 and -0.006 uA (`signoff sim signoff/sith.toml trim --corner ss --samples 0`, and tt and ff, extracted core, nominal models).
+
+## Steering switch in the cascode's drain
+
+The first form of that fix put the switch in xout's drain, between IOUT and xout, so that xout stayed on through the trim with its drain floating on Y. The trim bench's exit samples were as good as above, but in the CI run of that change the comparator's threshold in the trim moved against its dc threshold by -0.016 uA at ff (cmpthreshold bench, limit 0.0156 uA), -0.008 at fs and -0.005 at sf, against -0.001 at ff before (`.ci/run` from a fresh clone, extracted core). A copy of that ff run with the previous sith_cmp read -0.001 uA, and one with the previous sith_bias read -0.016 uA, so the switch's place was the cause: the floating drain, about 100 fF, followed Y through xout at nearly zero current and returned its charge into Y during the integration windows. With the switch between xout's source and Y, Y sees only the off switch during the trim, and the same copy read -0.006 uA, within the bench's 0.005 uA bisection step of the figure before. Y now sits below xout's source by the switch's drop.
+
+The switch in that place lengthened the valid window, because its capacitance sits on Y: at ss the window was 8.96 ns with w=40 and 9.79 ns with w=80, against 8.32 ns with the switch in the drain, and 8.47 ns with w=20 (`signoff sim signoff/sith.toml channel --corner ss --samples 0` on each, extracted core; 8.01 and 7.48 ns at tt for w=40 and w=20). The switch is w=20, which drops 40 mV at 110 uA at ss; the dcsweep bench at ss read a gain of 0.99284 and a residual of 0.089 uA with it, against 0.99325 and 0.085 uA with w=40.
+
+## Solver iterations on the shielded core
+
+In the CI run after the core's shields were drawn, every ff run took about twice as long as the other corners (trim bench 237 s against 103 to 134 s per run), and the whole CI took 215 CPU-minutes, over the 180 allowed. The devices of the extracted core were unchanged and its node count the same; only the capacitances differ. In the first 1.2 us of the ff trim bench, ngspice with the klu solver took 96 thousand Newton iterations for 11 thousand timepoints on the shielded core against 36 thousand on the unshielded one, and the sparse solver took 36 thousand on either (copies of the CI run folders, not committed). The sparse solver also lost the dcsweep bench's operating point at ss. With 1 TOhm from every node to ground (`.options rshunt=1e12` in bench/drive.spice, 2 pA at the supply), klu took 36 thousand iterations on the shielded core at ff and the sparse solver found the dcsweep operating point.
+
+
+## Operating point of the clamp bench
+
+With the ready latch in sith_bias and the drain switch in sith_cmp both in place, the clamp bench's operating point at tt (50 uA in, the logic in reset) no longer converged: dynamic and true gmin stepping and source stepping all failed (`signoff sim signoff/sith.toml clamp --corner tt`). With either change alone it converged through true gmin stepping (a copy of that run folder with one block's previous netlist, not committed). The latch's weak keeper makes held_n bistable until the set path wins, and Newton's steps did not find that path. The fixture's drive now gives ngspice a starting guess of held_n at 0 V, the latch set, as it stands with the reference present and the lines still; the solution itself is not constrained, and a deck started with uic ignores it. The clamp bench then passed at tt.
+
+## READY glitch that the hold-off missed
+
+With the hold-off count at 2 ticks, the logic bench's case of READY rising 6 clocks after the release, low at clock 8 and high again at clock 9, started the search at clock 11, before any decision was due (code 15 at clock 17, logic bench). The count had filled on the two ticks before the low reached the synchronizer's second stage, and the sequencer read the full count on the same edge at which the low cleared it. The hold-off now counts as run out only while the synchronized READY is also high, so the search starts 3 + ReadyClocks clocks after the last rise (clock 14 here). The case of READY lost in the settling count also changed: the wait for a missing reference counts only ticks in which the hold-off has not run out, and READY now completes the short count before its loss reaches it, so the trim ends at clock 132 instead of 130; the bench's expectation now says so.
+
+## Trim bench ended inside the final code's last run
+
+To save CPU time the trim bench was cut to end 73 clocks after the release. The sweep after DONE returns to the final code after its six codes of four clocks, and each code is judged on its last run less its first sample. At 73 clocks that last run of the final code held one or two samples, so after its first was dropped only one cell was left, and in the CI run of that change the measurement stopped on 3 of the 5 mismatch samples at sf ("codes after the trim [36, 37, 39, 40] are not [36, 37, 38, 39, 40]"), which left four locked rows without a value there. The bench ends at 77 clocks again, where that run holds 6 or 7 samples, as in the 25 runs of the CI run before.
+
+## Comparator threshold bisection and its start
+
+The cmpthreshold bench bisects the trim-mode threshold over six decisions from a level set by the held value before the trim. In a copy of the CI run's ss folder with 1 TOhm from every node to ground, the operating point at time zero was another one (at 5 ns Y at 1.13 V and IOUT at -0.16 uA, against 0.74 V and 33.6 uA without the shunt), the level before the trim came out 5 nA different, and the bisection ended 0.017 uA higher: a threshold difference of +0.027 uA against +0.010 uA, beyond the row's 0.0156 uA (with either solver: +0.027 with klu and sparse alike, +0.010 and +0.008 without the shunt). The shunt was therefore not given to that deck. The bench's result can move by more than its 0.005 uA step for a start that moves by nanoamperes, so the comparator's decisions near the threshold depend on more than the level; this is not resolved here.
