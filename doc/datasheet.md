@@ -91,7 +91,7 @@ The ss and ff figures come from the release run, the tt figures from `signoff si
 
 After the power-up the sample opened at DONE's edge and the three after it are within 0.013 uA of their settled values at the final code (project row powerup_trim_exit, release run, ss and ff).
 
-A reference that rises much more slowly than the lines settle is judged only by READY's slope threshold of about 0.1 V/us on VCN. With IREF rising over 10 us at ss (`signoff sim signoff/sith.toml powerup --corner ss --samples 0 --at iref_rise=10e-6`, extracted core, not a release run), READY rose once, at 5.75 us, with IREF still near 5.7 uA, the search started 5.3 clocks after it and 2 clocks after the lines had last moved by 0.25 mV, and the trim ended at 7.36 us, before the reference was up, on code 51, two codes from the best code found by the sweep after DONE, and the bias lines moved by up to 47 mV between the search's start and DONE. A system whose reference can rise that slowly must hold RSTN low until the reference is up, or pulse RSTN once it is, with the input at zero.
+A reference that rises much more slowly than the lines settle is judged only by READY's slope threshold of about 0.1 V/us on VCN. With IREF rising over 10 us at ss (`signoff sim signoff/sith.toml powerup --corner ss --samples 0 --at iref_rise=10e-6` on this release, extracted layout, outside CI), READY rose once, at 5.75 us, with IREF still near 5.7 uA, the search started 5.3 clocks after it and 2 clocks after the lines had last moved by 0.25 mV, and the trim ended at 7.36 us, before the reference was up, on code 51, two codes from the best code found by the sweep after DONE, and the bias lines moved by up to 47 mV between the search's start and DONE. The samples after TRIM fell were 0.16 uA from their settled values, since the reference was still rising under them. A system whose reference can rise that slowly must hold RSTN low until the reference is up, or pulse RSTN once it is, with the input at zero.
 
 ## Electrical characteristics
 
