@@ -587,9 +587,10 @@ def powerup(table):
     """Trim from an unpowered channel, supply and reference ramped from zero.
 
     Logic levels are read against half the supply as it stands, with the 5 mV
-    band of the logic's bridge. Every sample at the final code whose held
-    window ends after TRIM falls is taken against its own cell's error on the
-    final code's last run in the sweep after DONE.
+    band of the logic's bridge. The exit samples are taken as the trim bench
+    takes them (trim_exit): every sample at the final code whose end-of-hold
+    window lies after TRIM's fall, the one held across it first, against its
+    own cell's error on the final code's last run in the sweep after DONE.
     """
     release = constant(table, "release")
     time = table["time"]
