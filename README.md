@@ -170,7 +170,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 24 min 6 s of wall time and 168.6 CPU-minutes (9999 s user, 118 s system), against the budget of 3 CPU-hours. Two earlier CI runs of this release's work failed and are not the release run: one took 215 CPU-minutes, the other 178.7 (doc/failures.md, solver iterations on the shielded core, and trim bench ended inside the final code's last run). CI was not run on a 2-core machine; at about 169 CPU-minutes two cores would need about 85 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 24 min 6 s of wall time and 168.6 CPU-minutes (9999 s user, 118 s system), against the budget of 3 CPU-hours. Two earlier CI runs of this release's work failed and are not the release run: one took 215 CPU-minutes, the other 178.7 (doc/failures.md, solver iterations on the shielded core, and trim bench ended inside the final code's last run). A later CI run of the same circuits, after changes to comments and documents only, took 25 min 15 s and 177.5 CPU-minutes (10529 s user, 123 s system), so the CPU time varies by several minutes from run to run and the margin to the budget is small. CI was not run on a 2-core machine; at about 178 CPU-minutes two cores would need about 89 minutes of wall time, within the 120 minutes that CI may take.
 
 The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set (channel, trim, model, dcsweep, dacsteps, loop, comparator, logic and flow) took about 141 CPU-minutes, and the project's rows and faults about 22. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI no longer runs the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core, which made the first CI run of this release take 215 CPU-minutes (doc/failures.md, solver iterations on the shielded core).
 
