@@ -511,6 +511,48 @@ def dacsteps(table):
     }
 
 
+def dacdrive(table):
+    """The dac with each code pin driven by the flow's output cell, against the same dac driven ideally.
+
+    The table holds one row per step of the code, 0 to 63 and back, read 2 ns
+    before the step ends. pin_off_rail_max is the largest distance of a code pin
+    from the rail that its bit asks for, in percent of the supply, over every pin
+    and step; difference_max is the largest difference of the sunk currents of
+    the two dacs at any step; the ranges run from code 0 to code 63, each the
+    mean of its two steps.
+    """
+    code = table["code"]
+    expected = np.concatenate([np.arange(64), np.arange(63, -1, -1)])
+    if code.size != expected.size or np.any(code != expected):
+        raise MeasureError("the dacdrive table must hold codes 0 to 63 and back, in order")
+    supply = table["supply_level"]
+    if np.any(supply <= 0):
+        raise MeasureError("the dacdrive table has no supply level")
+    off = np.zeros((6, code.size))
+    for bit in range(6):
+        wanted = (code.astype(int) >> bit) & 1
+        share = table[f"d{bit}"] / supply
+        off[bit] = np.abs(share - wanted)
+    worst_bit, worst_step = np.unravel_index(np.argmax(off), off.shape)
+
+    def span(current):
+        return abs(np.mean(current[code == 63]) - np.mean(current[code == 0]))
+
+    ideal_range = span(table["ideal"])
+    if ideal_range < 1e-6:
+        raise MeasureError("the ideally driven dac does not move with the code")
+    difference = np.abs(table["cell"] - table["ideal"])
+    return {
+        "pin_off_rail_max": float(off[worst_bit, worst_step]) * 100,
+        "pin_off_rail_bit": int(worst_bit),
+        "pin_off_rail_code": int(code[worst_step]),
+        "difference_max": float(np.max(difference)) * 1e6,
+        "difference_code": int(code[int(np.argmax(difference))]),
+        "range_cell": span(table["cell"]) * 1e6,
+        "range_ideal": ideal_range * 1e6,
+    }
+
+
 def altstep(table):
     """Error of each sample held while the other cell tracks a full-scale step, from settled.
 
@@ -672,6 +714,7 @@ def powerup(table):
 RECORD = ["time", "ga", "gb", "ya", "yb", "iout", "stimulus", "iin", "iref"]
 BENCHES = {
     "altstep": (altstep, RECORD + ["high_start", "alternate_start"]),
+    "dacdrive": (dacdrive, ["code", "supply_level", "cell", "ideal"] + [f"d{bit}" for bit in range(6)]),
     "dacsteps": (dacsteps, ["current", "y"]),
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
     "cmpthreshold": (cmpthreshold, RECORD + ["static_threshold", "samples_start", "decisions_high"]),
@@ -699,7 +742,7 @@ def main(argv=None):
         path = os.path.join(folder, f"{args.bench}.txt")
     function, needed = BENCHES[args.bench]
     try:
-        scale = "code" if args.bench == "dacsteps" else "time"
+        scale = {"dacsteps": "code", "dacdrive": "step"}.get(args.bench, "time")
         figures = function(read_table(path, needed, scale))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -189,6 +189,56 @@ def test_dacsteps_garbled_file_fails(tmp_path):
         measure.read_table(str(path), ["current", "y"], "code")
 
 
+def drive_table(stuck_bit=None, stuck_level=0.3, lsb=0.12e-6):
+    """A dacdrive table with every pin at its rail, or one pin stuck at stuck_level of the supply whose dac then ignores it."""
+    codes = np.concatenate([np.arange(64), np.arange(63, -1, -1)]).astype(float)
+    table = {"step": np.arange(128, dtype=float), "code": codes, "supply_level": np.full(128, 1.8)}
+    seen = codes.astype(int)
+    for bit in range(6):
+        level = (seen >> bit) & 1
+        if bit == stuck_bit:
+            level = np.full(128, stuck_level)
+            seen = seen & ~(1 << bit)
+        table[f"d{bit}"] = 1.8 * level
+    table["ideal"] = -4.8e-6 + lsb * codes
+    table["cell"] = -4.8e-6 + lsb * seen
+    return table
+
+
+def test_dacdrive_rail_to_rail_pins_match_the_ideal_drive():
+    figures = measure.dacdrive(drive_table())
+    assert figures["pin_off_rail_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["difference_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["range_cell"] == pytest.approx(figures["range_ideal"], abs=1e-9)
+    assert figures["range_ideal"] == pytest.approx(0.12 * 63, abs=1e-6)
+
+
+@pytest.mark.parametrize("bit", [0, 5])
+def test_dacdrive_stuck_pin_reads_its_distance_and_the_lost_weight(bit):
+    figures = measure.dacdrive(drive_table(stuck_bit=bit, stuck_level=0.2))
+    assert figures["pin_off_rail_max"] == pytest.approx(80.0, abs=1e-6)
+    assert figures["pin_off_rail_bit"] == bit
+    assert figures["difference_max"] == pytest.approx(0.12 * 2 ** bit, abs=1e-6)
+    assert figures["range_cell"] == pytest.approx(0.12 * (63 - 2 ** bit), abs=1e-6)
+
+
+def test_dacdrive_pin_above_its_rail_counts_as_off():
+    table = drive_table()
+    table["d3"] = table["d3"] + np.where(table["d3"] > 0.9, 0.036, 0.0)
+    assert measure.dacdrive(table)["pin_off_rail_max"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_dacdrive_refuses_a_wrong_sweep_or_a_dead_dac():
+    table = drive_table()
+    table["code"] = np.concatenate([np.arange(64), np.arange(64)]).astype(float)
+    with pytest.raises(measure.MeasureError):
+        measure.dacdrive(table)
+    table = drive_table()
+    table["ideal"] = np.full(128, -4.8e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.dacdrive(table)
+
+
 @pytest.mark.parametrize("case, shift_a, shift_b, worst", [("altstep_worst_a.txt", -0.35, 0.2, -0.35), ("altstep_worst_b.txt", 0.2, -0.5, -0.5)])
 def test_altstep_worst_shift_either_cell(case, shift_a, shift_b, worst):
     figures = run("altstep", case)
