@@ -2,6 +2,7 @@ import os
 import re
 import shlex
 import subprocess
+import sys
 
 import pytest
 
@@ -62,3 +63,11 @@ def test_a_target_without_the_layout_is_caught(tmp_path):
     lines = result.stdout.splitlines()
     assert not any(DRAW in line for line in lines)
     assert any(simulates(line, simulating_scripts()) for line in lines)
+
+
+@pytest.mark.parametrize("block", ["sith_dac", "sith_clk"])
+def test_generated_block_matches_its_generator(block):
+    generated = subprocess.run([sys.executable, os.path.join(ROOT, "tools", f"gen_{block}.py")],
+                               capture_output=True, text=True, check=True).stdout
+    with open(os.path.join(ROOT, "ip", f"{block}.spice")) as handle:
+        assert handle.read() == generated

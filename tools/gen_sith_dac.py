@@ -28,16 +28,30 @@ def main():
             f"* bit {bit}, {2 ** bit} lsb",
             f"xi{bit}n d{bit}_n D{bit} VSS VSS sky130_fd_pr__nfet_01v8 {SMALL_N} $ small load on the logic bridge",
             f"xi{bit}p d{bit}_n D{bit} VDD VDD sky130_fd_pr__pfet_01v8 {SMALL_P}",
-            f"xb{bit}n d{bit} d{bit}_n VSS VSS sky130_fd_pr__nfet_01v8 {SMALL_N}",
-            f"xb{bit}p d{bit} d{bit}_n VDD VDD sky130_fd_pr__pfet_01v8 {SMALL_P}",
-            f"xy{bit} Y d{bit} tail{bit} VSS sky130_fd_pr__nfet_01v8 {STEER} $ to y when set, at most 5 ua",
+            f"xb{bit}n steer{bit} d{bit}_n VSS VSS sky130_fd_pr__nfet_01v8 {SMALL_N} $ second inverter, drives the steering gate, not the pin",
+            f"xb{bit}p steer{bit} d{bit}_n VDD VDD sky130_fd_pr__pfet_01v8 {SMALL_P}",
+            f"xy{bit} Y steer{bit} tail{bit} VSS sky130_fd_pr__nfet_01v8 {STEER} $ to y when set, at most 5 ua",
             f"xd{bit} VDD d{bit}_n tail{bit} VSS sky130_fd_pr__nfet_01v8 {STEER} $ to the supply when clear",
         ]
         for unit in range(2 ** bit):
             reason = " $ unit sink, iref/64 at vbd" if unit == 0 else ""
             lines.append(f"xu{bit}_{unit} tail{bit} VBD VSS VSS sky130_fd_pr__nfet_01v8 {UNIT}{reason}")
     lines.append(".ends")
+    check_names(lines)
     print("\n".join(lines))
+
+
+def check_names(lines):
+    """SPICE ignores case, so an inner node spelt like a port in other case is that port."""
+    ports = lines[1].split()[2:]
+    inner = set()
+    for line in lines[2:]:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            inner.update(word for word in words[1:5] if word not in ports)
+    clashes = sorted(node for node in inner if node.lower() in {port.lower() for port in ports})
+    if clashes:
+        raise SystemExit(f"gen_sith_dac: inner nodes {', '.join(clashes)} are ports once case is ignored")
 
 
 if __name__ == "__main__":
