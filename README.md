@@ -97,6 +97,7 @@ On a machine with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys, Ope
     make sim BENCH=loop CORNER=ss   # any bench at one corner
     make sim BENCH=iref_late CORNER=ss   # the reference arriving 1 us after the reset release
     make sim BENCH=powerup CORNER=ss     # power-up from zero supply and reference, then the trim
+    make sim BENCH=dacdrive CORNER=ss    # sith_dac driven by the logic's output cells against an ideal drive
     make model              # the model bench at one corner: fit, the model's trim and records, the transistor channel
     make model-records      # doc/model_records.md: long records on the model at every corner, outside CI
     make logic              # the self-checking bench and reset test of sith_trim
@@ -161,6 +162,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 - The dcsweep bench steps the input from 0 to 100 uA in 21 levels of four clocks each, at code 32, and takes the samples opened in the last two periods of each level, with the stimulus at each opening edge; residual_peak is the largest distance from a straight-line fit, and gain its slope.
 - The trim bench holds code 32 for six clocks with RSTN low (offset_pretrim), runs the search, and from DONE steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv). Each code is judged on its last run of samples less the first; the best code is the one with the smallest offset, and code_error is its distance from the final code. shortest_bit is the shortest bit of the search in clocks, from CRST. exit_across is the sample opened at the edge where TRIM falls (and DONE rises), exit_first the one after it, and exit_worst the largest in magnitude of those and the later samples at the final code until the sweep moves the code (exit_samples, four), each less its own cell's error on the final code's last run. The trim bench records TRIM, and a record in which TRIM does not fall exactly once is an error.
 - The dacsteps bench drives one sith_dac with its own sith_bias, Y held by a source at the level of a sith_cmp's integrator input in reset, and steps the code from 0 to 63 in one run, each code an operating point, so every code sees the same mismatch draw. step_max is the largest change of the output current between adjacent codes.
+- The dacdrive bench drives each code pin of one sith_dac from the output cell that the flow places on code[5:0] (sky130_fd_sc_hd__clkdlybuf4s15_1, whose input an ideal source drives), and a second sith_dac, with the same bias and Y level as in dacsteps, from ideal sources through 2 kOhm as bench/drive.spice does. One transient steps the code from 0 to 63 and back, 50 ns a step, and each step is read 2 ns before its end. pin_off_rail_max is the largest distance of a pin from the rail that its bit asks for, in percent of the supply, and difference_max the largest difference of the two blocks' currents at any step. The two blocks are equal only with nominal models, so the bench has no mismatch samples.
 - The cmpthreshold bench runs the channel at code 32 with TRIM and CRST from sources at sith_trim's bit timing and bisects the input over six bits of one transient, starting 0.16 uA from the expected threshold, each level set from the decision before it. It then holds the last level with TRIM low and takes the held value less the zero scale as the threshold in trim mode, against the dc threshold of a second sith_cmp found as the model's fit finds it. The model bench's fit runs this deck at each corner for the model's comparator, and the row cmp_dynamic_threshold reads that run (model.cmp_dynamic), so CI runs the deck once per corner; `make sim BENCH=cmpthreshold` runs it alone.
 - The altstep bench holds code 32 with the logic in reset, runs the input at 0 and at 100 uA for six clocks each, then alternates it every clock, so each cell holds while the other tracks a full-scale step. shift_worst is the largest change of a held error against the same cell's settled error at the same input.
 - The powerup bench ramps VDD and IREF from zero over 1 us with every node at 0 V (uic), with the clock and the logic levels following the supply, and releases RSTN at 1.5 us. It prints how often READY rises, read against half the supply as it stands, the clocks from READY until the bias lines settle within 0.25 mV (as iref_late), the search's margin over that settling, the code against the best code of the sweep after DONE (as trim), and the exit figures of the trim bench, taken the same way.
