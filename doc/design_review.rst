@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic. M1 to M6 and L1 to L3 come from a review of the real-number model, its fit and the trim logic's bench and flow, worked through them with Icarus runs of the model and the logic, the stored block runs of the fit and two ngspice runs of the gate-capacitance deck. D1 to D8 come from a review of the following release, run on the extracted core at tt, ff and sf; each was shown by a run except the gate-to-gate coupling in D5, which was computed from the extraction. E1 and E3 to E6 come from a review of the next release, read as at a design review with probe runs of the trim bench and of a power-up deck on the extracted core (tt and ss) and runs of the channel bench at five corners; E2 and E7 belong to a later change and are not rows here yet.
+The plan was reviewed before design work began, and the cases below were worked through it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it in this release. Figures quoted come from the runs named in the last column, on the schematic unless the extracted core is named. Findings R1 to R12 come from the review of the plan. S1 and S2 come from a second reading of the plan and the specification. C1 to C8 come from a review of the first release, in which each finding was shown by a run on the schematic. M1 to M6 and L1 to L3 come from a review of the real-number model, its fit and the trim logic's bench and flow, worked through them with Icarus runs of the model and the logic, the stored block runs of the fit and two ngspice runs of the gate-capacitance deck. D1 to D8 come from a review of the following release, run on the extracted core at tt, ff and sf; each was shown by a run except the gate-to-gate coupling in D5, which was computed from the extraction. E1 and E3 to E6 come from a review of the next release, read as at a design review with probe runs of the trim bench and of a power-up deck on the extracted core (tt and ss) and runs of the channel bench at five corners; E2 and E7 belong to a later change and are not rows here yet. F1 comes from runs of sith_dac and of the channel with the code pins driven by the output cell of the routed logic.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was reviewed before design work began, and the cases below were worked 
      - minor
      - R1 gives the w=4 switch and the margin of the release run; D2 and D7 give the figures that E1 and E3 changed.
      - this table
+   * - F1
+     - sith_dac's second inverter drove each code pin itself, a latch that the logic's output cells could not overpower.
+     - serious
+     - That inverter drives its own node (doc/failures.md).
+     - rows dac_drive_pins and dac_drive_current, every corner

@@ -220,3 +220,7 @@ To save CPU time the trim bench was cut to end 73 clocks after the release. The 
 ## Comparator threshold bisection and its start
 
 The cmpthreshold bench bisects the trim-mode threshold over six decisions from a level set by the held value before the trim. In a copy of the CI run's ss folder with 1 TOhm from every node to ground, the operating point at time zero was another one (at 5 ns Y at 1.13 V and IOUT at -0.16 uA, against 0.74 V and 33.6 uA without the shunt), the level before the trim came out 5 nA different, and the bisection ended 0.017 uA higher: a threshold difference of +0.027 uA against +0.010 uA, beyond the row's 0.0156 uA (with either solver: +0.027 with klu and sparse alike, +0.010 and +0.008 without the shunt). The shunt was therefore not given to that deck. The bench's result can move by more than its 0.005 uA step for a start that moves by nanoamperes, so the comparator's decisions near the threshold depend on more than the level; this is not resolved here.
+
+## DAC code pins latched against the logic's output cells
+
+Each bit of sith_dac took its code pin through two inverters, the second meant to drive the gate of the steering switch to Y. The generator named that second inverter's output d<n>, and SPICE names ignore case, so it was the port D<n>: the two inverters formed a latch on every code pin. The benches drove D5 to D0 from ideal sources through 2 kOhm, which overpower the latch, so no row saw it. In the dacdrive bench, with each pin driven by the output cell that the flow places on code[5:0] (sky130_fd_sc_hd__clkdlybuf4s15_1), the pins stopped 72.3 (fs) to 89.2 (ss) % of the supply from their rail and the block's current did not move over the codes, against a range of 6.31 (ss) to 9.01 (ff) uA driven ideally (`signoff sim signoff/sith.toml dacdrive --corner tt,ss,ff,sf,fs`, schematic). The second inverter now drives a node of its own, steer<n>, and the generator refuses an inner node that is a port once case is ignored. In the same bench every pin is then within 2.2e-5 % of its rail and the two blocks' currents agree within 1e-7 uA at every step. The channel bench at tt with those cells on the code pins in place of the 2 kOhm drive (a copy of bench/drive.spice, extracted core, not committed) gave a held error of 0.555 uA rms and 0.252 mW, as with the ideal drive.
