@@ -25,6 +25,8 @@ def simulating_scripts():
     for folder in ("tools", "sith"):
         for name in os.listdir(os.path.join(ROOT, folder)):
             path = os.path.join(ROOT, folder, name)
+            if not os.path.isfile(path):
+                continue  # __pycache__, where Python writes bytecode
             with open(path, errors="replace") as handle:
                 source = handle.read()
             if re.search(r"""["']signoff["'],\s*["'](sim|run)["']|^\s*signoff (sim|run) """, source, re.MULTILINE) \
