@@ -180,7 +180,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - D3
      - tt, ff and sf: the comparator's decision turned at a held offset 0.06 to 0.08 uA away from its dc threshold, so most trims ended one code low. WIN's falling edge injected onto SUM, the latch's precharge kicked out and SUM as each window opened, and the weighting of the two cells was reported as 3:2.
      - serious
-     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. In the release of that fix the threshold in trim mode was within -0.001 to +0.013 uA of the dc threshold over the corners, and 18 of the 25 trims ended on the best code and 7 one code from it, against 7 and 18 in the release before. In this release's release run it is within -0.006 to +0.010 uA, and 16 trims end on the best code and 9 one code from it; the bisection's result can move by more than its step for a start that moves by nanoamperes (doc/failures.md, comparator threshold bisection and its start).
+     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. In the release of that fix the threshold in trim mode was within -0.001 to +0.013 uA of the dc threshold over the corners, and 18 of the 25 trims ended on the best code and 7 one code from it, against 7 and 18 in the release before. In this release's release run it is within -0.006 to +0.009 uA, and 15 trims end on the best code and 10 one code from it; the bisection's result can move by more than its step for a start that moves by nanoamperes (doc/failures.md, comparator threshold bisection and its start).
      - row cmp_dynamic_threshold (within 0.1 LSB, 0.0156 uA) at every corner; rows trim_code_error and dc_offset
    * - D4
      - ff: about 72 % of the gate switch's channel charge landed on the memory gate while the half-size dummy took back 50 %, and the opening step of -1.14 mV at 0 uA and -0.77 mV at 100 uA gave a gain of -1.38 %, the main term of the held error at ff and sf.
@@ -210,7 +210,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - E1
      - Every corner, the two outputs around the end of the trim: the sample opened at the edge where TRIM falls and DONE rises was +4.5 (ff) to +12.5 uA (ss) from its cell's settled value at the final code, and the next +0.60 to +0.81 uA. sith_cmp steered IOUT by switching its output cascode's gate (w=120) from a 2.5 uA level, which took about 60 ns to recharge it, so Y collapsed under the holding cell; the core's coupling from Y and the cell nodes into X then put about 0.78 uA into the next sample.
      - serious
-     - The cascode's gate stays at its level, and a switch between its source and Y (w=20 l=0.15), on its own inverter on TRIM, steers the output, closing one inverter ahead of the integrator's input switch opening. A first form with the switch in the cascode's drain moved the comparator's threshold in the trim by -0.016 uA at ff and was replaced (doc/failures.md, steering switch in the cascode's drain). The core's layout puts VSS shields between X, Y and the cell nodes: X to Y fell from 9.51 to 1.67 fF, X to each cell node from 7.88 to 6.37 fF and Y to each node from 6.14 to 4.07 fF (doc/layout.md, shielding of X). DONE still rises at the end of the search. The project row trim_after_done now holds the sample opened at DONE's edge and every later one at the final code within 0.05 uA: +0.003 to +0.008 uA for the first and -0.013 to +0.008 uA for the worst of four in the release run; the release run's held error is 0.493 to 0.595 uA rms (0.483 to 0.585 in the release before) and its valid window 7.1 to 8.5 ns (6.7 to 8.6 ns); a w=40 or w=80 switch lengthened the window at ss to 9.0 and 9.8 ns (doc/failures.md, steering switch in the cascode's drain). The datasheet states that IOUT is valid from the valid window after the edge at which DONE rises (doc/failures.md, sample held across TRIM's fall).
+     - The cascode's gate stays at its level, and a switch between its source and Y (w=20 l=0.15), on its own inverter on TRIM, steers the output, closing one inverter ahead of the integrator's input switch opening. A first form with the switch in the cascode's drain moved the comparator's threshold in the trim by -0.016 uA at ff and was replaced (doc/failures.md, steering switch in the cascode's drain). The core's layout puts VSS shields between X, Y and the cell nodes: X to Y fell from 9.51 to 1.67 fF, X to each cell node from 7.88 to 6.37 fF and Y to each node from 6.14 to 4.07 fF (doc/layout.md, shielding of X). DONE still rises at the end of the search. The project row trim_after_done now holds the sample opened at DONE's edge and every later one at the final code within 0.05 uA: +0.003 to +0.010 uA for the first and -0.014 to +0.008 uA for the worst of four in the release run; the release run's held error is 0.493 to 0.595 uA rms (0.483 to 0.585 in the release before) and its valid window 7.1 to 8.5 ns (6.7 to 8.6 ns); a w=40 or w=80 switch lengthened the window at ss to 9.0 and 9.8 ns (doc/failures.md, steering switch in the cascode's drain). The datasheet states that IOUT is valid from the valid window after the edge at which DONE rises (doc/failures.md, sample held across TRIM's fall).
      - rows trim_after_done (every corner, 5 mismatch samples) and powerup_trim_exit (ss and ff); channel rows
    * - E3
      - READY rose once IREF was about 5.6 to 7.6 uA, long before the bias lines settled, and the 20-tick count after it was already too short: at ss with VDD and IREF ramped from zero, READY rose at 0.83 V of supply, fell and rose again, and the search started up to 1.4 clocks before the lines were within 0.25 mV. A comparison of two copies taken from the IREF line cannot see that line's own charge-up.

@@ -27,14 +27,14 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 | held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.493 (fs), 0.504 (ss), 0.555 (tt), 0.571 (sf), 0.595 (ff) uA | five corners | met |
 | held_error_tt | at most 1.5 uA rms | 0.555 uA | tt | met |
 | held_error_mismatch | at most 1.5 uA rms | 0.494 to 0.561 uA | tt, 8 samples | met |
-| held_error_mismatch_corners | at most 1.5 uA rms | 0.542 to 0.554 uA (ss), 0.551 to 0.620 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.542 to 0.554 uA (ss), 0.585 to 0.620 uA (ff) | ss and ff, 3 samples each | met |
 | held_error_tt_stretch | at most 0.5 uA rms | 0.555 uA | tt | missed (stretch) |
 | held_error_50mhz | at most 2 uA rms | 0.562 (fs) to 0.679 (ff) uA | five corners | met (stretch) |
 | dc_residual | at most 0.5 uA peak | 0.075 (tt) to 0.089 (ss) uA | five corners | met |
 | dc_offset, after trim | -0.5 to 0.5 uA | -0.149 to +0.058 uA | five corners, 5 samples each | met |
 | dc_offset_pretrim | reported | -2.25 to +0.22 uA | five corners, 5 samples each | reported |
 | trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 in 16 runs, 1 in 9 | five corners, 5 samples each | met |
+| trim_code_error | at most 1 LSB | 0 in 15 runs, 1 in 10 | five corners, 5 samples each | met |
 | dac_step | at most 0.2 uA | 0.102 (ss) to 0.174 (ff) uA | five corners, 5 samples each, schematic | met |
 | power | at most 2 mW | 0.252 mW | tt | met |
 | loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 47.6 (ss, 100 uA) to 66.8 deg | five corners | met |
@@ -46,12 +46,14 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
 | setup and hold slack, slow corner, 5 % derate | at least 0 | 1.075 and 0.208 ns | 50 MHz | met |
 | setup and hold slack, fast corner, 5 % derate | at least 0 | 3.148 and 0.210 ns | 50 MHz | met |
-| trim_after_done (project), the sample opened at DONE's edge and every later one at the final code | within 0.05 uA of settled | -0.013 to +0.008 uA (the first: +0.003 to +0.008 uA) | five corners, 5 samples each | met |
+| trim_after_done (project), the sample opened at DONE's edge and every later one at the final code | within 0.05 uA of settled | -0.014 to +0.008 uA (the first: +0.003 to +0.010 uA) | five corners, 5 samples each | met |
 | powerup_search_margin (project) | at least 4 clocks | 10 (ss), 6 (ff) | ss and ff | met |
 | powerup_ready_once (project) | exactly 1 | 1 and 1 | ss and ff | met |
 | powerup_code_error (project) | at most 1 LSB | 1 (ss), 0 (ff) | ss and ff | met |
 | powerup_trim_exit (project) | within 0.05 uA of settled | +0.004 (ss), -0.013 (ff) uA | ss and ff | met |
-| cmp_dynamic_threshold (project), trim mode against dc | within 0.0156 uA (0.1 LSB) | -0.006 (ff) to +0.010 (ss) uA | five corners | met |
+| cmp_dynamic_threshold (project), trim mode against dc | within 0.0156 uA (0.1 LSB) | -0.006 (ff) to +0.009 (ss) uA | five corners | met |
+| dac_drive_pins (project), each code pin of sith_dac driven by the logic's output cell, code 0 to 63 and back | within 10 % of the supply from its rail | 2.2e-5 % at most (ff) | five corners, schematic | met |
+| dac_drive_current (project), the same block's current against an ideal drive, every step | within 0.0156 uA (0.1 LSB) | 1e-7 uA at most (ss) | five corners, schematic | met |
 | altstep_shift (project), held sample while the other cell moves full scale | within 0.4 uA | +0.093 to +0.326 (ff) uA | five corners | met |
 | model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.172 (ss) uA | five corners | met |
 | model_pretrim_agreement (project) | at most 0.3 uA | 0.000 (ss) to 0.020 (ff) uA | five corners | met |
@@ -63,7 +65,7 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 | X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.083, 0.120, 0.284 ns at least (ff) | five corners | met |
 | core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 47.6 (ss, 100 uA) to 66.8 deg | five corners | met |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.59 % (fs) to -0.72 % (ss), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.39 and -0.37 uA at tt and -0.41 and -0.36 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 7.1 (ff) to 8.5 (ss) ns with nominal models and up to 8.6 ns with mismatch. IOUT is valid from the valid window after the rising CLK edge at which DONE rises: the sample opened at that edge and every later one at the final code are within 0.05 uA of their settled values (+0.003 to +0.008 uA for that first sample and -0.013 to +0.008 uA for the worst of the four, over the 25 trim runs of the release run). An earlier README said that the first samples after DONE carried no extra error; then the first was off by 4.5 to 12.7 uA and the second by about 0.8 uA, until sith_cmp's output steering was changed (doc/failures.md, sample held across TRIM's fall).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.59 % (fs) to -0.72 % (ss), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.39 and -0.37 uA at tt and -0.41 and -0.36 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 7.1 (ff) to 8.5 (ss) ns with nominal models and up to 8.6 ns with mismatch. IOUT is valid from the valid window after the rising CLK edge at which DONE rises: the sample opened at that edge and every later one at the final code are within 0.05 uA of their settled values (+0.003 to +0.010 uA for that first sample and -0.014 to +0.008 uA for the worst of the four, over the 25 trim runs of the release run). An earlier README said that the first samples after DONE carried no extra error; then the first was off by 4.5 to 12.7 uA and the second by about 0.8 uA, until sith_cmp's output steering was changed (doc/failures.md, sample held across TRIM's fall).
 
 Every row of the specification is met, and the run ends in SIGNOFF PASS. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on the release before this one and not rerun on this one: no row missed and no run failed at the ten crossings).
 
@@ -84,7 +86,7 @@ Four planted faults, each a patch that signoff applies to a copy and whose first
 
 - tests/faults/clk_gate_close_tap.patch closes cell A's gate switch from the wrong delay tap of sith_clk. The clock bench's clk_nov_close_min row catches it at every corner.
 - tests/faults/layout_dummy_off_gate.patch connects the nfet dummies' source and drain to the cell node instead of the memory gate in tools/draw_sith_core.py. LVS catches it.
-- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (1.84 uA rms against the limit of 0.4 at tt in the release run's fault check, 0.180 without the fault).
+- tests/faults/cell_dummy_in_phase.patch drives the nfet dummy of each gate switch from PG, in phase with the switch, in the schematic and the drawing alike, so LVS still matches. The model's fit picks up the larger injected step and the project row model_injection catches it (1.82 uA rms against the limit of 0.4 at tt in the release run's fault check, 0.177 without the fault).
 - tests/faults/trim_rail_register.patch takes RAIL in sith_trim from the code register, which still holds the last trial, instead of the decided code. The logic bench's RAIL checks fail (12 failed checks in the release run's fault check).
 
 ## Use
@@ -172,28 +174,29 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 24 min 6 s of wall time and 168.6 CPU-minutes (9999 s user, 118 s system), against the budget of 3 CPU-hours. Two earlier CI runs of this release's work failed and are not the release run: one took 215 CPU-minutes, the other 178.7 (doc/failures.md, solver iterations on the shielded core, and trim bench ended inside the final code's last run). A later CI run of the same circuits, after changes to comments and documents only, took 25 min 15 s and 177.5 CPU-minutes (10529 s user, 123 s system), so the CPU time varies by several minutes from run to run and the margin to the budget is small. CI was not run on a 2-core machine; at about 178 CPU-minutes two cores would need about 89 minutes of wall time, within the 120 minutes that CI may take.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 40 min 15 s of wall time and 281.7 CPU-minutes (16717 s user, 183 s system). That is over the budget of 3 CPU-hours. The same decks of the release before took about as long on this machine on the same day: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds against 8.0 and 9.0 for this release's, where the ledger of that release gives 5 s per run, and its channel deck at tt took 158 and 204 s against 174 and 197 s for this release's (runs in pairs on an otherwise idle machine), where that ledger gives 144 s under CI's load. The channel deck at tt takes 139135 Newton iterations on the release before and 139292 on this one, so the circuits ask the solver for the same work and the rise is this machine's speed on the day; the short benches (clk, loop, comparator, coreloop) took the same time as in that ledger, and the benches with the extracted core, and dacsteps, 1.4 to 2.2 times as long. On a 2-core machine of this speed CI would need about 141 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine. The release before took 168.6 and 177.5 CPU-minutes in its two CI runs, on the machine of that session.
 
-The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set (channel, trim, model, dcsweep, dacsteps, loop, comparator, logic and flow) took about 141 CPU-minutes, and the project's rows and faults about 22. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI no longer runs the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core, which made the first CI run of this release take 215 CPU-minutes (doc/failures.md, solver iterations on the shielded core).
+The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set's ngspice runs (channel, trim, model, dcsweep, dacsteps, loop, comparator) took about 237 CPU-minutes, and the project's rows and faults about 34. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI does not run the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after, in an earlier release), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core (doc/failures.md, solver iterations on the shielded core).
 
 | Bench | Runs | CPU per run (s) | CPU (min) | Rows |
 |---|---|---|---|---|
-| channel | 24 | 144 | 57.7 | locked |
-| trim | 25 | 105 | 43.7 | locked, and trim_after_done |
-| model (block decks with the cmpthreshold deck, channel and model runs) | 30 | 49 | 24.7 | locked, and cmp_dynamic_threshold and three other project rows |
-| dcsweep | 5 | 115 | 9.6 | locked |
-| powerup | 2 | 166 | 5.5 | project |
-| clk, and the clock fault | 10 | 30 | 4.9 | project |
-| modelfit, and the injection fault | 10 | 28 | 4.7 | project |
-| clamp | 5 | 45 | 3.8 | project |
-| altstep | 5 | 32 | 2.7 | project |
-| dacsteps | 25 | 5 | 2.1 | locked |
+| channel | 24 | 244 | 97.7 | locked |
+| trim | 25 | 174 | 72.5 | locked, and trim_after_done |
+| model (block decks with the cmpthreshold deck, channel and model runs) | 30 | 96 | 47.9 | locked, and cmp_dynamic_threshold and three other project rows |
+| dcsweep | 5 | 180 | 15.0 | locked |
+| powerup | 2 | 247 | 8.2 | project |
+| clamp | 5 | 84 | 7.0 | project |
+| modelfit, and the injection fault | 10 | 40 | 6.7 | project |
+| altstep | 5 | 70 | 5.8 | project |
+| clk, and the clock fault | 10 | 29 | 4.8 | project |
+| dacsteps | 25 | 7 | 2.9 | locked |
+| dacdrive | 5 | 16 | 1.3 | project |
 | coreloop (signoff/sith_core.toml) | 5 | 5 | 0.4 | project |
-| loop | 5 | 4 | 0.3 | locked |
+| loop | 5 | 4 | 0.4 | locked |
+| pytest's cosimulation runs | 1 | 10 | 0.2 | tests |
 | comparator | 5 | 1 | 0.1 | locked |
-| pytest's cosimulation runs | 1 | 6 | 0.1 | tests |
-| everything but ngspice (logic, flow, extraction, LVS, DRC, pytest, measurements) | | | 8.3 | locked and project |
-| total | | | 168.6 | |
+| everything but ngspice (logic, flow, extraction, LVS, DRC, pytest, measurements) | | | 10.8 | locked and project |
+| total | | | 281.7 | |
 
 ## Python
 

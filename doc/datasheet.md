@@ -71,9 +71,9 @@ RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks
 
 The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below).
 
-In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.149 to +0.058 uA, from -2.25 to +0.22 uA before it. The final code was the best code in 16 of the 25 runs and one code from it in 9, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.011 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
+In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.149 to +0.058 uA, from -2.25 to +0.22 uA before it. The final code was the best code in 15 of the 25 runs and one code from it in 10, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.010 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
 
-IOUT is valid from the valid window after the rising CLK edge at which DONE rises. TRIM falls at that edge, and the sample opened there is the first one that IOUT carries: sith_cmp hands Y back to the output before it lets go of it, so this sample and every later one at the final code are within 0.05 uA of their cell's settled value (project row trim_after_done). In the release run the sample opened at DONE's edge was +0.003 to +0.008 uA from its settled value and the worst of it and the next three -0.013 to +0.008 uA, over the 25 runs. The samples opened before that edge are never on IOUT.
+IOUT is valid from the valid window after the rising CLK edge at which DONE rises. TRIM falls at that edge, and the sample opened there is the first one that IOUT carries: sith_cmp hands Y back to the output before it lets go of it, so this sample and every later one at the final code are within 0.05 uA of their cell's settled value (project row trim_after_done). In the release run the sample opened at DONE's edge was +0.003 to +0.010 uA from its settled value and the worst of it and the next three -0.014 to +0.008 uA, over the 25 runs. The samples opened before that edge are never on IOUT.
 
 ### Power-up
 
@@ -104,35 +104,38 @@ Release run on this release (`.ci/run` from a fresh clone, running `signoff run 
 | Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.562 | - | 0.679 | uA | extracted layout |
 | Held error, peak | 25 MHz, 500 kHz sine | 0.641 | 0.745 | 0.78 | uA | extracted layout |
 | Valid output window | opening edge to within 0.25 uA of the held value | 7.09 | 7.48 | 8.47 | ns | extracted layout |
-| Valid output window, mismatch | as above, with mismatch | 7.08 | - | 8.6 | ns | extracted layout |
+| Valid output window, mismatch | as above, with mismatch | 7.09 | - | 8.6 | ns | extracted layout |
 | Supply power | sampling the sine | 0.216 | 0.252 | 0.305 | mW | extracted layout |
-| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0752 | 0.0752 | 0.0894 | uA | extracted layout |
+| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0753 | 0.0753 | 0.0894 | uA | extracted layout |
 | Gain | 0 to 100 uA, code 32 | 0.993 | 0.994 | 0.994 |  | extracted layout |
 | Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.149 | - | 0.058 | uA | extracted layout |
 | Offset before trim | zero input, code 32 | -2.25 | - | 0.219 | uA | extracted layout |
 | Trim time | reset release to DONE | 46 | - | 47 | clocks | extracted layout |
 | Trim code error | final code against the best code | 0 | - | 1 | LSB | extracted layout |
-| Sample held across TRIM's fall | opening edge at DONE's rise, held error less its cell's settled error at the final code | 0.00282 | - | 0.0085 | uA | extracted layout |
-| Samples after TRIM falls, worst | that sample and the next three at the final code, as above | -0.0134 | - | 0.00806 | uA | extracted layout |
+| Sample held across TRIM's fall | opening edge at DONE's rise, held error less its cell's settled error at the final code | 0.0033 | - | 0.00959 | uA | extracted layout |
+| Samples after TRIM falls, worst | that sample and the next three at the final code, as above | -0.0145 | - | 0.00802 | uA | extracted layout |
 | Search margin after power-up | supply and IREF ramped from zero over 1 us, bias lines within 0.25 mV to the first CRST fall, ss and ff | 6 | - | 10 | clocks | extracted layout |
-| Samples after TRIM falls, after power-up | as for the trim, ss and ff | -0.0126 | - | 0.0039 | uA | extracted layout |
-| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.0063 | -0.00326 | 0.0103 | uA | extracted layout |
+| Samples after TRIM falls, after power-up | as for the trim, ss and ff | -0.0126 | - | 0.00372 | uA | extracted layout |
+| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.0063 | -0.00326 | 0.00924 | uA | extracted layout |
 | DAC step, largest | any of the 63 transitions, 5 samples per corner | 0.102 | - | 0.174 | uA | schematic |
+| DAC range, driven by the logic's output cells | code 0 to 63, each pin driven by sky130_fd_sc_hd__clkdlybuf4s15_1 | 6.31 | 7.48 | 9 | uA | schematic |
+| DAC code pin, distance from its rail | as above, code 0 to 63 and back, of the supply | 4.44e-07 | 4.44e-07 | 2.2e-05 | % | schematic |
+| DAC current, output cells against ideal drive | largest difference at any step of that sweep | 1e-09 | 1e-09 | 1e-07 | uA | schematic |
 | Held sample while the other cell moves full scale | input alternating 0 and 100 uA, code 32, against settled | 0.0934 | 0.173 | 0.326 | uA | extracted layout |
 | Loop phase margin, cell A | 0, 50 and 100 uA | 47.6 | - | 66.8 | deg | extracted layout |
 | Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 15.3 | - | 138 | MHz | extracted layout |
 | Comparator phase margin | transimpedance stage, reset open | 103 | 103 | 106 | deg | schematic |
-| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.000627 | -0.000627 | 0.0134 | uA | extracted layout |
-| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0203 | -0.013 | -0.008 | uA | extracted layout |
+| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.000624 | -0.000624 | 0.0134 | uA | extracted layout |
+| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0204 | -0.0131 | -0.00802 | uA | extracted layout |
 | Non-overlap at the opening edge | shortest swap | 0.565 | 0.73 | 1.09 | ns | schematic |
 | Non-overlap at the closing edge | shortest swap | 0.624 | 0.781 | 1.14 | ns | schematic |
 | Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.53 | 0.544 | 0.641 | uA | model |
-| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0148 | 0.0148 | 0.092 | uA | model, extracted layout |
+| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0148 | 0.0148 | 0.0922 | uA | model, extracted layout |
 | Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0305 | 0.0305 | 0.172 | uA | model, extracted layout |
-| Model against transistors, before trim | held value at zero input and code 32 | 0.000131 | 0.00586 | 0.0202 | uA | model, extracted layout |
+| Model against transistors, before trim | held value at zero input and code 32 | 7.91e-05 | 0.00593 | 0.0202 | uA | model, extracted layout |
 | Model SNDR | 4096-point spectrum, 83 cycles | 46.5 | 46.5 | 48.6 | dB | model |
 | Model SFDR | 4096-point spectrum, 83 cycles | 48 | 48 | 50.1 | dB | model |
-| Model injected step at 100 uA, cell A | from the fit at each corner | -0.43 | -0.392 | -0.344 | uA | model |
+| Model injected step at 100 uA, cell A | from the fit at each corner | -0.415 | -0.392 | -0.344 | uA | model |
 | Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.177 | 0.177 | 0.177 | uA | model |
 
 A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met. The stretch row of 0.5 uA rms at tt is missed (0.555 uA).
@@ -203,7 +206,7 @@ The bench then runs the model with its own trim over the channel bench's 500 kHz
 | tt | 0.540 | 0.555 | 0.015 | 0.031 | 41 | 41 | -1.116 / -1.122 |
 | ss | 0.596 | 0.504 | 0.092 | 0.172 | 49 | 51 | -1.740 / -1.741 |
 | ff | 0.637 | 0.595 | 0.042 | 0.139 | 32 | 33 | +0.032 / +0.052 |
-| sf | 0.625 | 0.571 | 0.054 | 0.119 | 36 | 37 | -0.579 / -0.569 |
+| sf | 0.625 | 0.571 | 0.054 | 0.119 | 36 | 37 | -0.580 / -0.569 |
 | fs | 0.526 | 0.493 | 0.033 | 0.093 | 46 | 47 | -1.510 / -1.518 |
 
 The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from the release run. At ff, sf and fs the model's trim ends one code below the transistors' and at ss two codes below, 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference; the transistor trim at ss ends on code 51, one from its best code. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold deck, which the fit runs at each corner; the row cmp_dynamic_threshold reads that run.
@@ -260,7 +263,7 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 | Input above 100 uA, up to 150 uA | The channel clips, and the first sample opened one period after the input returns to 50 uA is within 0.021 uA of its settled value (-0.008 to -0.020 uA over the corners). | clamp bench, extracted layout, release run |
 | Input down to -20 uA | A clamp on IIN conducts below the input range. The third sample after the input returns to 50 uA is within 0.014 uA of its settled value; the first two are off by 0.04 to 0.17 uA and 0.04 to 0.10 uA. | clamp bench, extracted layout, release run |
 | CLK stopped | The holding cell keeps its value. At ff, 100 C the held current moved by -0.003, -0.018 and -0.034 uA in 1 us at 0, 50 and 100 uA (0.018 uA is 0.04 % of 50 uA). | `make droop` on the previous release, extracted layout; not rerun on this one |
-| First samples after DONE | The sample opened at the edge where DONE rises and TRIM falls is the first on IOUT, and it and the samples after it at the final code are within 0.014 uA of their settled values in 25 runs (-0.013 to +0.008 uA). In earlier releases the first was off by 4.5 (ff) to 12.7 uA (ss) and the second by about 0.8 uA (doc/failures.md, sample held across TRIM's fall). | trim bench, extracted layout, release run |
+| First samples after DONE | The sample opened at the edge where DONE rises and TRIM falls is the first on IOUT, and it and the samples after it at the final code are within 0.015 uA of their settled values in 25 runs (-0.014 to +0.008 uA). In earlier releases the first was off by 4.5 (ff) to 12.7 uA (ss) and the second by about 0.8 uA (doc/failures.md, sample held across TRIM's fall). | trim bench, extracted layout, release run |
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
