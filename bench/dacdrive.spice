@@ -1,7 +1,8 @@
 sith trim dac, code pins driven by the output cell that the flow places on code[5:0], against the same dac driven ideally
 
-* The routed sith_trim (make flow, 6_final.v) drives code[5:0] through
-* sky130_fd_sc_hd__clkdlybuf4s15_1 output cells. Each pin of xdac is driven by
+* The routed sith_trim drives code[5:0] through sky130_fd_sc_hd__clkdlybuf4s15_1
+* output cells (output5 to output10 in build/flow/results/sky130hd/sith_trim/base/6_final.v
+* of make flow). Each pin of xdac is driven by
 * one such cell, whose input comes from an ideal source with 200 ps edges. xdac_ideal
 * is the same block driven as bench/drive.spice drives the channel, an ideal
 * source through 2 kohm. The code steps from 0 to 63 and back, one step each

@@ -28,7 +28,7 @@ def main():
             f"* bit {bit}, {2 ** bit} lsb",
             f"xi{bit}n d{bit}_n D{bit} VSS VSS sky130_fd_pr__nfet_01v8 {SMALL_N} $ the pin's only load, small for the logic's output cell",
             f"xi{bit}p d{bit}_n D{bit} VDD VDD sky130_fd_pr__pfet_01v8 {SMALL_P}",
-            f"xb{bit}n steer{bit} d{bit}_n VSS VSS sky130_fd_pr__nfet_01v8 {SMALL_N} $ second inverter, drives the gate of the steering switch to y",
+            f"xb{bit}n steer{bit} d{bit}_n VSS VSS sky130_fd_pr__nfet_01v8 {SMALL_N} $ second inverter, minimum size, its only load the gate of the steering switch to y",
             f"xb{bit}p steer{bit} d{bit}_n VDD VDD sky130_fd_pr__pfet_01v8 {SMALL_P}",
             f"xy{bit} Y steer{bit} tail{bit} VSS sky130_fd_pr__nfet_01v8 {STEER} $ to y when set, at most 5 ua",
             f"xd{bit} VDD d{bit}_n tail{bit} VSS sky130_fd_pr__nfet_01v8 {STEER} $ to the supply when clear",

@@ -47,7 +47,7 @@ The distinguishing part is the gate switch. Its nfet does the sampling, because 
 | DONE | out | trim finished (sith_trim) | logic |
 | RAIL | out | the trim ended on code 0 or 63 (sith_trim) | logic |
 
-Between the analog blocks and sith_trim the channel exposes PH (cell phase), CMP (comparator decision), READY (the bias is up), TRIM (steers Y into the comparator), CRST (integrator reset) and D5 to D0 (DAC code). Each logic input enters its block through that block's own inverters. Each of D5 to D0 loads only the gates of one minimum inverter (nfet w=0.5, pfet w=1, l=0.15), so the output cell that the flow places on code[5:0], sky130_fd_sc_hd__clkdlybuf4s15_1, takes each pin to its rail at every corner (dacdrive bench).
+Between the analog blocks and sith_trim the channel exposes PH (cell phase), CMP (comparator decision), READY (the bias is up), TRIM (steers Y into the comparator), CRST (integrator reset) and D5 to D0 (DAC code). Each logic input enters its block through that block's own inverters. Each of D5 to D0 loads only the gates of one minimum inverter (nfet w=0.5, pfet w=1, l=0.15), so the output cell that the flow places on code[5:0], sky130_fd_sc_hd__clkdlybuf4s15_1, takes each pin to its rail at every corner (dacdrive bench, release run).
 
 ## Operation
 
