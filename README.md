@@ -174,7 +174,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 40 min 15 s of wall time and 281.7 CPU-minutes (16717 s user, 183 s system). That is over the budget of 3 CPU-hours. The same decks of the release before took about as long on this machine on the same day: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds against 8.0 and 9.0 for this release's, where the ledger of that release gives 5 s per run, and its channel deck at tt took 158 and 204 s against 174 and 197 s for this release's (runs in pairs on an otherwise idle machine), where that ledger gives 144 s under CI's load. The channel deck at tt takes 139135 Newton iterations on the release before and 139292 on this one, so the circuits ask the solver for the same work and the rise is this machine's speed on the day; the short benches (clk, loop, comparator, coreloop) took the same time as in that ledger, and the benches with the extracted core, and dacsteps, 1.4 to 2.2 times as long. On a 2-core machine of this speed CI would need about 141 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine. The release before took 168.6 and 177.5 CPU-minutes in its two CI runs, on the machine of that session.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 40 min 15 s of wall time and 281.7 CPU-minutes (16717 s user, 183 s system). That is over the budget of 3 CPU-hours. The same decks of the release before took about as long on this machine on the same day: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds against 8.0 and 9.0 for this release's, where the ledger of that release gives 5 s per run, and its channel deck at tt took 158 and 204 s against 174 and 197 s for this release's (runs in pairs on an otherwise idle machine), where that ledger gives 144 s under CI's load. The channel deck at tt takes 139135 Newton iterations on the release before and 139292 on this one, so the circuits ask the solver for the same work and the rise is this machine's speed on the day; the short benches (clk, loop, comparator, coreloop) took the same time as in that ledger, and the benches with the extracted core, and dacsteps, 1.4 to 2.2 times as long. On a 2-core machine of this speed CI would need about 141 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine. A later CI run of this release (at 76b8e67, after changes to comments, the dacdrive bench's as_printed list and documents only) gave the same figures and took 37 min 40 s and 264.7 CPU-minutes (15708 s user, 175 s system). The release before took 168.6 and 177.5 CPU-minutes in its two CI runs, on the machine of that session.
 
 The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set's ngspice runs (channel, trim, model, dcsweep, dacsteps, loop, comparator) took about 237 CPU-minutes, and the project's rows and faults about 34. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI does not run the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after, in an earlier release), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core (doc/failures.md, solver iterations on the shielded core).
 
