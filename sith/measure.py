@@ -6,6 +6,7 @@ Currents in the tables are in A and positive into the pin. Figures print in uA.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -553,6 +554,115 @@ def dacdrive(table):
     }
 
 
+# the kit's 1.8 v devices: 1.95 v between any two terminals, or the supply
+# where that is higher
+DEVICE_RANGE = 1.95
+HOLD = 1e-9
+HOLD_STEP = 10e-12
+MOS = re.compile(r"^sky130_fd_pr__([np])fet_01v8$")
+NOT_MOS = re.compile(r"^sky130_fd_pr__(res_\w+|cap_\w+)$")
+
+
+def mos_devices(path, cell):
+    """(ordinal, name, d, g, s, b) of every MOS of subcircuit cell in path, nodes in lower case.
+
+    The ordinal counts the cell's MOS devices from 1 in netlist order. Resistors
+    and capacitors are passed over; any other element fails."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such netlist")
+    with open(path) as handle:
+        lines = []
+        for line in handle:
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    devices, inside, found = [], False, False
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = fields[1].lower() == cell.lower()
+            found = found or inside
+        elif word == ".ends":
+            inside = False
+        elif not inside:
+            continue
+        elif word.startswith("x"):
+            model = next((field for field in fields[1:] if field.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise MeasureError(f"{path}: no kit device in {line.strip()!r}")
+            if MOS.match(model):
+                nodes = fields[1:fields.index(model)]
+                if len(nodes) != 4:
+                    raise MeasureError(f"{path}: a MOS with {len(nodes)} nodes in {line.strip()!r}")
+                devices.append((len(devices) + 1, fields[0], *[node.lower() for node in nodes]))
+            elif not NOT_MOS.match(model):
+                raise MeasureError(f"{path}: device {model} is neither a MOS nor passed over")
+        else:
+            raise MeasureError(f"{path}: unread line {line.strip()!r} in {cell}")
+    if not found or not devices:
+        raise MeasureError(f"{path}: no subcircuit {cell} with MOS devices")
+    return devices
+
+
+def sliding_min(value, width):
+    """Minimum of every run of width consecutive values (van Herk and Gil-Werman)."""
+    count = value.size - width + 1
+    if count < 1:
+        raise MeasureError("the table is shorter than one hold")
+    padded = np.concatenate([value, np.full((-value.size) % width, np.inf)]).reshape(-1, width)
+    prefix = np.minimum.accumulate(padded, axis=1).ravel()
+    suffix = np.minimum.accumulate(padded[:, ::-1], axis=1)[:, ::-1].ravel()
+    return np.minimum(suffix[:count], prefix[width - 1:width - 1 + count])
+
+
+def held_level(time, value):
+    """Highest level that value stays at or above for HOLD without a break, read on a HOLD_STEP grid."""
+    grid = np.arange(time[0], time[-1], HOLD_STEP)
+    return float(np.max(sliding_min(np.interp(grid, time, value), int(round(HOLD / HOLD_STEP)) + 1)))
+
+
+def cmpstress(table, netlist):
+    """Voltages across sith_cmp's MOS devices, each taken as the level held for 1 ns.
+
+    netlist is the one that the run simulated (signoff's cells.spice). The
+    table holds each node of sith_cmp as cmp_<node>, in lower case. For every
+    MOS the magnitudes of its gate-source, gate-drain, gate-bulk and
+    drain-source voltages are read as the highest level held for HOLD without a
+    break, so that the kicks of switching edges drop out. cmp_level is the
+    largest of these over the devices, cmp_level_device the ordinal of that
+    device among sith_cmp's MOS in netlist order, cmp_range the devices' range
+    at the largest supply level, and cmp_over_rail how far a node of sith_cmp
+    stays beyond a rail for the same time (negative when none leaves them).
+    """
+    devices = mos_devices(netlist, "sith_cmp")
+    nodes = sorted({node for device in devices for node in device[2:]})
+    missing = [node for node in nodes if f"cmp_{node}" not in table]
+    if missing:
+        raise MeasureError(f"no column for sith_cmp nodes {', '.join(missing)}")
+    time = table["time"]
+    voltage = {node: table[f"cmp_{node}"] for node in nodes}
+    supply, ground = voltage["vdd"], voltage["vss"]
+    worst, worst_device = -np.inf, 0
+    for number, _, drain, gate, source, bulk in devices:
+        for high, low in ((gate, source), (gate, drain), (gate, bulk), (drain, source)):
+            level = held_level(time, np.abs(voltage[high] - voltage[low]))
+            if level > worst:
+                worst, worst_device = level, number
+    over = max(max(held_level(time, voltage[node] - supply), held_level(time, ground - voltage[node]))
+               for node in nodes if node not in ("vdd", "vss"))
+    return {
+        "cmp_level": worst,
+        "cmp_level_device": worst_device,
+        "cmp_range": max(DEVICE_RANGE, float(np.max(supply))),
+        "cmp_over_rail": over,
+    }
+
+
 def altstep(table):
     """Error of each sample held while the other cell tracks a full-scale step, from settled.
 
@@ -717,6 +827,7 @@ BENCHES = {
     "dacdrive": (dacdrive, ["code", "supply_level", "cell", "ideal"] + [f"d{bit}" for bit in range(6)]),
     "dacsteps": (dacsteps, ["current", "y"]),
     "channel": (channel, RECORD + ["start", "stop", "done", "vdd"]),
+    "cmpstress": (cmpstress, ["cmp_vdd", "cmp_vss"]),
     "cmpthreshold": (cmpthreshold, RECORD + ["static_threshold", "samples_start", "decisions_high"]),
     "clamp": (clamp, RECORD + ["before_low", "low_start", "before_high", "high_start", "out_length"]),
     "dcsweep": (dcsweep, RECORD + ["start", "step", "levels"]),
@@ -743,7 +854,12 @@ def main(argv=None):
     function, needed = BENCHES[args.bench]
     try:
         scale = {"dacsteps": "code", "dacdrive": "step"}.get(args.bench, "time")
-        figures = function(read_table(path, needed, scale))
+        table = read_table(path, needed, scale)
+        if args.bench == "cmpstress":
+            # the netlist that the run simulated, beside its table
+            figures = function(table, os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice"))
+        else:
+            figures = function(table)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

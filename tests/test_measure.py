@@ -506,3 +506,103 @@ def test_powerup_rail_leaves_out_the_sweep():
     figures = measure.powerup(table)
     assert figures["rail"] == 1
     assert "code_error" not in figures and "exit_worst" not in figures and "search_margin" not in figures
+
+
+# another cell ahead of it, as in signoff's cells.spice, which the measurement passes over
+OTHER_CELL = """.subckt other VDD VSS A
+xo A A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+xd A VSS sky130_fd_pr__diode_pw2nd_05v5 area=1
+.ends
+"""
+
+STRESS_NETLIST = """.subckt pair VDD VSS G D
+xn D G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp D G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ a comment
+xr D VDD VSS sky130_fd_pr__res_high_po w=0.35 l=10
+.ends
+"""
+
+
+def stress_table(gate):
+    time = np.arange(0, 20e-9, 5e-12)
+    return {"time": time, "cmp_vdd": np.full(time.size, 1.8), "cmp_vss": np.zeros(time.size),
+            "cmp_g": gate(time), "cmp_d": np.full(time.size, 0.9)}
+
+
+def pulse(time, start, length, height, base=0.9):
+    return np.where((time >= start) & (time < start + length), height, base)
+
+
+def stress(tmp_path, table, text=STRESS_NETLIST):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(OTHER_CELL + text.replace("pair", "sith_cmp"))
+    return measure.cmpstress(table, str(netlist))
+
+
+def test_cmpstress_edge_kick_shorter_than_the_hold_drops_out(tmp_path):
+    figures = stress(tmp_path, stress_table(lambda t: pulse(t, 5e-9, 0.5e-9, 3.0)))
+    # the pmos gate to its vdd bulk, 0.9 v, and the gate to drain at 0.9 v is 0
+    assert figures["cmp_level"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["cmp_over_rail"] < 0
+
+
+def test_cmpstress_level_held_longer_than_the_hold_counts(tmp_path):
+    figures = stress(tmp_path, stress_table(lambda t: pulse(t, 5e-9, 1.5e-9, 2.5)))
+    # nmos gate to source and bulk at vss
+    assert figures["cmp_level"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["cmp_level_device"] == 1
+    assert figures["cmp_over_rail"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["cmp_range"] == pytest.approx(1.95)
+
+
+def test_cmpstress_pmos_gate_below_vss_counts_against_its_bulk(tmp_path):
+    figures = stress(tmp_path, stress_table(lambda t: pulse(t, 5e-9, 2e-9, -0.4)))
+    assert figures["cmp_level"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["cmp_level_device"] == 2
+    assert figures["cmp_over_rail"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_cmpstress_missing_node_fails(tmp_path):
+    table = stress_table(lambda t: pulse(t, 5e-9, 1e-9, 1.0))
+    del table["cmp_d"]
+    with pytest.raises(measure.MeasureError, match="no column for sith_cmp nodes d"):
+        stress(tmp_path, table)
+
+
+def test_cmpstress_unknown_device_fails(tmp_path):
+    text = STRESS_NETLIST.replace("sky130_fd_pr__res_high_po", "sky130_fd_pr__diode_pw2nd_05v5")
+    with pytest.raises(measure.MeasureError, match="neither a MOS nor passed over"):
+        stress(tmp_path, stress_table(lambda t: pulse(t, 5e-9, 1e-9, 1.0)), text)
+
+
+def test_cmpstress_reads_every_mos_of_sith_cmp():
+    path = os.path.join(ROOT, "ip", "sith_cmp.spice")
+    devices = measure.mos_devices(path, "sith_cmp")
+    with open(path) as handle:
+        lines = [line for line in handle if "_01v8 " in line and line.startswith("x")]
+    assert len(devices) == len(lines)
+    assert all(len(device) == 6 for device in devices)
+    assert [device[0] for device in devices] == list(range(1, len(devices) + 1))
+
+
+def test_cmpstress_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(OTHER_CELL)
+    with pytest.raises(measure.MeasureError, match="no subcircuit sith_cmp"):
+        measure.cmpstress(stress_table(lambda t: pulse(t, 5e-9, 1e-9, 1.0)), str(netlist))
+
+
+def test_cmpstress_reads_the_netlist_beside_its_table(tmp_path):
+    table = stress_table(lambda t: pulse(t, 5e-9, 1.5e-9, 2.5))
+    names = ["time"] + [name for name in table if name != "time"]
+    np.savetxt(tmp_path / "cmpstress.txt", np.column_stack([table[name] for name in names]),
+               header=" ".join(names), comments="")
+    (tmp_path / "cells.spice").write_text(STRESS_NETLIST.replace("pair", "sith_cmp"))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "cmpstress",
+                             str(tmp_path / "cmpstress.txt")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "cmp_level = 2.5" in result.stdout
+    (tmp_path / "cells.spice").unlink()
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "cmpstress",
+                             str(tmp_path / "cmpstress.txt")], capture_output=True, text=True)
+    assert result.returncode == 1 and "no such netlist" in result.stderr
