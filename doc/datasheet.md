@@ -73,6 +73,8 @@ The input must be at zero during the trim, and IOUT carries no signal while TRIM
 
 In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.149 to +0.058 uA, from -2.25 to +0.22 uA before it. The final code was the best code in 15 of the 25 runs and one code from it in 10, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.010 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
 
+The trim takes out the offset at the supply and temperature at which it runs. After the supply or the temperature has moved, pulse RSTN with the input at zero to trim again.
+
 IOUT is valid from the valid window after the rising CLK edge at which DONE rises. TRIM falls at that edge, and the sample opened there is the first one that IOUT carries: sith_cmp hands Y back to the output before it lets go of it, so this sample and every later one at the final code are within 0.05 uA of their cell's settled value (project row trim_after_done). In the release run the sample opened at DONE's edge was +0.003 to +0.010 uA from its settled value and the worst of it and the next three -0.014 to +0.008 uA, over the 25 runs. The samples opened before that edge are never on IOUT.
 
 ### Power-up
