@@ -32,7 +32,7 @@ option numdgt=9
 save v(xdut.ga) v(xdut.gb) v(xdut.ya) v(xdut.yb) i(vsense_iout) i(vsense_stimulus) i(vsense_iin) i(vsense_iref) v(done) v(vdd) i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 * sith_cmp's nodes, for the voltages across its devices (measure.py cmpstress)
 save v(clk) v(cmp) v(crst) v(iout) v(iref) v(trim) v(xdut.sum) v(xdut.vbd) v(xdut.vbp) v(xdut.vcn) v(xdut.win) v(xdut.y)
-save v(xdut.xcmp.trim_n) v(xdut.xcmp.iout_on) v(xdut.xcmp.trim_on) v(xdut.xcmp.reset_n) v(xdut.xcmp.reset) v(xdut.xcmp.window_n) v(xdut.xcmp.window) v(xdut.xcmp.clock_n) v(xdut.xcmp.clock) v(xdut.xcmp.steer) v(xdut.xcmp.out_src) v(xdut.xcmp.input) v(xdut.xcmp.steer_base) v(xdut.xcmp.keep) v(xdut.xcmp.ref_drain) v(xdut.xcmp.ref_gate) v(xdut.xcmp.half) v(xdut.xcmp.ref_top) v(xdut.xcmp.input_top) v(xdut.xcmp.dump) v(xdut.xcmp.out) v(xdut.xcmp.trip) v(xdut.xcmp.pre_a) v(xdut.xcmp.pre_b) v(xdut.xcmp.tail) v(xdut.xcmp.side_a) v(xdut.xcmp.side_b) v(xdut.xcmp.lat_a) v(xdut.xcmp.lat_b) v(xdut.xcmp.s1) v(xdut.xcmp.mid1) v(xdut.xcmp.s2) v(xdut.xcmp.mid2) v(xdut.xcmp.cmp_n)
+save v(xdut.xcmp.trim_n) v(xdut.xcmp.iout_on) v(xdut.xcmp.trim_on) v(xdut.xcmp.reset_n) v(xdut.xcmp.reset) v(xdut.xcmp.window_n) v(xdut.xcmp.window) v(xdut.xcmp.clock_n) v(xdut.xcmp.clock) v(xdut.xcmp.steer) v(xdut.xcmp.out_src) v(xdut.xcmp.input) v(xdut.xcmp.steer_base) v(xdut.xcmp.keep) v(xdut.xcmp.ref_drain) v(xdut.xcmp.ref_gate) v(xdut.xcmp.half) v(xdut.xcmp.ref_top) v(xdut.xcmp.input_top) v(xdut.xcmp.dump) v(xdut.xcmp.out) v(xdut.xcmp.trip) v(xdut.xcmp.pre_a) v(xdut.xcmp.pre_b) v(xdut.xcmp.tail) v(xdut.xcmp.side_a) v(xdut.xcmp.side_b) v(xdut.xcmp.lat_a) v(xdut.xcmp.lat_b) v(xdut.xcmp.s1) v(xdut.xcmp.s2) v(xdut.xcmp.cmp_n)
 tran 50p $&tend 0 500p
 let ga = v(xdut.ga)
 let gb = v(xdut.gb)
@@ -92,11 +92,9 @@ let cmp_side_b = v(xdut.xcmp.side_b)
 let cmp_lat_a = v(xdut.xcmp.lat_a)
 let cmp_lat_b = v(xdut.xcmp.lat_b)
 let cmp_s1 = v(xdut.xcmp.s1)
-let cmp_mid1 = v(xdut.xcmp.mid1)
 let cmp_s2 = v(xdut.xcmp.s2)
-let cmp_mid2 = v(xdut.xcmp.mid2)
 let cmp_cmp_n = v(xdut.xcmp.cmp_n)
-wrdata cmpstress.txt cmp_vdd cmp_y cmp_iout cmp_trim cmp_win cmp_crst cmp_clk cmp_cmp cmp_vbn cmp_vbp cmp_vbd cmp_vcn cmp_sum cmp_amp cmp_vss cmp_trim_n cmp_iout_on cmp_trim_on cmp_reset_n cmp_reset cmp_window_n cmp_window cmp_clock_n cmp_clock cmp_steer cmp_out_src cmp_input cmp_steer_base cmp_keep cmp_ref_drain cmp_ref_gate cmp_half cmp_ref_top cmp_input_top cmp_dump cmp_out cmp_trip cmp_pre_a cmp_pre_b cmp_tail cmp_side_a cmp_side_b cmp_lat_a cmp_lat_b cmp_s1 cmp_mid1 cmp_s2 cmp_mid2 cmp_cmp_n
+wrdata cmpstress.txt cmp_vdd cmp_y cmp_iout cmp_trim cmp_win cmp_crst cmp_clk cmp_cmp cmp_vbn cmp_vbp cmp_vbd cmp_vcn cmp_sum cmp_amp cmp_vss cmp_trim_n cmp_iout_on cmp_trim_on cmp_reset_n cmp_reset cmp_window_n cmp_window cmp_clock_n cmp_clock cmp_steer cmp_out_src cmp_input cmp_steer_base cmp_keep cmp_ref_drain cmp_ref_gate cmp_half cmp_ref_top cmp_input_top cmp_dump cmp_out cmp_trip cmp_pre_a cmp_pre_b cmp_tail cmp_side_a cmp_side_b cmp_lat_a cmp_lat_b cmp_s1 cmp_s2 cmp_cmp_n
 meas tran supply_current avg i(vdd) from=$&tstart to=$&tstop
 let power = -supply_current*supply*1e3
 echo "power = $&power"

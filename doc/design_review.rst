@@ -237,3 +237,8 @@ The plan was reviewed before design work began, and the cases below were worked 
      - serious
      - That inverter drives its own node (doc/failures.md).
      - rows dac_drive_pins and dac_drive_current, every corner
+   * - F2
+     - The latch's precharge carried sith_cmp's preamplifier outputs 1.2 to 1.4 V above VDD every period.
+     - serious
+     - Small latch inputs; capacitance and a floor current on each output (doc/failures.md).
+     - rows cmp_device_voltage and cmp_device_voltage_ff

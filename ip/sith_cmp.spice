@@ -84,15 +84,27 @@ xtp trip VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 p
 * preamplifier
 * The latch sits behind a stage of its own, because its precharge at every
 * window opening kicked out and sum by 35 mv while sum joined the input node.
-xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on out; its load resistor sets its current
-xqb pre_b trip VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 150 kohm; with pmos diode loads the latch inputs sat a pmos vgs below vdd and the latch read one way at every level at ss
+xqa pre_a out VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 3 ua at tt in weak inversion, so the load drops about 0.35 v for it and the gain, that drop over n vt, is about 10
+xqb pre_b trip VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqla pre_a VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ about 122 kohm at tt; with pmos diode loads the latch inputs sat a pmos vgs below vdd and the latch read one way at every level at ss
 xqlb pre_b VDD VSS sky130_fd_pr__res_high_po w=0.35 l=125
+xqfa pre_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of the iref diode's w/l, about 1.2 ua, so pre_a stays about 0.15 v below vdd with xqa off, room for the latch's kick
+xqfb pre_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clocked latch, out above trip reads high
+* The precharge lifts the tail towards the sides' level, and each input nfet's
+* gate charge carries its preamplifier output up with its channel. The inputs
+* are small and each preamplifier output has about 20 ff of its own, so the
+* lift is a few percent of the tail's, and the floor current keeps it under
+* vdd. With w=4 l=0.5 inputs, no capacitor and no floor the outputs rose 1.2
+* to 1.4 v above vdd at every precharge.
+xcpa pre_a VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 ff
+xcpb pre_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcsa side_a VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 ff, so an input turning off or on beside its floating side moves that side by less than 0.01 v; without it a side stayed 0.03 v below vss for 1 ns at ff and 50 mhz
+xcsb side_b VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xlt tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla side_a pre_b tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long enough for a few mv of offset
-xlb side_b pre_a tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla side_a pre_b tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 ff of gate; its offset and the cross-coupled pairs' stay well inside the preamplifier's 0.35 v of range; at w=2 the rise of its gate, with its input off, lifted its floating side 0.04 v above vdd for 1 ns at ss
+xlb side_b pre_a tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna lat_a lat_b side_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb lat_b lat_a side_b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa lat_a lat_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,14 +115,16 @@ xpra side_a clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xprb side_b clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * set-reset latch holds the decision while the clock is low
-xs1n s1 lat_a mid1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1m mid1 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1a s1 lat_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two cross-coupled inverters, each set high by a pmos when its latch side
+* falls. Its nmos has no series device, because the node between two series
+* nmos floated and was left up to 0.23 v below vss for nanoseconds by the
+* channel charge of the lower one turning off.
+xs1a s1 lat_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets s1 against the weak nmos below
 xs1b s1 s2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n s2 lat_b mid2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2m mid2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1m s1 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about a third of the set pmos's current at tt, so the set wins
 xs2a s2 lat_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2b s2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2m s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffer
 xo1n cmp_n s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,6 +36,8 @@ ROWS = [
     ("Loop phase margin, cell A", "loop", "pm_a", "deg", "nominal", "0, 50 and 100 uA", "extracted layout"),
     ("Loop unity-gain frequency, cell A", "loop", "ugf_a", "MHz", "nominal", "0, 50 and 100 uA", "extracted layout"),
     ("Comparator phase margin", "comparator", "pm", "deg", "nominal", "transimpedance stage, reset open", "schematic"),
+    ("Comparator device voltage", "channel", "cmp_level", "V", "nominal", "largest terminal-to-terminal voltage of any sith_cmp MOS held for 1 ns, through the trim and the sine after it", "schematic comparator, extracted core"),
+    ("Comparator node beyond a rail", "channel", "cmp_over_rail", "V", "nominal", "as above, any node of sith_cmp beyond VDD or VSS, held for 1 ns", "schematic comparator, extracted core"),
     ("Recovery from -20 uA", "clamp", "after_low_3", "uA", "nominal", "third sample after the input returns to 50 uA", "extracted layout"),
     ("Recovery from 150 uA", "clamp", "after_high_1", "uA", "nominal", "first sample after the input returns to 50 uA", "extracted layout"),
     ("Non-overlap at the opening edge", "clk", "t_nov_open_min", "ns", "nominal", "shortest swap", "schematic"),

@@ -144,6 +144,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 - Every register of sith_trim that counts clocks, the reset synchronizer and TRIM included, advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice, and doubled clock edge at the reset release).
 - The comparator's pmos pair that copies IREF plus half an LSB into the integrator's input is cascoded at VBP, so both drains sit at one level (doc/failures.md, trim code error, attempt 7).
 - The comparator's latch sits behind a preamplifier, its window and reset switches carry dummies, and its integrator input and replicas are 16 um2, so its threshold in trim mode is within 0.013 uA of its dc threshold (doc/failures.md, comparator threshold in the trim and under mismatch).
+- The comparator's latch inputs are small (w=1 l=0.15), each preamplifier output carries about 20 fF and a floor current of about 1.2 uA below its 122 kOhm load, and each side of the latch carries about 9 fF, so the latch's precharge lifts the preamplifier outputs by a few percent of the tail's rise and no node of sith_cmp stays beyond a rail. Its set-reset latch has no series nfets (doc/failures.md, preamplifier outputs lifted above VDD by the latch's precharge).
 - The keep-alive copy of IREF in sith_cmp is steered to the supply during the trim, not cut off in its drain, so TRIM's edges no longer kick the IREF line (doc/failures.md, keep-alive copy switched off in its drain).
 - sith_bias raises READY from a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, because a comparison of copies taken from the bias lines cannot see where the lines are while they come up (doc/failures.md, READY ahead of the bias lines at power-up). sith_trim waits 2 more ticks beside its 8 settling clocks, so a trim from a settled channel takes 46 or 47 clocks in the release run. The count counts as run out only while the synchronized READY is still high (doc/failures.md, READY glitch that the hold-off missed). A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
 
@@ -165,6 +166,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 - The trim bench holds code 32 for six clocks with RSTN low (offset_pretrim), runs the search, and from DONE steps the code through final-2 to final+2 for four clocks each from a bench wrapper (bench/sith_trim_sweep.sv). Each code is judged on its last run of samples less the first; the best code is the one with the smallest offset, and code_error is its distance from the final code. shortest_bit is the shortest bit of the search in clocks, from CRST. exit_across is the sample opened at the edge where TRIM falls (and DONE rises), exit_first the one after it, and exit_worst the largest in magnitude of those and the later samples at the final code until the sweep moves the code (exit_samples, four), each less its own cell's error on the final code's last run. The trim bench records TRIM, and a record in which TRIM does not fall exactly once is an error.
 - The dacsteps bench drives one sith_dac with its own sith_bias, Y held by a source at the level of a sith_cmp's integrator input in reset, and steps the code from 0 to 63 in one run, each code an operating point, so every code sees the same mismatch draw. step_max is the largest change of the output current between adjacent codes.
 - The dacdrive bench drives each code pin of one sith_dac from the output cell that the flow places on code[5:0] (sky130_fd_sc_hd__clkdlybuf4s15_1, whose input an ideal source drives), and a second sith_dac, with the same bias and Y level as in dacsteps, from ideal sources through 2 kOhm as bench/drive.spice does. One transient steps the code from 0 to 63 and back, 50 ns a step, and each step is read 2 ns before its end. pin_off_rail_max is the largest distance of a pin from the rail that its bit asks for, in percent of the supply, and difference_max the largest difference of the two blocks' currents at any step. The two blocks are equal only with nominal models, so the bench has no mismatch samples.
+- The channel bench also writes every node of sith_cmp (cmpstress.txt), and `measure.py cmpstress` reads it against the netlist that the run simulated (cells.spice in the run folder). For each MOS of sith_cmp it takes the magnitudes of the gate-source, gate-drain, gate-bulk and drain-source voltages, each as the highest level held for 1 ns without a break, on a 10 ps grid, so that the kicks of switching edges drop out. cmp_level is the largest over the devices and cmp_level_device that device's place among sith_cmp's MOS in netlist order; cmp_over_rail is how far any node of sith_cmp stays beyond a rail for 1 ns. The figures cover the trim and the 500 kHz sine from 0 to 100 uA after it; the inputs beyond the range in the clamp bench are not read this way.
 - The cmpthreshold bench runs the channel at code 32 with TRIM and CRST from sources at sith_trim's bit timing and bisects the input over six bits of one transient, starting 0.16 uA from the expected threshold, each level set from the decision before it. It then holds the last level with TRIM low and takes the held value less the zero scale as the threshold in trim mode, against the dc threshold of a second sith_cmp found as the model's fit finds it. The model bench's fit runs this deck at each corner for the model's comparator, and the row cmp_dynamic_threshold reads that run (model.cmp_dynamic), so CI runs the deck once per corner; `make sim BENCH=cmpthreshold` runs it alone.
 - The altstep bench holds code 32 with the logic in reset, runs the input at 0 and at 100 uA for six clocks each, then alternates it every clock, so each cell holds while the other tracks a full-scale step. shift_worst is the largest change of a held error against the same cell's settled error at the same input.
 - The powerup bench ramps VDD and IREF from zero over 1 us with every node at 0 V (uic), with the clock and the logic levels following the supply, and releases RSTN at 1.5 us. It prints how often READY rises, read against half the supply as it stands, the clocks from READY until the bias lines settle within 0.25 mV (as iref_late), the search's margin over that settling, the code against the best code of the sweep after DONE (as trim), and the exit figures of the trim bench, taken the same way.

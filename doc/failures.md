@@ -224,3 +224,19 @@ The cmpthreshold bench bisects the trim-mode threshold over six decisions from a
 ## DAC code pins latched against the logic's output cells
 
 Each bit of sith_dac took its code pin through two inverters, the second meant to drive the gate of the steering switch to Y. The generator named that second inverter's output d<n>, and SPICE names ignore case, so it was the port D<n>: the two inverters formed a latch on every code pin. The benches drove D5 to D0 from ideal sources through 2 kOhm, which overpower the latch, so no row saw it. In the dacdrive bench, with each pin driven by the output cell that the flow places on code[5:0] (sky130_fd_sc_hd__clkdlybuf4s15_1), the pins stopped 72.3 (fs) to 89.2 (ss) % of the supply from their rail and the block's current did not move over the codes, against a range of 6.31 (ss) to 9.01 (ff) uA driven ideally (`signoff sim signoff/sith.toml dacdrive --corner tt,ss,ff,sf,fs`, schematic). The second inverter now drives a node of its own, steer<n>, and the generator refuses an inner node that is a port once case is ignored. In the same bench every pin is then within 2.2e-5 % of its rail and the two blocks' currents agree within 1e-7 uA at every step. The channel bench at tt with those cells on the code pins in place of the 2 kOhm drive (a copy of bench/drive.spice, extracted core, not committed) gave a held error of 0.555 uA rms and 0.252 mW, as with the ideal drive.
+
+## Preamplifier outputs lifted above VDD by the latch's precharge
+
+No bench looked at the voltages across devices. With every node of sith_cmp written by the channel bench (nominal models, extracted core, `signoff sim signoff/sith.toml channel`), pre_a and pre_b stayed 0.94 V (tt), 0.81 V (ss) and 1.04 V (ff) above VDD for 1 ns at every clock fall, and xqa held 2.74, 2.43 and 3.02 V from drain to source, in normal use and in the trim alike. When CLK falls, the precharge lifts the latch's sides and, through the inputs, its tail to about 1.7 V. The inputs' gates (w=4 l=0.5, about 17 fF) were most of the capacitance of the preamplifier outputs, which only 122 kOhm poly loads held, so the gates followed their channels up to about 3 V and decayed over several nanoseconds.
+
+Three mends that kept those inputs and kept their channels down failed, each in the same bench:
+
+- A clocked switch between each input and its side, with the inputs' sources on VSS, lost the common tail. The inputs ran in triode, the latch decided as it had the time before, and the trim ended 1.4 uA (tt) and 5.0 uA (ff) off.
+- With the tail back and each input's drain held at VSS by an nfet on the inverted clock, the trims held. But the precharged sides shared their charge with the drains as the clock rose, fell to about 0.3 V within 50 ps and left the latch little of its input. A drain whose input had turned off also floated 0.09 V below VSS at ff for the rest of the high half.
+- A weak nfet that is always on, in place of that clocked one, ended the trim at ff 5.0 uA off.
+
+Shrinking the inputs instead worked with nominal models but not with mismatch. With w=0.5 l=0.15 inputs, 9 fF on each preamplifier output and 42 kOhm loads over w=6 preamplifier nfets, no node stayed more than 0.019 V beyond a rail at tt, ss and ff, but in the trim bench's third mismatch sample the trim ended on code 0 at tt, ff, sf and fs (offset about -5 uA). The preamplifier's output can only rise to VDD, so with out below trip its outputs differ by at most the reference side's drop, then 0.13 V. In that sample's channel bench at tt the latch read the same way with its inputs 0.128 V apart in the direction of that drop as with them 1.6 V apart the other way, so its offset was beyond that range.
+
+The preamplifier nfets are now w=6 over the 122 kOhm loads, so the reference side drops about 0.35 V and the gain is about 10. A floor current of about 1.2 uA (an eighth of the IREF diode's w/l) under each output keeps it about 0.15 V below VDD when its nfet is off, and each output carries a 20 fF MIM capacitor. The latch inputs are w=1 l=0.15 (about 1.3 fF of gate), so the precharge lifts the outputs by a few percent of the tail's rise, which the floor keeps below VDD. At w=2 the rise of an input's gate, with its side floating, lifted that side 0.04 V above VDD for 1 ns at ss; and with w=1 a side left floating at 0 V as its input turned off stayed 0.03 V below VSS for 1 ns at ff at 50 MHz. Each side now carries a 9 fF MIM capacitor, which keeps that below 0.01 V.
+
+The bench also showed the set-reset latch's nand gates leaving the node between their two series nfets up to 0.23 V below VSS for nanoseconds, from the channel charge of the lower nfet turning off. That gave its upper nfet 2.03 V from drain to source at tt. Each side is now an inverter that a pmos sets from its latch side, with no series nfet.
