@@ -95,7 +95,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - C3
      - Every hand-over: no cell drove Y for 1.2 to 1.6 ns, IOUT fell to 3 to 22 uA and settled within 0.25 uA only 12.9 ns after the opening edge at tt.
      - moderate
-     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner. In the release run of this release it is 7.1 (ff) to 8.5 ns (ss) with nominal models and up to 8.6 ns with mismatch on the extracted core, with the steering switch of E1 on Y, so the 10 ns aim is met; the release before read 6.7 to 8.6 ns (8.9 ns with mismatch), the one before it 8.5 to 10.9 ns, and 12.9 ns at tt before the hand-over fix.
+     - The holding cell keeps Y until shortly before the other cell joins X, the bus spacings are shorter, and each cell's cascode gate line carries 0.13 pF. The channel bench prints valid_window at every corner. In the release run of this release it is 7.1 (ff) to 8.5 ns (ss) with nominal models and up to 8.5 ns with mismatch on the extracted core, with the steering switch of E1 on Y, so the 10 ns aim is met; the release before read 6.7 to 8.6 ns (8.9 ns with mismatch), the one before it 8.5 to 10.9 ns, and 12.9 ns at tt before the hand-over fix.
      - channel bench (valid_window); clk rows
    * - C4
      - ss and ff: the held error rows ran nominal models, so the cell-to-cell offset was exercised only at tt.
@@ -180,12 +180,12 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - D3
      - tt, ff and sf: the comparator's decision turned at a held offset 0.06 to 0.08 uA away from its dc threshold, so most trims ended one code low. WIN's falling edge injected onto SUM, the latch's precharge kicked out and SUM as each window opened, and the weighting of the two cells was reported as 3:2.
      - serious
-     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. In the release of that fix the threshold in trim mode was within -0.001 to +0.013 uA of the dc threshold over the corners, and 18 of the 25 trims ended on the best code and 7 one code from it, against 7 and 18 in the release before. In this release's release run it is within -0.006 to +0.009 uA, and 15 trims end on the best code and 10 one code from it; the bisection's result can move by more than its step for a start that moves by nanoamperes (doc/failures.md, comparator threshold bisection and its start).
+     - The latch sits behind a resistor-loaded preamplifier, so its precharge no longer reaches out or SUM. The window and reset switches carry half-size dummies. The integrator runs at 10 uA, and its input device and the dump and trip replicas are 16 um2 each, with pmos loads of the unit's w/l on four times its area: at 4 um2 the mismatch between the dump replica and the integrator's input, about 3 mV, charged the output bus at every window and moved the threshold by up to 0.18 uA in one mismatch sample (doc/failures.md, comparator threshold under mismatch). In the trim bench's waveforms CRST releases about 10 ps before WIN falls, so the reset clock's window is not integrated and each bit integrates four windows, A, B, A, B, with equal weight; the bit timing is unchanged. The cmpthreshold bench brackets the threshold in trim mode to 0.005 uA, and the model's comparator carries the remaining difference from that bench at each corner. In the release of that fix the threshold in trim mode was within -0.001 to +0.013 uA of the dc threshold over the corners, and 18 of the 25 trims ended on the best code and 7 one code from it, against 7 and 18 in the release before. In this release's release run it is within -0.006 to +0.009 uA, and 14 trims end on the best code and 11 one code from it; the bisection's result can move by more than its step for a start that moves by nanoamperes (doc/failures.md, comparator threshold bisection and its start).
      - row cmp_dynamic_threshold (within 0.1 LSB, 0.0156 uA) at every corner; rows trim_code_error and dc_offset
    * - D4
      - ff: about 72 % of the gate switch's channel charge landed on the memory gate while the half-size dummy took back 50 %, and the opening step of -1.14 mV at 0 uA and -0.77 mV at 100 uA gave a gain of -1.38 %, the main term of the held error at ff and sf.
      - serious
-     - The gate switch is halved (nfet and pfet w=4, dummies w=2). The loop margin at ss and 100 uA then fell to 43.9 deg; the cascode (w=50 l=0.35) and the X bus switch (w=20) won it back to 47.5 deg, without touching the switch (doc/failures.md, half-size gate switch). The chargesplit bench measures the split on the extracted core at the opening edge: at tt 53.5 % (0 uA) and 52.2 % (100 uA) of the switch's released charge reaches the memory gate and the dummies take back 50.5 % and 50.4 %, at ff 56.7 % and 54.8 % against 50.4 %. The review's 72 % was taken on another definition, which was not reconciled. The dcsweep gain and the model's injected step at 100 uA are printed at every corner: a gain of 0.9932 to 0.9943 (release run) and a step of -0.335 to -0.405 uA for cell A and -0.296 to -0.424 uA for cell B (model bench on this release; -0.40 and -0.33 uA at ff, against -0.36 and -0.39 uA at tt, where model_injection reads 0.180 uA rms). The held error was 0.483 to 0.585 uA rms over the corners with nominal models and at most 0.665 in the mismatch samples, against 1.029 at ff before; in this release's release run it is 0.493 to 0.595 uA and at most 0.620.
+     - The gate switch is halved (nfet and pfet w=4, dummies w=2). The loop margin at ss and 100 uA then fell to 43.9 deg; the cascode (w=50 l=0.35) and the X bus switch (w=20) won it back to 47.5 deg, without touching the switch (doc/failures.md, half-size gate switch). The chargesplit bench measures the split on the extracted core at the opening edge: at tt 53.5 % (0 uA) and 52.2 % (100 uA) of the switch's released charge reaches the memory gate and the dummies take back 50.5 % and 50.4 %, at ff 56.7 % and 54.8 % against 50.4 %. The review's 72 % was taken on another definition, which was not reconciled. The dcsweep gain and the model's injected step at 100 uA are printed at every corner: a gain of 0.9928 to 0.9941 and a step of -0.342 to -0.414 uA for cell A and -0.326 to -0.430 uA for cell B (this release's release run, the model bench; -0.41 and -0.36 uA at ff, against -0.39 and -0.37 uA at tt, where model_injection reads 0.176 uA rms). The held error was 0.483 to 0.585 uA rms over the corners with nominal models and at most 0.665 in the mismatch samples, against 1.029 at ff before; in this release's release run it is 0.492 to 0.595 uA and at most 0.632.
      - rows held_error, loop_pm_a, loop_pm_b, core_loop_pm, dc_residual, model_injection; chargesplit bench in signoff/sith_core.toml
    * - D5
      - GS and GM were separate pins of sith_core that sith_top joined by name, so the strap from the switch side to the memory gate was neither drawn nor extracted, and LVS matched a core whose memory gate was open. Each GM bar also crossed the other cell's 16 poly ends, which coupled GMA and GMB by 2.62 fF.
@@ -200,7 +200,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - D7
      - A reference that comes up after RSTN rises left the first bits decided on an unbiased comparator, and the search ended inside the range with RAIL low. In the iref_late bench at ss with IREF 1 us late, the previous logic ended on code 62 with an offset of +1.12 uA and no flag.
      - serious
-     - sith_trim starts the search only when READY has been high for a hold-off count and the 8 settling clocks have run. A READY that falls during the search, or that has not held long enough 128 ticks after the release, ends the trim with DONE and RAIL. In this release READY comes from the settling detector of E3 and the count is 2 ticks; the first fix raised READY from a comparison of copies of the bias lines, high from 2.4 to 3.4 uA of IREF, with a count of 20, and E3 showed that READY then rose before the lines had settled. In the iref_late bench at ss on this release (detector of E3, count of 2), with IREF 1 us late READY rises 4.5 clocks after the lines have settled within 0.25 mV, the search starts 5.5 clocks after READY, and the trim ends on code 51, one from the best code, with RAIL low and 133.1 uA of supply current afterwards; with IREF absent it ends after 130 clocks on code 32 with RAIL high (`signoff sim signoff/sith.toml iref_late --corner ss`, and with `--at iref_delay=20e-6`, outside CI). A normal trim takes 46 or 47 clocks.
+     - sith_trim starts the search only when READY has been high for a hold-off count and the 8 settling clocks have run. A READY that falls during the search, or that has not held long enough 128 ticks after the release, ends the trim with DONE and RAIL. In this release READY comes from the settling detector of E3 and the count is 2 ticks; the first fix raised READY from a comparison of copies of the bias lines, high from 2.4 to 3.4 uA of IREF, with a count of 20, and E3 showed that READY then rose before the lines had settled. In the iref_late bench at ss on this release (detector of E3, count of 2), with IREF 1 us late READY rises 4.5 clocks after the lines have settled within 0.25 mV, the search starts 5.5 clocks after READY, and the trim ends on code 50, the best code, with RAIL low and 138.1 uA of supply current afterwards; with IREF absent it ends after 130 clocks on code 32 with RAIL high (`signoff sim signoff/sith.toml iref_late --corner ss`, and with `--at iref_delay=20e-6`, outside CI). A normal trim takes 46 or 47 clocks.
      - logic bench (late READY, READY lost in bits 5, 2 and 0 and in the settling, never ready); iref_late bench at ss (`make sim BENCH=iref_late CORNER=ss`, outside CI); flow rows with the new input; row trim_clocks
    * - D8
      - The datasheet blamed the error after DONE on the output path (it was the bias line), said that each bit integrates over two holds of each cell, and said that the dummies take back most of the charge.
@@ -210,7 +210,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - E1
      - Every corner, the two outputs around the end of the trim: the sample opened at the edge where TRIM falls and DONE rises was +4.5 (ff) to +12.5 uA (ss) from its cell's settled value at the final code, and the next +0.60 to +0.81 uA. sith_cmp steered IOUT by switching its output cascode's gate (w=120) from a 2.5 uA level, which took about 60 ns to recharge it, so Y collapsed under the holding cell; the core's coupling from Y and the cell nodes into X then put about 0.78 uA into the next sample.
      - serious
-     - The cascode's gate stays at its level, and a switch between its source and Y (w=20 l=0.15), on its own inverter on TRIM, steers the output, closing one inverter ahead of the integrator's input switch opening. A first form with the switch in the cascode's drain moved the comparator's threshold in the trim by -0.016 uA at ff and was replaced (doc/failures.md, steering switch in the cascode's drain). The core's layout puts VSS shields between X, Y and the cell nodes: X to Y fell from 9.51 to 1.67 fF, X to each cell node from 7.88 to 6.37 fF and Y to each node from 6.14 to 4.07 fF (doc/layout.md, shielding of X). DONE still rises at the end of the search. The project row trim_after_done now holds the sample opened at DONE's edge and every later one at the final code within 0.05 uA: +0.003 to +0.010 uA for the first and -0.014 to +0.008 uA for the worst of four in the release run; the release run's held error is 0.493 to 0.595 uA rms (0.483 to 0.585 in the release before) and its valid window 7.1 to 8.5 ns (6.7 to 8.6 ns); a w=40 or w=80 switch lengthened the window at ss to 9.0 and 9.8 ns (doc/failures.md, steering switch in the cascode's drain). The datasheet states that IOUT is valid from the valid window after the edge at which DONE rises (doc/failures.md, sample held across TRIM's fall).
+     - The cascode's gate stays at its level, and a switch between its source and Y (w=20 l=0.15), on its own inverter on TRIM, steers the output, closing one inverter ahead of the integrator's input switch opening. A first form with the switch in the cascode's drain moved the comparator's threshold in the trim by -0.016 uA at ff and was replaced (doc/failures.md, steering switch in the cascode's drain). The core's layout puts VSS shields between X, Y and the cell nodes: X to Y fell from 9.51 to 1.67 fF, X to each cell node from 7.88 to 6.37 fF and Y to each node from 6.14 to 4.07 fF (doc/layout.md, shielding of X). DONE still rises at the end of the search. The project row trim_after_done now holds the sample opened at DONE's edge and every later one at the final code within 0.05 uA: +0.003 to +0.010 uA for the first and -0.014 to +0.008 uA for the worst of four in the release run; the held error of this release's release run is 0.492 to 0.595 uA rms and its valid window 7.1 to 8.5 ns (0.483 to 0.585 uA and 6.7 to 8.6 ns in the release of that fix); a w=40 or w=80 switch lengthened the window at ss to 9.0 and 9.8 ns (doc/failures.md, steering switch in the cascode's drain). The datasheet states that IOUT is valid from the valid window after the edge at which DONE rises (doc/failures.md, sample held across TRIM's fall).
      - rows trim_after_done (every corner, 5 mismatch samples) and powerup_trim_exit (ss and ff); channel rows
    * - E3
      - READY rose once IREF was about 5.6 to 7.6 uA, long before the bias lines settled, and the 20-tick count after it was already too short: at ss with VDD and IREF ramped from zero, READY rose at 0.83 V of supply, fell and rose again, and the search started up to 1.4 clocks before the lines were within 0.25 mV. A comparison of two copies taken from the IREF line cannot see that line's own charge-up.
@@ -220,7 +220,7 @@ The plan was reviewed before design work began, and the cases below were worked 
    * - E4
      - No bench started from an unpowered channel, and iref_late ran outside CI.
      - moderate
-     - The powerup bench ramps VDD and IREF from zero over 1 us with uic, with the clock and the logic bridges following the supply (bench/drive.spice, shared with the fixture), releases RSTN at 1.5 us, and runs the trim through. Project rows at ss and ff, nominal: search margin at least 4 clocks, READY rising exactly once, the code within 1 LSB of the best code of the sweep after DONE, and the exit samples within 0.05 uA. In the release run: margin 10 (ss) and 6 (ff) clocks, one rise of READY, code error 1 LSB at ss and 0 at ff, exit samples within 0.013 uA. In the release run's powerup waveforms at ss, CMP sits at a rail at every falling clock edge after 0.58 us (VDD near 0.95 V), well before the release, and at all 35 falling edges of the search, where the logic reads it; no latch starts the search metastable.
+     - The powerup bench ramps VDD and IREF from zero over 1 us with uic, with the clock and the logic bridges following the supply (bench/drive.spice, shared with the fixture), releases RSTN at 1.5 us, and runs the trim through. Project rows at ss and ff, nominal: search margin at least 4 clocks, READY rising exactly once, the code within 1 LSB of the best code of the sweep after DONE, and the exit samples within 0.05 uA. In the release run: margin 10 (ss) and 6 (ff) clocks, one rise of READY, code error 0 at ss and ff, exit samples within 0.012 uA. In the release run's powerup waveforms at ss, CMP sits at a rail at every falling clock edge after 0.58 us (VDD near 0.95 V), well before the release, and at all 35 falling edges of the search, where the logic reads it; no latch starts the search metastable.
      - rows powerup_search_margin, powerup_ready_once, powerup_code_error and powerup_trim_exit (ss and ff)
    * - E5
      - The README said that the first samples after DONE carry no extra error; the first was off by several uA and the second by about 0.8 uA.

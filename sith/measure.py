@@ -648,11 +648,14 @@ def cmpstress(table, netlist):
     voltage = {node: table[f"cmp_{node}"] for node in nodes}
     supply, ground = voltage["vdd"], voltage["vss"]
     worst, worst_device = -np.inf, 0
+    levels = {}
     for number, _, drain, gate, source, bulk in devices:
-        for high, low in ((gate, source), (gate, drain), (gate, bulk), (drain, source)):
-            level = held_level(time, np.abs(voltage[high] - voltage[low]))
-            if level > worst:
-                worst, worst_device = level, number
+        for pair in ((gate, source), (gate, drain), (gate, bulk), (drain, source)):
+            key = tuple(sorted(pair))
+            if key not in levels:
+                levels[key] = held_level(time, np.abs(voltage[key[0]] - voltage[key[1]]))
+            if levels[key] > worst:
+                worst, worst_device = levels[key], number
     over = max(max(held_level(time, voltage[node] - supply), held_level(time, ground - voltage[node]))
                for node in nodes if node not in ("vdd", "vss"))
     return {

@@ -24,23 +24,23 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.493 (fs), 0.504 (ss), 0.555 (tt), 0.571 (sf), 0.595 (ff) uA | five corners | met |
-| held_error_tt | at most 1.5 uA rms | 0.555 uA | tt | met |
-| held_error_mismatch | at most 1.5 uA rms | 0.494 to 0.561 uA | tt, 8 samples | met |
-| held_error_mismatch_corners | at most 1.5 uA rms | 0.542 to 0.554 uA (ss), 0.585 to 0.620 uA (ff) | ss and ff, 3 samples each | met |
-| held_error_tt_stretch | at most 0.5 uA rms | 0.555 uA | tt | missed (stretch) |
-| held_error_50mhz | at most 2 uA rms | 0.562 (fs) to 0.679 (ff) uA | five corners | met (stretch) |
-| dc_residual | at most 0.5 uA peak | 0.075 (tt) to 0.089 (ss) uA | five corners | met |
-| dc_offset, after trim | -0.5 to 0.5 uA | -0.149 to +0.058 uA | five corners, 5 samples each | met |
-| dc_offset_pretrim | reported | -2.25 to +0.22 uA | five corners, 5 samples each | reported |
+| held_error, 25 MHz, after trim | at most 1.5 uA rms | 0.492 (fs), 0.554 (tt), 0.558 (ss), 0.571 (sf), 0.595 (ff) uA | five corners | met |
+| held_error_tt | at most 1.5 uA rms | 0.554 uA | tt | met |
+| held_error_mismatch | at most 1.5 uA rms | 0.499 to 0.561 uA | tt, 8 samples | met |
+| held_error_mismatch_corners | at most 1.5 uA rms | 0.543 to 0.559 uA (ss), 0.590 to 0.632 uA (ff) | ss and ff, 3 samples each | met |
+| held_error_tt_stretch | at most 0.5 uA rms | 0.554 uA | tt | missed (stretch) |
+| held_error_50mhz | at most 2 uA rms | 0.561 (fs) to 0.678 (ff) uA | five corners | met (stretch) |
+| dc_residual | at most 0.5 uA peak | 0.074 (sf) to 0.089 (ss) uA | five corners | met |
+| dc_offset, after trim | -0.5 to 0.5 uA | -0.153 to +0.034 uA | five corners, 5 samples each | met |
+| dc_offset_pretrim | reported | -2.26 to +0.22 uA | five corners, 5 samples each | reported |
 | trim_clocks | at most 64 | 46 to 47 | five corners, 5 samples each | met |
-| trim_code_error | at most 1 LSB | 0 in 15 runs, 1 in 10 | five corners, 5 samples each | met |
-| dac_step | at most 0.2 uA | 0.102 (ss) to 0.174 (ff) uA | five corners, 5 samples each, schematic | met |
-| power | at most 2 mW | 0.252 mW | tt | met |
+| trim_code_error | at most 1 LSB | 0 in 14 runs, 1 in 11 | five corners, 5 samples each | met |
+| dac_step | at most 0.2 uA | 0.106 (ss) to 0.170 (ff) uA | five corners, 5 samples each, schematic | met |
+| power | at most 2 mW | 0.262 mW | tt | met |
 | loop_pm_a, loop_pm_b at 0, 50, 100 uA | at least 45 deg | 47.6 (ss, 100 uA) to 66.8 deg | five corners | met |
-| comparator_pm | at least 45 deg | 103.0 to 105.6 deg | five corners | met |
-| model_agreement | at most 0.3 uA | 0.015 (tt) to 0.092 (ss) uA | five corners | met |
-| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.530 (fs) to 0.641 (ff) uA | five corners, model | met |
+| comparator_pm | at least 45 deg | 105.3 to 107.0 deg | five corners | met |
+| model_agreement | at most 0.3 uA | 0.015 (tt) to 0.054 (sf) uA | five corners | met |
+| model_held_error, 4096-sample record | at most 1.5 uA rms | 0.528 (fs) to 0.640 (ff) uA | five corners, model | met |
 | model_sndr, model_sfdr | reported | 46.5 to 48.6 dB, 48.0 to 50.1 dB | five corners, model | reported |
 | logic_failures, logic_reset_unknowns | 0 | 0 and 0 | Icarus | met |
 | flow_violations | 0 | 0 | OpenROAD, sky130hd | met |
@@ -49,15 +49,17 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 | trim_after_done (project), the sample opened at DONE's edge and every later one at the final code | within 0.05 uA of settled | -0.014 to +0.008 uA (the first: +0.003 to +0.010 uA) | five corners, 5 samples each | met |
 | powerup_search_margin (project) | at least 4 clocks | 10 (ss), 6 (ff) | ss and ff | met |
 | powerup_ready_once (project) | exactly 1 | 1 and 1 | ss and ff | met |
-| powerup_code_error (project) | at most 1 LSB | 1 (ss), 0 (ff) | ss and ff | met |
-| powerup_trim_exit (project) | within 0.05 uA of settled | +0.004 (ss), -0.013 (ff) uA | ss and ff | met |
+| powerup_code_error (project) | at most 1 LSB | 0 (ss), 0 (ff) | ss and ff | met |
+| powerup_trim_exit (project) | within 0.05 uA of settled | +0.004 (ss), -0.012 (ff) uA | ss and ff | met |
 | cmp_dynamic_threshold (project), trim mode against dc | within 0.0156 uA (0.1 LSB) | -0.006 (ff) to +0.009 (ss) uA | five corners | met |
+| cmp_device_voltage (project), largest gate-source, gate-drain, gate-bulk or drain-source voltage of any MOS of sith_cmp, held for 1 ns, trim and normal use | at most 1.97 V (1.95 V and 0.02 V) | 1.622 (ss) to 1.806 (fs) V | tt, ss, sf and fs | met |
+| cmp_device_voltage_ff (project), the same at 1.98 V | at most 2.00 V (the supply and 0.02 V) | 1.980 V | ff | met |
 | dac_drive_pins (project), each code pin of sith_dac driven by the logic's output cell, code 0 to 63 and back | within 10 % of the supply from its rail | 2.2e-5 % at most (ff) | five corners, schematic | met |
 | dac_drive_current (project), the same block's current against an ideal drive, every step | within 0.0156 uA (0.1 LSB) | 1e-7 uA at most (ss) | five corners, schematic | met |
-| altstep_shift (project), held sample while the other cell moves full scale | within 0.4 uA | +0.093 to +0.326 (ff) uA | five corners | met |
-| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.172 (ss) uA | five corners | met |
+| altstep_shift (project), held sample while the other cell moves full scale | within 0.4 uA | +0.093 to +0.324 (ff) uA | five corners | met |
+| model_sample_agreement (project) | at most 0.3 uA rms | 0.031 (tt) to 0.139 (ff) uA | five corners | met |
 | model_pretrim_agreement (project) | at most 0.3 uA | 0.000 (ss) to 0.020 (ff) uA | five corners | met |
-| model_injection (project) | at most 0.4 uA rms | 0.177 uA | tt, model fit | met |
+| model_injection (project) | at most 0.4 uA rms | 0.176 uA | tt, model fit | met |
 | clamp_recovery_low, third sample after -20 uA | within 0.25 uA of settled | -0.001 to +0.013 uA | five corners | met |
 | clamp_recovery_high, first sample after 150 uA | within 0.25 uA of settled | -0.020 to -0.008 uA | five corners | met |
 | clock non-overlap, both ends of the swap | 0.5 to 1.5 ns | 0.565 (ff) to 1.138 (ss) ns | five corners | met |
@@ -65,7 +67,7 @@ doc/datasheet.md is the reference manual: design, pins, operation, the table of 
 | X make-before-break, X-to-Y, Y-to-X, WIN lead | positive | 0.143, 0.083, 0.120, 0.284 ns at least (ff) | five corners | met |
 | core_loop_pm (`signoff run signoff/sith_core.toml`) | at least 45 deg | 47.6 (ss, 100 uA) to 66.8 deg | five corners | met |
 
-The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.59 % (fs) to -0.72 % (ss), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.39 and -0.37 uA at tt and -0.41 and -0.36 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 7.1 (ff) to 8.5 (ss) ns with nominal models and up to 8.6 ns with mismatch. IOUT is valid from the valid window after the rising CLK edge at which DONE rises: the sample opened at that edge and every later one at the final code are within 0.05 uA of their settled values (+0.003 to +0.010 uA for that first sample and -0.014 to +0.008 uA for the worst of the four, over the 25 trim runs of the release run). An earlier README said that the first samples after DONE carried no extra error; then the first was off by 4.5 to 12.7 uA and the second by about 0.8 uA, until sith_cmp's output steering was changed (doc/failures.md, sample held across TRIM's fall).
+The held error is taken against the bench's stimulus (see Measurement). Its main term is a gain error of -0.59 % (fs) to -0.72 % (ss), from the dcsweep bench, which the zero-input trim cannot take out; the model puts the injected step at 100 uA at -0.39 and -0.37 uA at tt and -0.41 and -0.36 uA at ff (cells A and B). The aim of 0.75 uA rms or less at every corner, with nominal models and in the ss and ff mismatch samples, is met, and so is the aim of a valid window of 10 ns or less: 7.1 (ff) to 8.5 (ss) ns with nominal models and up to 8.5 ns with mismatch. IOUT is valid from the valid window after the rising CLK edge at which DONE rises: the sample opened at that edge and every later one at the final code are within 0.05 uA of their settled values (+0.003 to +0.010 uA for that first sample and -0.014 to +0.008 uA for the worst of the four, over the 25 trim runs of the release run). An earlier README said that the first samples after DONE carried no extra error; then the first was off by 4.5 to 12.7 uA and the second by about 0.8 uA, until sith_cmp's output steering was changed (doc/failures.md, sample held across TRIM's fall).
 
 Every row of the specification is met, and the run ends in SIGNOFF PASS. The tool item about signoff's netlist label and the blocks that later work draws are listed in signoff/pending, which CI prints. doc/crossings.md holds each block's shortest bench at the crossings of the ranges that the five corners do not reach (`make crossings`, outside CI, run on the release before this one and not rerun on this one: no row missed and no run failed at the ten crossings).
 
@@ -143,7 +145,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 - The holding cell keeps Y until shortly before the sampled cell joins X, so the output is undriven for 0.38 ns (ff) to 0.86 ns (ss) at each hand-over.
 - Every register of sith_trim that counts clocks, the reset synchronizer and TRIM included, advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice, and doubled clock edge at the reset release).
 - The comparator's pmos pair that copies IREF plus half an LSB into the integrator's input is cascoded at VBP, so both drains sit at one level (doc/failures.md, trim code error, attempt 7).
-- The comparator's latch sits behind a preamplifier, its window and reset switches carry dummies, and its integrator input and replicas are 16 um2, so its threshold in trim mode is within 0.013 uA of its dc threshold (doc/failures.md, comparator threshold in the trim and under mismatch).
+- The comparator's latch sits behind a preamplifier, its window and reset switches carry dummies, and its integrator input and replicas are 16 um2, so its threshold in trim mode is within 0.010 uA of its dc threshold in the release run (doc/failures.md, comparator threshold in the trim and under mismatch).
 - The comparator's latch inputs are small (w=1 l=0.15), each preamplifier output carries about 20 fF and a floor current of about 1.2 uA below its 122 kOhm load, and each side of the latch carries about 9 fF, so the latch's precharge lifts the preamplifier outputs by a few percent of the tail's rise and no node of sith_cmp stays beyond a rail. Its set-reset latch has no series nfets (doc/failures.md, preamplifier outputs lifted above VDD by the latch's precharge).
 - The keep-alive copy of IREF in sith_cmp is steered to the supply during the trim, not cut off in its drain, so TRIM's edges no longer kick the IREF line (doc/failures.md, keep-alive copy switched off in its drain).
 - sith_bias raises READY from a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, because a comparison of copies taken from the bias lines cannot see where the lines are while they come up (doc/failures.md, READY ahead of the bias lines at power-up). sith_trim waits 2 more ticks beside its 8 settling clocks, so a trim from a settled channel takes 46 or 47 clocks in the release run. The count counts as run out only while the synchronized READY is still high (doc/failures.md, READY glitch that the hold-off missed). A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
@@ -176,29 +178,29 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run, nothing else running) took 40 min 15 s of wall time and 281.7 CPU-minutes (16717 s user, 183 s system). That is over the budget of 3 CPU-hours. The same decks of the release before took about as long on this machine on the same day: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds against 8.0 and 9.0 for this release's, where the ledger of that release gives 5 s per run, and its channel deck at tt took 158 and 204 s against 174 and 197 s for this release's (runs in pairs on an otherwise idle machine), where that ledger gives 144 s under CI's load. The channel deck at tt takes 139135 Newton iterations on the release before and 139292 on this one, so the circuits ask the solver for the same work and the rise is this machine's speed on the day; the short benches (clk, loop, comparator, coreloop) took the same time as in that ledger, and the benches with the extracted core, and dacsteps, 1.4 to 2.2 times as long. On a 2-core machine of this speed CI would need about 141 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine. A later CI run of this release (at 76b8e67, after changes to comments, the dacdrive bench's as_printed list and documents only) gave the same figures and took 37 min 40 s and 264.7 CPU-minutes (15708 s user, 175 s system). The release before took 168.6 and 177.5 CPU-minutes in its two CI runs, on the machine of that session.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run; two ngspice runs of another folder were still running in its first few minutes) took 38 min 59 s of wall time and 263.4 CPU-minutes (15528 s user, 275 s system). That is over the budget of 3 CPU-hours. The release before this one, with the earlier sith_cmp, took 281.7 and 264.7 CPU-minutes in its two CI runs on this machine on the same day, and the one before that 168.6 and 177.5 CPU-minutes on the machine of an earlier session. In the session of those two runs the decks of that older release were measured here again: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds where its own ledger gives 5 s, and its channel deck at tt 158 and 204 s where its ledger gives 144 s, with the same Newton iterations (139135 against 139292), so the rise is this machine's speed, not the circuits. On a 2-core machine of this speed CI would need about 132 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine.
 
-The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set's ngspice runs (channel, trim, model, dcsweep, dacsteps, loop, comparator) took about 237 CPU-minutes, and the project's rows and faults about 34. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI does not run the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after, in an earlier release), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core (doc/failures.md, solver iterations on the shielded core).
+The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set's ngspice runs (channel, trim, model, dcsweep, dacsteps, loop, comparator) took about 218 CPU-minutes, and the project's rows and faults about 32; the channel bench's measurement of sith_cmp's device voltages is in the last row. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI does not run the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after, in an earlier release), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core (doc/failures.md, solver iterations on the shielded core).
 
 | Bench | Runs | CPU per run (s) | CPU (min) | Rows |
 |---|---|---|---|---|
-| channel | 24 | 244 | 97.7 | locked |
-| trim | 25 | 174 | 72.5 | locked, and trim_after_done |
-| model (block decks with the cmpthreshold deck, channel and model runs) | 30 | 96 | 47.9 | locked, and cmp_dynamic_threshold and three other project rows |
-| dcsweep | 5 | 180 | 15.0 | locked |
-| powerup | 2 | 247 | 8.2 | project |
-| clamp | 5 | 84 | 7.0 | project |
-| modelfit, and the injection fault | 10 | 40 | 6.7 | project |
-| altstep | 5 | 70 | 5.8 | project |
-| clk, and the clock fault | 10 | 29 | 4.8 | project |
-| dacsteps | 25 | 7 | 2.9 | locked |
-| dacdrive | 5 | 16 | 1.3 | project |
+| channel | 24 | 236 | 94.2 | locked, and cmp_device_voltage and cmp_device_voltage_ff |
+| trim | 25 | 162 | 67.6 | locked, and trim_after_done |
+| model (block decks with the cmpthreshold deck, channel and model runs) | 30 | 76 | 38.1 | locked, and cmp_dynamic_threshold and three other project rows |
+| dcsweep | 5 | 168 | 14.0 | locked |
+| powerup | 2 | 253 | 8.4 | project |
+| modelfit, and the injection fault | 10 | 42 | 7.1 | project |
+| clamp | 5 | 67 | 5.6 | project |
+| clk, and the clock fault | 10 | 29 | 4.9 | project |
+| altstep | 5 | 53 | 4.4 | project |
+| dacsteps | 25 | 8 | 3.2 | locked |
+| dacdrive | 5 | 13 | 1.1 | project |
 | coreloop (signoff/sith_core.toml) | 5 | 5 | 0.4 | project |
 | loop | 5 | 4 | 0.4 | locked |
 | pytest's cosimulation runs | 1 | 10 | 0.2 | tests |
 | comparator | 5 | 1 | 0.1 | locked |
-| everything but ngspice (logic, flow, extraction, LVS, DRC, pytest, measurements) | | | 10.8 | locked and project |
-| total | | | 281.7 | |
+| everything but ngspice (logic, flow, extraction, LVS, DRC, pytest, measurements) | | | 13.7 | locked and project |
+| total | | | 263.4 | |
 
 ## Python
 

@@ -61,7 +61,7 @@ sith_clk divides CLK by two. At each rising CLK edge the cell that was tracking 
 | Non-overlap, sampled cell joining Y to the other cell closing its gate switch | 0.62 ns (ff) | 1.14 ns (ss) | clk bench, schematic |
 | Skew of a switch's nmos and pmos gates | | 14 ps (fs) | clk bench, schematic |
 | WIN falling ahead of the opening edge | 0.28 ns (ff) | | clk bench, schematic |
-| Valid window, opening edge to IOUT within 0.25 uA of its held value | 7.1 ns (ff) | 8.5 ns (ss), 8.6 ns with mismatch | channel bench, extracted layout |
+| Valid window, opening edge to IOUT within 0.25 uA of its held value | 7.1 ns (ff) | 8.5 ns (ss), 8.5 ns with mismatch | channel bench, extracted layout |
 
 IOUT carries a sample from the valid window after the opening edge until the next rising CLK edge. The converter should take the held value late in the period; the figures here are measured as the mean of IOUT over 2 ns ending 1 ns before the holding cell leaves Y.
 
@@ -71,7 +71,7 @@ RSTN low sets the code to 32. After RSTN rises, sith_trim raises TRIM two clocks
 
 The input must be at zero during the trim, and IOUT carries no signal while TRIM is high. The DAC's step is 0.10 (ss) to 0.14 uA (ff) rather than the nominal IREF/64, and an offset before trim (at code 32) of -3.1 to +3.2 uA at ss, -3.7 to +3.8 uA at tt and -4.5 to +4.6 uA at ff can be trimmed (the model's fit of sith_dac, below).
 
-In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.149 to +0.058 uA, from -2.25 to +0.22 uA before it. The final code was the best code in 15 of the 25 runs and one code from it in 10, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.010 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
+In the release run the trim took 46 or 47 clocks in all 25 runs (five corners, five mismatch samples each), every bit lasted six clocks, and the mean offset of both cells after trim was -0.153 to +0.034 uA, from -2.26 to +0.22 uA before it. The final code was the best code in 14 of the 25 runs and one code from it in 11, within the specification's limit of one code. The comparator's threshold in trim mode is within 0.010 uA of its dc threshold at every corner (cmpthreshold bench), so the remaining code errors come from mismatch in the comparator's reference path and the DAC.
 
 The trim takes out the offset at the supply and temperature at which it runs. After the supply or the temperature has moved, pulse RSTN with the input at zero to trim again.
 
@@ -85,13 +85,13 @@ The powerup bench starts from an unpowered channel. VDD and IREF ramp from zero 
 
 | Corner | READY rises | READY (us) | Lines settled, from READY (clocks) | CRST falls, from READY (clocks) | Search margin (clocks) | DONE, from release (clocks) | Code | Code error |
 |---|---|---|---|---|---|---|---|---|
-| ss | 1 | 2.83 | -3.8 | 6.2 | 10 | 74.5 | 51 | 1 |
+| ss | 1 | 2.83 | -3.8 | 6.2 | 10 | 74.5 | 50 | 0 |
 | tt | 1 | 2.83 | -1.7 | 6.3 | 8 | 74.5 | 41 | 0 |
 | ff | 1 | 2.59 | 0.4 | 6.4 | 6 | 68.5 | 33 | 0 |
 
-The ss and ff figures come from the release run, the tt figures from `signoff sim signoff/sith.toml powerup --corner tt` on this release (extracted layout). The comparator's latches start undefined at zero supply. In the release run's powerup waveforms at ss, CMP sits at a rail at every falling clock edge after 0.58 us (VDD near 0.95 V), long before the release, and at all 35 falling edges of the search, where sith_trim reads it. An earlier run of the bench at ss, before the steering switch took its final form, also showed the clocked latch deciding within 0.78 ns of each rising edge of the search; that was not read again.
+The ss and ff figures come from the release run, the tt figures from `signoff sim signoff/sith.toml powerup --corner tt` on this release (extracted layout). The comparator's latches start undefined at zero supply. In the release run's powerup waveforms at ss, CMP sits at a rail at every falling clock edge after 0.58 us (VDD near 0.95 V), long before the release, and at all 35 falling edges of the search, where sith_trim reads it. In the same waveforms the clocked latch has decided (lat_a and lat_b 90 % of the supply apart) within 0.78 ns of each of the 35 rising edges of the search.
 
-After the power-up the sample opened at DONE's edge and the three after it are within 0.013 uA of their settled values at the final code (project row powerup_trim_exit, release run, ss and ff).
+After the power-up the sample opened at DONE's edge and the three after it are within 0.012 uA of their settled values at the final code (project row powerup_trim_exit, release run, ss and ff).
 
 A reference that rises much more slowly than the lines settle is judged only by READY's slope threshold of about 0.1 V/us on VCN. With IREF rising over 10 us at ss (`signoff sim signoff/sith.toml powerup --corner ss --samples 0 --at iref_rise=10e-6` on this release, extracted layout, outside CI), READY rose once, at 5.75 us, with IREF still near 5.7 uA, the search started 5.3 clocks after it and 2 clocks after the lines had last moved by 0.25 mV, and the trim ended at 7.36 us, before the reference was up, on code 51, two codes from the best code found by the sweep after DONE, and the bias lines moved by up to 47 mV between the search's start and DONE. The samples after TRIM fell were 0.16 uA from their settled values, since the reference was still rising under them. A system whose reference can rise that slowly must hold RSTN low until the reference is up, or pulse RSTN once it is, with the input at zero.
 
@@ -101,46 +101,48 @@ Release run on this release (`.ci/run` from a fresh clone, running `signoff run 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.493 | 0.555 | 0.595 | uA | extracted layout |
-| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.494 | - | 0.62 | uA | extracted layout |
-| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.562 | - | 0.679 | uA | extracted layout |
-| Held error, peak | 25 MHz, 500 kHz sine | 0.641 | 0.745 | 0.78 | uA | extracted layout |
-| Valid output window | opening edge to within 0.25 uA of the held value | 7.09 | 7.48 | 8.47 | ns | extracted layout |
-| Valid output window, mismatch | as above, with mismatch | 7.09 | - | 8.6 | ns | extracted layout |
-| Supply power | sampling the sine | 0.216 | 0.252 | 0.305 | mW | extracted layout |
-| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0753 | 0.0753 | 0.0894 | uA | extracted layout |
+| Held error, rms | 25 MHz, 500 kHz sine of 50 uA on 50 uA, after trim | 0.492 | 0.554 | 0.595 | uA | extracted layout |
+| Held error, rms, mismatch | as above, 8 samples at tt, 3 each at ss and ff | 0.499 | - | 0.632 | uA | extracted layout |
+| Held error, rms, 50 MHz | 50 MHz clock, 500 kHz sine | 0.561 | - | 0.678 | uA | extracted layout |
+| Held error, peak | 25 MHz, 500 kHz sine | 0.642 | 0.742 | 0.806 | uA | extracted layout |
+| Valid output window | opening edge to within 0.25 uA of the held value | 7.09 | 7.49 | 8.45 | ns | extracted layout |
+| Valid output window, mismatch | as above, with mismatch | 7.08 | - | 8.46 | ns | extracted layout |
+| Supply power | sampling the sine | 0.224 | 0.262 | 0.318 | mW | extracted layout |
+| DC residual, peak | 0 to 100 uA, best-fit gain and offset, code 32 | 0.0743 | 0.0754 | 0.0893 | uA | extracted layout |
 | Gain | 0 to 100 uA, code 32 | 0.993 | 0.994 | 0.994 |  | extracted layout |
-| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.149 | - | 0.058 | uA | extracted layout |
-| Offset before trim | zero input, code 32 | -2.25 | - | 0.219 | uA | extracted layout |
+| Offset after trim | zero input, mean of both cells, 5 samples per corner | -0.153 | - | 0.0341 | uA | extracted layout |
+| Offset before trim | zero input, code 32 | -2.26 | - | 0.221 | uA | extracted layout |
 | Trim time | reset release to DONE | 46 | - | 47 | clocks | extracted layout |
 | Trim code error | final code against the best code | 0 | - | 1 | LSB | extracted layout |
-| Sample held across TRIM's fall | opening edge at DONE's rise, held error less its cell's settled error at the final code | 0.0033 | - | 0.00959 | uA | extracted layout |
-| Samples after TRIM falls, worst | that sample and the next three at the final code, as above | -0.0145 | - | 0.00802 | uA | extracted layout |
+| Sample held across TRIM's fall | opening edge at DONE's rise, held error less its cell's settled error at the final code | 0.0027 | - | 0.0103 | uA | extracted layout |
+| Samples after TRIM falls, worst | that sample and the next three at the final code, as above | -0.0139 | - | 0.00835 | uA | extracted layout |
 | Search margin after power-up | supply and IREF ramped from zero over 1 us, bias lines within 0.25 mV to the first CRST fall, ss and ff | 6 | - | 10 | clocks | extracted layout |
-| Samples after TRIM falls, after power-up | as for the trim, ss and ff | -0.0126 | - | 0.00372 | uA | extracted layout |
-| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.0063 | -0.00326 | 0.00924 | uA | extracted layout |
-| DAC step, largest | any of the 63 transitions, 5 samples per corner | 0.102 | - | 0.174 | uA | schematic |
+| Samples after TRIM falls, after power-up | as for the trim, ss and ff | -0.0119 | - | 0.00417 | uA | extracted layout |
+| Comparator threshold, windows against dc | trim mode with the channel's clock, code 32 | -0.00604 | -0.0025 | 0.00943 | uA | extracted layout |
+| DAC step, largest | any of the 63 transitions, 5 samples per corner | 0.106 | - | 0.17 | uA | schematic |
 | DAC range, driven by the logic's output cells | code 0 to 63, each pin driven by sky130_fd_sc_hd__clkdlybuf4s15_1 | 6.31 | 7.48 | 9 | uA | schematic |
 | DAC code pin, distance from its rail | as above, code 0 to 63 and back, of the supply | 4.44e-07 | 4.44e-07 | 2.2e-05 | % | schematic |
-| DAC current, output cells against ideal drive | largest difference at any step of that sweep | 1e-09 | 1e-09 | 1e-07 | uA | schematic |
-| Held sample while the other cell moves full scale | input alternating 0 and 100 uA, code 32, against settled | 0.0934 | 0.173 | 0.326 | uA | extracted layout |
+| DAC current, output cells against ideal drive | largest difference at any step of that sweep | 1e-09 | 2e-09 | 1e-07 | uA | schematic |
+| Held sample while the other cell moves full scale | input alternating 0 and 100 uA, code 32, against settled | 0.0934 | 0.173 | 0.324 | uA | extracted layout |
 | Loop phase margin, cell A | 0, 50 and 100 uA | 47.6 | - | 66.8 | deg | extracted layout |
 | Loop unity-gain frequency, cell A | 0, 50 and 100 uA | 15.3 | - | 138 | MHz | extracted layout |
-| Comparator phase margin | transimpedance stage, reset open | 103 | 103 | 106 | deg | schematic |
-| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.000624 | -0.000624 | 0.0134 | uA | extracted layout |
-| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0204 | -0.0131 | -0.00802 | uA | extracted layout |
+| Comparator phase margin | transimpedance stage, reset open | 105 | 105 | 107 | deg | schematic |
+| Comparator device voltage | largest terminal-to-terminal voltage of any sith_cmp MOS held for 1 ns, through the trim and the sine after it | 1.62 | 1.8 | 1.98 | V | schematic comparator, extracted core |
+| Comparator node beyond a rail | as above, any node of sith_cmp beyond VDD or VSS, held for 1 ns | 0.000385 | 0.00194 | 0.00566 | V | schematic comparator, extracted core |
+| Recovery from -20 uA | third sample after the input returns to 50 uA | -0.00106 | -0.000703 | 0.0128 | uA | extracted layout |
+| Recovery from 150 uA | first sample after the input returns to 50 uA | -0.0204 | -0.0122 | -0.00807 | uA | extracted layout |
 | Non-overlap at the opening edge | shortest swap | 0.565 | 0.73 | 1.09 | ns | schematic |
 | Non-overlap at the closing edge | shortest swap | 0.624 | 0.781 | 1.14 | ns | schematic |
-| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.53 | 0.544 | 0.641 | uA | model |
-| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.0148 | 0.0148 | 0.0922 | uA | model, extracted layout |
-| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0305 | 0.0305 | 0.172 | uA | model, extracted layout |
-| Model against transistors, before trim | held value at zero input and code 32 | 7.91e-05 | 0.00593 | 0.0202 | uA | model, extracted layout |
+| Model held error, rms | 4096-sample coherent record, after the model's own trim | 0.528 | 0.542 | 0.64 | uA | model |
+| Model against transistors | difference of the rms held errors over one 500 kHz period, each after its own trim | 0.015 | 0.015 | 0.0536 | uA | model, extracted layout |
+| Model against transistors, per sample | rms of the sample-by-sample difference of the held errors over that period | 0.0305 | 0.0305 | 0.139 | uA | model, extracted layout |
+| Model against transistors, before trim | held value at zero input and code 32 | 0.000196 | 0.00577 | 0.02 | uA | model, extracted layout |
 | Model SNDR | 4096-point spectrum, 83 cycles | 46.5 | 46.5 | 48.6 | dB | model |
 | Model SFDR | 4096-point spectrum, 83 cycles | 48 | 48 | 50.1 | dB | model |
-| Model injected step at 100 uA, cell A | from the fit at each corner | -0.415 | -0.392 | -0.344 | uA | model |
-| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.177 | 0.177 | 0.177 | uA | model |
+| Model injected step at 100 uA, cell A | from the fit at each corner | -0.414 | -0.389 | -0.342 | uA | model |
+| Residual injection | rms over the 500 kHz sine of the injected step less its mean, the larger cell (tt only) | 0.176 | 0.176 | 0.176 | uA | model |
 
-A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met. The stretch row of 0.5 uA rms at tt is missed (0.555 uA).
+A figure of a row with several levels or samples has no single typical value (-). The specification's limits are in signoff/sith.limits.toml. Every row of the specification is met. The stretch row of 0.5 uA rms at tt is missed (0.554 uA).
 
 ## What the technique buys
 
@@ -205,13 +207,13 @@ The bench then runs the model with its own trim over the channel bench's 500 kHz
 
 | Corner | Model held error, period (uA rms) | Transistors (uA rms) | Agreement (uA) | Per sample (uA rms) | Model code | Transistor code | Before trim, model / transistors (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.540 | 0.555 | 0.015 | 0.031 | 41 | 41 | -1.116 / -1.122 |
-| ss | 0.596 | 0.504 | 0.092 | 0.172 | 49 | 51 | -1.740 / -1.741 |
-| ff | 0.637 | 0.595 | 0.042 | 0.139 | 32 | 33 | +0.032 / +0.052 |
-| sf | 0.625 | 0.571 | 0.054 | 0.119 | 36 | 37 | -0.580 / -0.569 |
-| fs | 0.526 | 0.493 | 0.033 | 0.093 | 46 | 47 | -1.510 / -1.518 |
+| tt | 0.539 | 0.554 | 0.015 | 0.031 | 41 | 41 | -1.115 / -1.121 |
+| ss | 0.596 | 0.558 | 0.038 | 0.086 | 49 | 50 | -1.740 / -1.741 |
+| ff | 0.637 | 0.595 | 0.042 | 0.139 | 32 | 33 | +0.035 / +0.055 |
+| sf | 0.625 | 0.571 | 0.054 | 0.119 | 36 | 37 | -0.578 / -0.568 |
+| fs | 0.524 | 0.492 | 0.033 | 0.092 | 46 | 47 | -1.509 / -1.517 |
 
-The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from the release run. At ff, sf and fs the model's trim ends one code below the transistors' and at ss two codes below, 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference; the transistor trim at ss ends on code 51, one from its best code. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold deck, which the fit runs at each corner; the row cmp_dynamic_threshold reads that run.
+The locked row holds the difference of the two rms values to 0.3 uA. Because opposite errors can cancel inside an rms, two project rows also hold the sample-by-sample difference over the period and the held value before the trim to 0.3 uA each. The figures come from the release run. At ss, ff, sf and fs the model's trim ends one code below the transistors', 0.10 to 0.14 uA at the LSB there, which is most of the per-sample difference. The model has no mismatch and no noise. Its comparator carries the dc threshold of the model_cmp run and what the windows add to it from the cmpthreshold deck, which the fit runs at each corner; the row cmp_dynamic_threshold reads that run.
 
 Records too long for CI are run on the model by `make model-records` and kept in doc/model_records.md: a static sweep of 1001 levels, the 4096-point spectrum at 25 and 50 MHz, and 1000 trims at each corner. The records below and in doc/model_records.md come from the release before this one and were not rerun on this release.
 
@@ -269,9 +271,9 @@ The flow (tools/flow_sith_trim.sh, the stock OpenROAD flow on sky130hd with flow
 | RSTN pulsed during operation | The trim restarts from code 32 with TRIM high and DONE low. The input must be at zero until DONE; with current flowing every decision goes one way and the code rails with RAIL high. | logic bench, model |
 | Near-threshold comparator decision | The latch resolves to a logic level, and sith_trim reads an unknown or floating CMP as 0. | logic bench |
 | Best code at 0 or 63 | RAIL rises although the search did not run out of range, because RAIL only reports the end of the range. | logic bench |
-| IREF arriving after RSTN rises | READY rises once, 1.93 us after the reference arrives (ss), when the bias lines have already been within 0.25 mV for 4.5 clocks, and the search starts 5.5 clocks after READY. With IREF 1 us late the trim ends 114 clocks after the release on code 51, one from the best code, with RAIL low, and the supply current afterwards is 133.1 uA. With the logic of an earlier release the same case ended on code 62 with +1.12 uA of offset and no flag. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release, outside CI |
+| IREF arriving after RSTN rises | READY rises once, 1.93 us after the reference arrives (ss), when the bias lines have already been within 0.25 mV for 4.5 clocks, and the search starts 5.5 clocks after READY. With IREF 1 us late the trim ends 114 clocks after the release on code 50, the best code, with RAIL low, and the supply current afterwards is 138.1 uA. With the logic of an earlier release the same case ended on code 62 with +1.12 uA of offset and no flag. | iref_late bench, extracted layout, `signoff sim signoff/sith.toml iref_late --corner ss` on this release, outside CI |
 | IREF rising over 10 us | READY rises while the reference is still rising, and the trim ends before it is up, two codes from the best code at ss (power-up, above). Hold RSTN low until the reference is up. | powerup bench with `--at iref_rise=10e-6`, extracted layout, ss, not a release run |
-| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, with 19.0 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss, this release, outside CI |
+| IREF missing | Every bias is a copy of IREF, so all currents are zero. READY stays low, and 130 clocks after the release the trim ends with DONE and RAIL high on code 32, with 18.8 uA of supply current (ss). | iref_late bench with `--at iref_delay=20e-6`, extracted layout, ss, this release, outside CI |
 | READY falls during the search | The search ends within three clocks with DONE and RAIL high and CRST high, and the code is left where it was. | logic bench |
 
 ## Plots

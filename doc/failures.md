@@ -240,3 +240,5 @@ Shrinking the inputs instead worked with nominal models but not with mismatch. W
 The preamplifier nfets are now w=6 over the 122 kOhm loads, so the reference side drops about 0.35 V and the gain is about 10. A floor current of about 1.2 uA (an eighth of the IREF diode's w/l) under each output keeps it about 0.15 V below VDD when its nfet is off, and each output carries a 20 fF MIM capacitor. The latch inputs are w=1 l=0.15 (about 1.3 fF of gate), so the precharge lifts the outputs by a few percent of the tail's rise, which the floor keeps below VDD. At w=2 the rise of an input's gate, with its side floating, lifted that side 0.04 V above VDD for 1 ns at ss; and with w=1 a side left floating at 0 V as its input turned off stayed 0.03 V below VSS for 1 ns at ff at 50 MHz. Each side now carries a 9 fF MIM capacitor, which keeps that below 0.01 V.
 
 The bench also showed the set-reset latch's nand gates leaving the node between their two series nfets up to 0.23 V below VSS for nanoseconds, from the channel charge of the lower nfet turning off. That gave its upper nfet 2.03 V from drain to source at tt. Each side is now an inverter that a pmos sets from its latch side, with no series nfet.
+
+In the release run of the mended comparator the channel bench reads 1.622 (ss) to 1.806 V (fs) at 1.8 V and below, 1.980 V at ff, and no node of sith_cmp more than 0.006 V beyond a rail for 1 ns. Outside CI, on the same netlist, the corners of the issue that the five do not cover read 1.980 V (ff at -20 C) and 1.983 V (ss at 1.98 V, -20 C), and the 50 MHz runs at tt, ss and ff at most 1.989 V (ff). The trim rows, cmp_dynamic_threshold and comparator_pm hold at every corner (README, results).
