@@ -178,7 +178,7 @@ sith/measure.py reads the waveform table that each transient bench writes and pr
 
 ## Run time
 
-CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run; two ngspice runs of another folder were still running in its first few minutes) took 38 min 59 s of wall time and 263.4 CPU-minutes (15528 s user, 275 s system). That is over the budget of 3 CPU-hours. The release before this one, with the earlier sith_cmp, took 281.7 and 264.7 CPU-minutes in its two CI runs on this machine on the same day, and the one before that 168.6 and 177.5 CPU-minutes on the machine of an earlier session. In the session of those two runs the decks of that older release were measured here again: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds where its own ledger gives 5 s, and its channel deck at tt 158 and 204 s where its ledger gives 144 s, with the same Newton iterations (139135 against 139292), so the rise is this machine's speed, not the circuits. On a 2-core machine of this speed CI would need about 132 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine.
+CI runs the pytest tests, the run of signoff/sith.toml and the run of signoff/sith_core.toml. The release run (.ci/run from a fresh clone with an empty HOME and ../shared beside it, on this 8-core machine, signoff's default parallelism, one thread per ngspice run; two ngspice runs of another folder were still running in its first few minutes) took 38 min 59 s of wall time and 263.4 CPU-minutes (15528 s user, 275 s system). That is over the budget of 3 CPU-hours. A later CI run of this release (at 04c693d, after documents, plots and a change to the measurement's speed only) gave the same figures and took 40 min 57 s and 256.0 CPU-minutes (15120 s user, 239 s system). The release before this one, with the earlier sith_cmp, took 281.7 and 264.7 CPU-minutes in its two CI runs on this machine on the same day, and the one before that 168.6 and 177.5 CPU-minutes on the machine of an earlier session. In the session of those two runs the decks of that older release were measured here again: its dacsteps deck (tt, sample 1) took 8.9 and 9.1 CPU-seconds where its own ledger gives 5 s, and its channel deck at tt 158 and 204 s where its ledger gives 144 s, with the same Newton iterations (139135 against 139292), so the rise is this machine's speed, not the circuits. On a 2-core machine of this speed CI would need about 132 minutes of wall time, over the 120 that CI may take; CI was not run on a 2-core machine.
 
 The ledger gives each bench's CPU time in the release run, from /usr/bin/time around every ngspice run, grouped by its run folder (tools/ledger.py typed the table from that log; the Rows column is added by hand). Magic, netgen, KLayout, the flow's OpenROAD steps, Yosys, pytest, the Python measurements and signoff's own work are in the row "everything but ngspice", which is the CI's total less the ngspice runs. The locked set's ngspice runs (channel, trim, model, dcsweep, dacsteps, loop, comparator) took about 218 CPU-minutes, and the project's rows and faults about 32; the channel bench's measurement of sith_cmp's device voltages is in the last row. The model bench's fit runs the cmpthreshold deck at each corner, and the project row cmp_dynamic_threshold reads that run, so CI does not run the deck a second time as its own bench. The transient benches run with `.options klu`, which ran the channel bench 6 % faster at tt with the same figures (one run each, before and after, in an earlier release), and every deck that includes bench/drive.spice with 1 TOhm from each node to ground (`.options rshunt=1e12`): without it, klu took 2.7 times the Newton iterations at ff on the shielded core (doc/failures.md, solver iterations on the shielded core).
 
