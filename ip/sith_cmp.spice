@@ -103,7 +103,7 @@ xcpb pre_b VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcsa side_a VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 ff, so an input turning off or on beside its floating side moves that side by less than 0.01 v; without it a side stayed 0.03 v below vss for 1 ns at ff and 50 mhz
 xcsb side_b VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xlt tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla side_a pre_b tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 ff of gate; its offset and the cross-coupled pairs' stay well inside the preamplifier's 0.35 v of range; at w=2 the rise of its gate, with its input off, lifted its floating side 0.04 v above vdd for 1 ns at ss
+xla side_a pre_b tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 ff of gate; at this size all 25 mismatch samples of the trim bench end within one code of the best, where at w=0.5 one sample's offset passed the preamplifier's range and its trim ended on code 0; at w=2 the rise of its gate, with its input off, lifted its floating side 0.04 v above vdd for 1 ns at ss
 xlb side_b pre_a tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna lat_a lat_b side_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb lat_b lat_a side_b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -606,3 +606,42 @@ def test_cmpstress_reads_the_netlist_beside_its_table(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "sith", "measure.py"), "cmpstress",
                              str(tmp_path / "cmpstress.txt")], capture_output=True, text=True)
     assert result.returncode == 1 and "no such netlist" in result.stderr
+
+
+def test_channel_deck_names_each_sith_cmp_port_by_its_net():
+    # the channel deck's let lines give each port of sith_cmp a net by hand; hold them
+    # to the instance lines of sith_top and of the bench's drive, so a rewiring cannot go unseen
+    import re
+
+    def instance(path, name):
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split("$")[0].split()
+                if fields and fields[0].lower() == name:
+                    return fields[1:]
+        raise AssertionError(f"{path}: no {name}")
+
+    def ports(path, cell):
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+                    return [field.lower() for field in fields[2:]]
+        raise AssertionError(f"{path}: no {cell}")
+
+    deck = os.path.join(ROOT, "bench", "channel.spice")
+    top_ports = ports(os.path.join(ROOT, "ip", "sith_top.spice"), "sith_top")
+    # the deck includes fixture.spice, which includes drive.spice and its xdut
+    xdut = instance(os.path.join(ROOT, "bench", "drive.spice"), "xdut")
+    outside = {port: net.lower() for port, net in zip(top_ports, xdut[:-1])}
+    xcmp = instance(os.path.join(ROOT, "ip", "sith_top.spice"), "xcmp")
+    cmp_ports = ports(os.path.join(ROOT, "ip", "sith_cmp.spice"), "sith_cmp")
+    expected = {}
+    for port, net in zip(cmp_ports, xcmp[:-1]):
+        net = net.lower()
+        expected[port] = outside.get(net, f"xdut.{net}")
+    with open(deck) as handle:
+        lets = dict(re.findall(r"^let cmp_(\w+) = v\(([\w.]+)\)", handle.read(), re.MULTILINE))
+    expected.pop("vss")
+    assert outside["vss"] == "0"
+    assert {port: lets.get(port) for port in expected} == expected

@@ -146,7 +146,7 @@ The design differs from the plan in a few places, each for a reason recorded in 
 - Every register of sith_trim that counts clocks, the reset synchronizer and TRIM included, advances only where the cell phase PH differs from its value at the last clock edge, once per period, because ngspice can hand the cosimulated logic the same clock edge twice (doc/failures.md, logic clock edges delivered twice, and doubled clock edge at the reset release).
 - The comparator's pmos pair that copies IREF plus half an LSB into the integrator's input is cascoded at VBP, so both drains sit at one level (doc/failures.md, trim code error, attempt 7).
 - The comparator's latch sits behind a preamplifier, its window and reset switches carry dummies, and its integrator input and replicas are 16 um2, so its threshold in trim mode is within 0.010 uA of its dc threshold in the release run (doc/failures.md, comparator threshold in the trim and under mismatch).
-- The comparator's latch inputs are small (w=1 l=0.15), each preamplifier output carries about 20 fF and a floor current of about 1.2 uA below its 122 kOhm load, and each side of the latch carries about 9 fF, so the latch's precharge lifts the preamplifier outputs by a few percent of the tail's rise and no node of sith_cmp stays beyond a rail. Its set-reset latch has no series nfets (doc/failures.md, preamplifier outputs lifted above VDD by the latch's precharge).
+- The comparator's latch inputs are small (w=1 l=0.15), each preamplifier output carries about 20 fF and a floor current of about 1.2 uA below its 122 kOhm load, and each side of the latch carries about 9 fF, so the latch's precharge lifts the preamplifier outputs by a few percent of the tail's rise, and no node of sith_cmp stays more than 0.009 V beyond a rail for 1 ns in any channel run of the release run. Its set-reset latch has no series nfets (doc/failures.md, preamplifier outputs lifted above VDD by the latch's precharge).
 - The keep-alive copy of IREF in sith_cmp is steered to the supply during the trim, not cut off in its drain, so TRIM's edges no longer kick the IREF line (doc/failures.md, keep-alive copy switched off in its drain).
 - sith_bias raises READY from a latch once the slope of VCN has stayed small for about 0.2 us with the reference present, because a comparison of copies taken from the bias lines cannot see where the lines are while they come up (doc/failures.md, READY ahead of the bias lines at power-up). sith_trim waits 2 more ticks beside its 8 settling clocks, so a trim from a settled channel takes 46 or 47 clocks in the release run. The count counts as run out only while the synchronized READY is still high (doc/failures.md, READY glitch that the hold-off missed). A reference that is missing or lost ends the trim with DONE and RAIL high (doc/failures.md, bias hold-off ahead of the settling count).
 

@@ -235,7 +235,7 @@ Three mends that kept those inputs and kept their channels down failed, each in 
 - With the tail back and each input's drain held at VSS by an nfet on the inverted clock, the trims held. But the precharged sides shared their charge with the drains as the clock rose, fell to about 0.3 V within 50 ps and left the latch little of its input. A drain whose input had turned off also floated 0.09 V below VSS at ff for the rest of the high half.
 - A weak nfet that is always on, in place of that clocked one, ended the trim at ff 5.0 uA off.
 
-Shrinking the inputs instead worked with nominal models but not with mismatch. With w=0.5 l=0.15 inputs, 9 fF on each preamplifier output and 42 kOhm loads over w=6 preamplifier nfets, no node stayed more than 0.019 V beyond a rail at tt, ss and ff, but in the trim bench's third mismatch sample the trim ended on code 0 at tt, ff, sf and fs (offset about -5 uA). The preamplifier's output can only rise to VDD, so with out below trip its outputs differ by at most the reference side's drop, then 0.13 V. In that sample's channel bench at tt the latch read the same way with its inputs 0.128 V apart in the direction of that drop as with them 1.6 V apart the other way, so its offset was beyond that range.
+Shrinking the inputs instead worked with nominal models but not with mismatch. With w=0.5 l=0.15 inputs, 9 fF on each preamplifier output and 42 kOhm loads over w=6 preamplifier nfets, no node stayed more than 0.019 V beyond a rail at tt, ss and ff, but in the trim bench's third mismatch sample the trim ended on code 0 at tt, ff, sf and fs (offset about -5 uA). The preamplifier's output can only rise to VDD, so with out below trip its outputs differ by at most the reference side's drop, then 0.13 V. In that sample's channel bench at tt the latch gave the same decision at each of the 21 clocks of the trim that were read, with its inputs 0.128 V apart in the direction of that drop and 0.02 to 0.06 V apart the other way, so its offset lay beyond that range.
 
 The preamplifier nfets are now w=6 over the 122 kOhm loads, so the reference side drops about 0.35 V and the gain is about 10. A floor current of about 1.2 uA (an eighth of the IREF diode's w/l) under each output keeps it about 0.15 V below VDD when its nfet is off, and each output carries a 20 fF MIM capacitor. The latch inputs are w=1 l=0.15 (about 1.3 fF of gate), so the precharge lifts the outputs by a few percent of the tail's rise, which the floor keeps below VDD. At w=2 the rise of an input's gate, with its side floating, lifted that side 0.04 V above VDD for 1 ns at ss; and with w=1 a side left floating at 0 V as its input turned off stayed 0.03 V below VSS for 1 ns at ff at 50 MHz. Each side now carries a 9 fF MIM capacitor, which keeps that below 0.01 V.
 
